@@ -1,0 +1,20 @@
+.subckt jewel_therm VDDA VSSA VREF FREF FPTAT
+xreference VDDA VSSA FREF PHI1R PHI2R jt_phases
+xptat VDDA VSSA PHI1R PHI2R IPTAT IBIAS C1TOP jt_ptat
+xintegrator VDDA VSSA IPTAT IOUT VCTRL jt_integrator
+xvco VDDA VSSA VCTRL FPTAT jt_vco
+xfeedback VDDA VSSA FPTAT PHI1F PHI2F jt_phases
+xconverter VDDA VSSA VREF PHI1F PHI2F C1TOP IBIAS IOUT jt_converter
+
+* wire loads between blocks
+cw1 PHI1R VSSA 4f
+cw2 PHI2R VSSA 4f
+cw3 IPTAT VSSA 3f
+cw4 IBIAS VSSA 3f
+cw5 C1TOP VSSA 6f
+cw6 IOUT VSSA 3f
+cw7 VCTRL VSSA 2f
+cw8 FPTAT VSSA 4f
+cw9 PHI1F VSSA 4f
+cw10 PHI2F VSSA 4f
+.ends

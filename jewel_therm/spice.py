@@ -1,0 +1,45 @@
+"""Running ngspice on decks that the command benches write."""
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from .waveform import MeasureError
+
+ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|singular matrix|"
+                   r"unable to open|undefined parameter|could not find", re.I | re.M)
+
+
+def signoff_paths():
+    """Header, netlist and run folder that the sign-off gives a command bench."""
+    try:
+        return tuple(Path(os.environ[name]) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
+    except KeyError as missing:
+        raise MeasureError(f"{missing} is not set: run this bench through signoff") from None
+
+
+def run(deck_text, folder, name, timeout=1800):
+    """Write the deck, run ngspice in batch mode in folder, and return the log; any error raises."""
+    folder = Path(folder)
+    deck, log = folder / f"{name}.sp", folder / f"{name}.log"
+    deck.write_text(deck_text)
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise MeasureError(f"ngspice ran past {timeout} s on {deck}") from None
+    log.write_text(done.stdout + done.stderr)
+    found = ERROR.search(done.stdout + done.stderr)
+    if done.returncode or found:
+        raise MeasureError(f"ngspice failed on {deck}: {found[0] if found else f'exit code {done.returncode}'}; see {log}")
+    return done.stdout
+
+
+def values(log):
+    """{name: value} of 'name = number' lines."""
+    found = {}
+    for name, text in re.findall(r"(?m)^\s*(\w+)\s*=\s*(\S+)", log):
+        try:
+            found[name.lower()] = float(text)
+        except ValueError:
+            continue
+    return found

@@ -1,0 +1,39 @@
+import math
+
+import pytest
+
+from jewel_therm import conversion, design, spread
+from jewel_therm.waveform import MeasureError
+
+
+def test_starting_vctrl_interpolates_log_frequency():
+    curve = [(0.6, 0.1e6), (0.8, 0.4e6), (1.0, 1.6e6)]
+    assert conversion.starting_vctrl(curve, 0.2e6) == pytest.approx(0.7, abs=1e-9)
+    assert conversion.starting_vctrl(curve, 0.8e6) == pytest.approx(0.9, abs=1e-9)
+
+
+def test_falling_ring_curve_fails():
+    with pytest.raises(MeasureError):
+        conversion.starting_vctrl([(0.6, 0.4e6), (0.8, 0.3e6)], 0.35e6)
+
+
+def test_a_ring_that_never_ran_fails():
+    with pytest.raises(MeasureError):
+        conversion.starting_vctrl([(0.6, 0.4e6)], 0.35e6)
+
+
+@pytest.mark.parametrize("lock", [0.35e6, 0.39e6])
+def test_lock_from_two_net_currents(lock):
+    per_hertz = 0.125e-12 * 0.6 / 4
+    currents = [per_hertz * (lock - hertz) for hertz in spread.FREQUENCIES]
+    assert spread.lock_frequency(currents) == pytest.approx(lock, rel=1e-9)
+
+
+def test_net_current_that_rises_with_frequency_fails():
+    with pytest.raises(MeasureError):
+        spread.lock_frequency([1e-9, 2e-9])
+
+
+def test_lock_formula():
+    ideal = design.K_RATIO * 4 * 1e6 / 0.6 * 8.617333262e-5 * 303.15 * math.log(5)
+    assert design.lock_frequency(30.0, vr_over_ideal=1.0) == pytest.approx(ideal, rel=1e-12)
