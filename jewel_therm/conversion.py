@@ -14,7 +14,7 @@ from .waveform import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
 FIXTURE = ROOT / "benches" / "loop_fixture.sp"
-PROBE_VCTRL = (0.4, 0.6, 0.8, 1.0, 1.2, 1.4)
+PROBE_VCTRL = tuple(round(0.30 + 0.05 * n, 2) for n in range(23))
 PROBE_US = 12
 SETTLE_US = 30
 AVERAGE_US = 50
@@ -52,12 +52,23 @@ def ring_curve(folder, celsius, volts):
 
 
 def starting_vctrl(curve, frequency):
-    """VCTRL at which the ring runs at frequency, interpolated in log frequency along its rising curve."""
-    if len(curve) < 2:
-        raise MeasureError(f"the ring ran at {len(curve)} of the probe's VCTRL values")
-    volts, hertz = np.array(curve).T
-    if np.any(np.diff(hertz) <= 0):
-        raise MeasureError(f"the ring's frequency does not rise with VCTRL: {curve}")
+    """VCTRL at which the ring runs at frequency, interpolated in log frequency along its rising curve.
+
+    The curve is cut where it stops rising by 1 % a step, because the ring's top frequency is
+    bounded and the flat end would make the interpolation ambiguous.
+    """
+    rising = curve[:1]
+    for vctrl, hertz in curve[1:]:
+        if hertz < rising[-1][1]:
+            raise MeasureError(f"the ring's frequency falls with VCTRL: {curve}")
+        if hertz < 1.01 * rising[-1][1]:
+            break
+        rising.append((vctrl, hertz))
+    if len(rising) < 2:
+        raise MeasureError(f"the ring's curve rises over {len(rising)} of the probe's VCTRL values")
+    volts, hertz = np.array(rising).T
+    if not hertz[0] <= frequency <= hertz[-1]:
+        raise MeasureError(f"{frequency / 1e6:.3f} MHz lies outside the ring's rising curve, {hertz[0] / 1e6:.3f} to {hertz[-1] / 1e6:.3f} MHz")
     return float(np.interp(np.log(frequency), np.log(hertz), volts))
 
 

@@ -18,15 +18,12 @@ def signoff_paths():
         raise MeasureError(f"{missing} is not set: run this bench through signoff") from None
 
 
-def run(deck_text, folder, name, timeout=1800):
+def run(deck_text, folder, name):
     """Write the deck, run ngspice in batch mode in folder, and return the log; any error raises."""
     folder = Path(folder)
     deck, log = folder / f"{name}.sp", folder / f"{name}.log"
     deck.write_text(deck_text)
-    try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise MeasureError(f"ngspice ran past {timeout} s on {deck}") from None
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     log.write_text(done.stdout + done.stderr)
     found = ERROR.search(done.stdout + done.stderr)
     if done.returncode or found:
