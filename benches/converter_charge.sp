@@ -1,0 +1,85 @@
+converter charge per period over C1 Vref at 0.34, 0.37 and 0.42 MHz, 0, 30 and 70 C
+.option method=gear reltol=1e-5
+
+* one converter with its loads, phases at the given period
+* PHI1F starts high so that the operating point already carries the preload, which the bench
+* draws from C1TOP until PHI1F falls. The regulator then starts near its final current, and X
+* has risen by half a dip when the first packet is drawn, as in the settled state.
+.subckt fixture vref period=2.7u
+.param gap=20n
+.param preload={0.6 * 136f / period}
+vsupply vsup 0 {vdd}
+rsupply vsup vdda 10
+vphase1 p1 0 pulse({vdd} 0 {period/2-gap} 1n 1n {period/2+gap-1n} {period})
+rphase1 p1 phi1f 200
+vphase2 p2 0 pulse(0 {vdd} {period/2} 1n 1n {period/2-gap-1n} {period})
+rphase2 p2 phi2f 200
+xc1 c1top 0 sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
+cwire c1top 0 6f
+ipreload c1top 0 pwl(0 {preload} {period/2-gap-20n} {preload} {period/2-gap-10n} 0)
+ibias ibias 0 20n
+vammeter iout load 0
+xload load load 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdut vdda 0 vref phi1f phi2f c1top ibias iout jt_converter
+.ends
+
+vreference vrefsource 0 0.6
+rreference vrefsource vref 10k
+xf034 vref fixture period={1/0.34e6}
+xf037 vref fixture period={1/0.37e6}
+xf042 vref fixture period={1/0.42e6}
+
+* C1 from the slope of a second unit driven by a ramp
+vramp ramp 0 pwl(0 0 1u 0.6)
+xc1copy ramp 0 sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
+
+.control
+save v(xf034.xdut.x) v(xf037.xdut.x) v(xf042.xdut.x) i(v.xf034.vammeter) i(v.xf037.vammeter) i(v.xf042.vammeter) i(v.xf037.vsupply) i(vramp)
+let q = vector(9)
+let dip = vector(9)
+let idd_na = 0
+let k = 0
+foreach t 0 30 70
+  option temp=$t
+  tran 10n 100.2u
+  meas tran iramp avg i(vramp) from=0.2u to=0.8u
+  let qunit = -iramp / 0.6e6 * 0.6
+
+  * settle for 20 to 25 periods, then average the whole periods up to 100 us
+  meas tran i034 avg i(v.xf034.vammeter) from=58.8235u to=100u
+  meas tran i037 avg i(v.xf037.vammeter) from=59.4595u to=100u
+  meas tran i042 avg i(v.xf042.vammeter) from=59.5238u to=100u
+  let q[k] = i034 / 0.34e6 / qunit
+  let q[k + 1] = i037 / 0.37e6 / qunit
+  let q[k + 2] = i042 / 0.42e6 / qunit
+
+  meas tran dip034 pp v(xf034.xdut.x) from=90u to=100u
+  meas tran dip037 pp v(xf037.xdut.x) from=90u to=100u
+  meas tran dip042 pp v(xf042.xdut.x) from=90u to=100u
+  let dip[k] = dip034
+  let dip[k + 1] = dip037
+  let dip[k + 2] = dip042
+
+  if $t = 30
+    meas tran isupply avg i(v.xf037.vsupply) from=59.4595u to=100u
+    let idd_na[0] = -isupply * 1e9
+  end
+  let k = k + 3
+end
+
+* vectors made inside the loop belong to one run's plot, so the figures are named here
+let q_034_0 = q[0]
+let q_037_0 = q[1]
+let q_042_0 = q[2]
+let q_034_30 = q[3]
+let q_037_30 = q[4]
+let q_042_30 = q[5]
+let q_034_70 = q[6]
+let q_037_70 = q[7]
+let q_042_70 = q[8]
+let q_drift_pct = 100 * (vecmax(q) - vecmin(q)) / mean(q)
+let dip_mv = 1e3 * vecmax(dip)
+print q_034_0 q_037_0 q_042_0 q_034_30 q_037_30 q_042_30 q_034_70 q_037_70 q_042_70
+print q_drift_pct dip_mv idd_na
+.endc
+.end

@@ -1,0 +1,69 @@
+converter regulator, step of the phases from 0.34 to 0.42 MHz
+.option method=gear reltol=1e-5
+.param gap=20n
+.param period1={1/0.34e6}
+.param period2={1/0.42e6}
+.param tstep={14*period1}
+.param preload={0.6 * 136f / period1}
+
+vsupply vsup 0 {vdd}
+rsupply vsup vdda 10
+vreference vrefsource 0 0.6
+rreference vrefsource vref 10k
+
+* phases at 0.34 MHz, handed over to 0.42 MHz in the gap before a PHI1F pulse
+vslow1 slow1 0 pulse({vdd} 0 {period1/2-gap} 1n 1n {period1/2+gap-1n} {period1})
+vslow2 slow2 0 pulse(0 {vdd} {period1/2} 1n 1n {period1/2-gap-1n} {period1})
+vfast1 fast1 0 pulse(0 {vdd} {tstep} 1n 1n {period2/2-gap-1n} {period2})
+vfast2 fast2 0 pulse(0 {vdd} {tstep+period2/2} 1n 1n {period2/2-gap-1n} {period2})
+bphase1 p1 0 v = time < tstep - gap/2 ? v(slow1) : v(fast1)
+bphase2 p2 0 v = time < tstep - gap/2 ? v(slow2) : v(fast2)
+rphase1 p1 phi1f 200
+rphase2 p2 phi2f 200
+
+* loads as in converter_charge, with the same preload
+xc1 c1top 0 sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
+cwire c1top 0 6f
+ipreload c1top 0 pwl(0 {preload} {period1/2-gap-20n} {preload} {period1/2-gap-10n} 0)
+ibias ibias 0 20n
+vammeter iout load 0
+xload load load 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdut vdda 0 vref phi1f phi2f c1top ibias iout jt_converter
+
+* X is sampled 2 ns before each PHI1F pulse ends, where the packet is taken. With x_final the
+* mean of the last ten samples and x_min the lowest sample after the step, overshoot_pct is the
+* highest later sample above x_final over (x_final - x_min), or zero when none lies above.
+.control
+save v(xdut.x)
+tran 10n 241.2u
+let before = 14
+let after = 84
+let x = vector(before + after)
+let k = 0
+while k < before
+  let ts = (k + 0.5) * 2.941176e-6 - 22e-9
+  meas tran sample find v(xdut.x) at=$&ts
+  let x[k] = sample
+  let k = k + 1
+end
+while k < before + after
+  let ts = 41.17647e-6 + (k - before + 0.5) * 2.380952e-6 - 22e-9
+  meas tran sample find v(xdut.x) at=$&ts
+  let x[k] = sample
+  let k = k + 1
+end
+
+let x_final = mean(x[before + after - 10, before + after - 1])
+let x_min = vecmin(x[before, before + after - 1])
+let k = before
+while x[k] > x_min
+  let k = k + 1
+end
+let x_peak = vecmax(x[k, before + after - 1])
+let overshoot_pct = 100 * (x_peak - x_final) / (x_final - x_min)
+if overshoot_pct < 0
+  let overshoot_pct = 0
+end
+print overshoot_pct
+.endc
+.end
