@@ -4,10 +4,10 @@ converter charge per period over C1 Vref at 0.34, 0.37 and 0.42 MHz, 0, 30 and 7
 * one converter with its loads, phases at the given period
 * PHI1F starts high so that the operating point already carries the preload, which the bench
 * draws from C1TOP until PHI1F falls. The regulator then starts near its final current, and X
-* has risen by half a dip when the first packet is drawn, as in the settled state.
-.subckt fixture vref period=2.7u
+* has risen by half a dip when the first packet is drawn, as in the settled state. The preload
+* is C1 Vref f, with C1 in fF on node c1size and 6.4 fF for the wire and the switch junctions.
+.subckt fixture vref c1size period=2.7u
 .param gap=20n
-.param preload={0.6 * 136f / period}
 vsupply vsup 0 {vdd}
 rsupply vsup vdda 10
 vphase1 p1 0 pulse({vdd} 0 {period/2-gap} 1n 1n {period/2+gap-1n} {period})
@@ -16,7 +16,8 @@ vphase2 p2 0 pulse(0 {vdd} {period/2} 1n 1n {period/2-gap-1n} {period})
 rphase2 p2 phi2f 200
 xc1 c1top 0 sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
 cwire c1top 0 6f
-ipreload c1top 0 pwl(0 {preload} {period/2-gap-20n} {preload} {period/2-gap-10n} 0)
+vpreload preload 0 pwl(0 1 {period/2-gap-20n} 1 {period/2-gap-10n} 0)
+bpreload c1top 0 i = 0.6e-15 * (v(c1size) + 6.4) / period * v(preload)
 ibias ibias 0 20n
 vammeter iout load 0
 xload load load 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -25,13 +26,14 @@ xdut vdda 0 vref phi1f phi2f c1top ibias iout jt_converter
 
 vreference vrefsource 0 0.6
 rreference vrefsource vref 10k
-xf034 vref fixture period={1/0.34e6}
-xf037 vref fixture period={1/0.37e6}
-xf042 vref fixture period={1/0.42e6}
+xf034 vref c1size fixture period={1/0.34e6}
+xf037 vref c1size fixture period={1/0.37e6}
+xf042 vref c1size fixture period={1/0.42e6}
 
 * C1 from the slope of a second unit driven by a ramp
 vramp ramp 0 pwl(0 0 1u 0.6)
 xc1copy ramp 0 sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
+vc1size c1size 0 125
 
 .control
 save v(xf034.xdut.x) v(xf037.xdut.x) v(xf042.xdut.x) i(v.xf034.vammeter) i(v.xf037.vammeter) i(v.xf042.vammeter) i(v.xf037.vsupply) i(vramp)
@@ -39,6 +41,13 @@ let q = vector(9)
 let dip = vector(9)
 let idd_na = 0
 let k = 0
+
+* C1 of the corner for the preload
+tran 10n 1u
+meas tran iramp avg i(vramp) from=0.2u to=0.8u
+let c1_ff = -iramp / 0.6e6 * 1e15
+alter @vc1size[dc] = $&c1_ff
+
 foreach t 0 30 70
   option temp=$t
   tran 10n 100.2u

@@ -3,8 +3,7 @@ converter regulator, step of the phases from 0.34 to 0.42 MHz
 .param gap=20n
 .param period1={1/0.34e6}
 .param period2={1/0.42e6}
-.param tstep={14*period1}
-.param preload={0.6 * 136f / period1}
+.param tstep={24*period1}
 
 vsupply vsup 0 {vdd}
 rsupply vsup vdda 10
@@ -21,10 +20,14 @@ bphase2 p2 0 v = time < tstep - gap/2 ? v(slow2) : v(fast2)
 rphase1 p1 phi1f 200
 rphase2 p2 phi2f 200
 
-* loads as in converter_charge, with the same preload
+* loads and preload as in converter_charge
 xc1 c1top 0 sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
 cwire c1top 0 6f
-ipreload c1top 0 pwl(0 {preload} {period1/2-gap-20n} {preload} {period1/2-gap-10n} 0)
+vpreload preload 0 pwl(0 1 {period1/2-gap-20n} 1 {period1/2-gap-10n} 0)
+bpreload c1top 0 i = 0.6e-15 * (v(c1size) + 6.4) / period1 * v(preload)
+vramp ramp 0 pwl(0 0 1u 0.6)
+xc1copy ramp 0 sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
+vc1size c1size 0 125
 ibias ibias 0 20n
 vammeter iout load 0
 xload load load 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -34,9 +37,14 @@ xdut vdda 0 vref phi1f phi2f c1top ibias iout jt_converter
 * mean of the last ten samples and x_min the lowest sample after the step, overshoot_pct is the
 * highest later sample above x_final over (x_final - x_min), or zero when none lies above.
 .control
-save v(xdut.x)
-tran 10n 241.2u
-let before = 14
+save v(xdut.x) i(vramp)
+tran 10n 1u
+meas tran iramp avg i(vramp) from=0.2u to=0.8u
+let c1_ff = -iramp / 0.6e6 * 1e15
+alter @vc1size[dc] = $&c1_ff
+
+tran 10n 270.6u
+let before = 24
 let after = 84
 let x = vector(before + after)
 let k = 0
@@ -47,7 +55,7 @@ while k < before
   let k = k + 1
 end
 while k < before + after
-  let ts = 41.17647e-6 + (k - before + 0.5) * 2.380952e-6 - 22e-9
+  let ts = 70.58824e-6 + (k - before + 0.5) * 2.380952e-6 - 22e-9
   meas tran sample find v(xdut.x) at=$&ts
   let x[k] = sample
   let k = k + 1

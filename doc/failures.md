@@ -7,4 +7,9 @@ Each failure met while building jewel-therm, with its cause and the fix taken.
 The first cut took the gap from two plain inverters after each phase and gave 0.71 ns at tt, against the 3 ns of the phases_gap row. Starving those inverters with long devices whose gates sit on the rails made the gap shorter (0.45 ns, then 0.38 ns), because the long devices' channel charge dumps into the output at each edge. Long pull-ups in the two gates gave 4.3 ns but drew 154 nA at 1 MHz, because their gates are switched. The fix is one long pfet with its gate on VSSA placed between each gate's series pfets and its output, so that only the output's rise is slowed and no gate load is added: 4.9 ns at tt, 8.5 ns at ss_cold and 3.2 ns at ff_hot (phases bench, schematic). It costs 129 nA at 1 MHz and tt, 233 nW against the 200 nW budgeted for the reference phases.
 
 ## jt_converter: regulator rang with a 10 nA amplifier tail
-The first cut biased the amplifier with 10 nA. X and the output current then rang with a cycle of about 25 periods and took more than 30 periods to settle, so the charge per period averaged over the bench's window was still off by up to 2 %. The crossover of the Miller-compensated loop (the pair's gm over 1.35 pF) had reached the pole that the pass device makes on the hold capacitor, which the power budget keeps near 20 kHz. Halving the tail to 5 nA halved the crossover. The loop now settles within about 10 periods and regulator_step shows 3 % overshoot at tt.
+
+The first cut biased the amplifier with 10 nA. X and the output current then rang with a cycle of about 25 periods, and the output current averaged from 20 to 60 us was still 2 % above its value from 60 to 100 us (part of that came from a preload that lifted X by 4.6 mV at the start). The crossover of the Miller-compensated loop (the pair's gm over 1.35 pF) had reached the pole that the pass device makes on the hold capacitor, which the power budget keeps near 20 kHz. Halving the tail to 5 nA halved the crossover. The loop now settles within about 10 periods, and regulator_step shows 3 % overshoot at tt.
+
+## jt_converter: converter_charge misread the drift at the cap corners
+
+With a fixed preload of 136 fF times Vref f, converter_charge gave q_drift_pct of 0.48 % at ss_cold and 0.39 % at ff_hot, against 0.02 % at tt. The MIM unit is 11 % larger or smaller there, so the preload started the regulator 11 % away from its final current, and the 40 us window still held part of that settling, differently at each frequency and temperature. The bench now measures C1 in a 1 us run first and scales the preload with it. The drift is then 0.033 % at ss_cold and 0.030 % at ff_hot.
