@@ -16,12 +16,12 @@ xb4 IBIAS IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.5
 xb5 NBIAS IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * tail mirror, 5 nA
-* A 10 nA tail put the crossover at the pass device's pole on the hold capacitor, and X rang for 30 periods.
+* A 10 nA tail put the crossover at the pass device's pole on the hold capacitor, and X rang for more than 30 periods.
 xt1 NBIAS NBIAS VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xt2 TAIL NBIAS VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * amplifier
-* wide nfet pair in weak inversion leaves the tail 0.2 V at ss, 0 C; X on the diode side
+* wide nfet pair in weak inversion leaves the tail 0.18 V on ss_cold (regulator_step); X on the diode side
 xi1 D X TAIL VSSA sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xi2 G VREF TAIL VSSA sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * long loads for gain
@@ -34,14 +34,15 @@ xmiller G X sky130_fd_pr__cap_mim_m3_1 w=26 l=26
 
 * pass device and output copy
 * A pfet pass device is used because an nfet follower under a pfet diode has no drain voltage left:
-* a pfet diode of this unit takes 1.03 V at 13.5 nA on ss at 0 C, which leaves 0.59 V at 1.62 V, below X.
+* these units take 1.01 V on ss_cold (regulator_step), so a diode of them would hold the follower's
+* drain at 0.61 V, level with X.
 * two units a side in moderate inversion, kept small because their gates load G
 xp1 NPASS G VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xp2 NPASS G VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xq1 NCOPY G VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xq2 NCOPY G VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* Cascode gates sit on VSSA and need no bias: at 27 nA the sources sit near 1.0 V, which leaves
-* 0.55 V across the units on ss at 0 C and 1.62 V and 0.29 V across the cascode on ff at 70 C.
+* Cascode gates sit on VSSA and need no bias. At the operating point of regulator_step (schematic)
+* the units keep 0.56 V and the cascode 0.46 V on ss_cold, and the cascode 0.37 V on ff_hot.
 xpc X VSSA NPASS VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xqc IOUT VSSA NCOPY VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
