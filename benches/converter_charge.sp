@@ -55,6 +55,7 @@ foreach t 0 30 70
   let qunit = -iramp / 0.6e6 * 0.6
 
   * settle for 20 to 25 periods, then average the whole periods up to 100 us
+  * q counts the wire and the switch junctions on C1TOP too, so it sits about 5 % above 1.
   meas tran i034 avg i(v.xf034.vammeter) from=58.8235u to=100u
   meas tran i037 avg i(v.xf037.vammeter) from=59.4595u to=100u
   meas tran i042 avg i(v.xf042.vammeter) from=59.5238u to=100u
@@ -69,6 +70,7 @@ foreach t 0 30 70
   let dip[k + 1] = dip037
   let dip[k + 2] = dip042
 
+  * idd_na includes the 20 nA that jt_ptat sinks through the IBIAS diode
   if $t = 30
     meas tran isupply avg i(v.xf037.vsupply) from=59.4595u to=100u
     let idd_na[0] = -isupply * 1e9
