@@ -1,0 +1,93 @@
+.subckt jt_ptat vdda vssa phi1r phi2r iptat ibias c1top
+
+* pair, 1:5 as 2:10 units
+* Common-substrate nfet_01v8 pair: the 5x device's source sits on the resistor node r. Units of
+* W 20 L 9.5 (190 um^2) hold the pair's offset sigma near 0.19 mV and keep one unit near an
+* inversion coefficient of 0.01 at 20 nA.
+* ptat_vr at tt, schematic: V_R = 1.165 U_T ln 5 at 30 C, V_R/T +0.44 % at 0 C and -0.37 % at
+* 70 C against 30 C, so this first cut misses both flatness rows.
+xm1a d1 a vssa vssa sky130_fd_pr__nfet_01v8 w=20 l=9.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm1b d1 a vssa vssa sky130_fd_pr__nfet_01v8 w=20 l=9.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm2a d2 a r vssa sky130_fd_pr__nfet_01v8 w=20 l=9.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm2b d2 a r vssa sky130_fd_pr__nfet_01v8 w=20 l=9.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm2c d2 a r vssa sky130_fd_pr__nfet_01v8 w=20 l=9.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm2d d2 a r vssa sky130_fd_pr__nfet_01v8 w=20 l=9.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm2e d2 a r vssa sky130_fd_pr__nfet_01v8 w=20 l=9.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm2f d2 a r vssa sky130_fd_pr__nfet_01v8 w=20 l=9.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm2g d2 a r vssa sky130_fd_pr__nfet_01v8 w=20 l=9.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm2h d2 a r vssa sky130_fd_pr__nfet_01v8 w=20 l=9.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm2i d2 a r vssa sky130_fd_pr__nfet_01v8 w=20 l=9.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm2j d2 a r vssa sky130_fd_pr__nfet_01v8 w=20 l=9.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* pair cascodes, wide so that their gate-source drop sits well below vcn
+xn3 a vcn d1 vssa sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xn4 b vcn d2 vssa sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* pfet mirror, 2:2 units of W 2 L 20, moderate inversion at 20 nA
+xp1a e1 b vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp1b e1 b vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp2a e2 b vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp2b e2 b vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* mirror cascodes, wide for a low source-gate drop under vcp
+xp3 a vcp e1 vdda sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xp4 b vcp e2 vdda sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* nfet cascode bias, a quarter of the core current
+* A diode of low W/L sets vcn one weak-inversion drop above the cascodes' own, so the pair's
+* drains sit near 6 U_T and follow temperature as the pair's gate does.
+xpbn fn b vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpbnc vcn vcp fn vdda sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xnbn vcn vcn vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* pfet cascode bias, a quarter of the core current
+xnbp fp a vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=9.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xnbpc vcp vcn fp vssa sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xpbp vcp vcp vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* output copies, 2 units each as m1, drains held at d1 by the cascodes
+xc1a f1 a vssa vssa sky130_fd_pr__nfet_01v8 w=20 l=9.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xc1b f1 a vssa vssa sky130_fd_pr__nfet_01v8 w=20 l=9.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xc1c iptat vcn f1 vssa sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xc2a f2 a vssa vssa sky130_fd_pr__nfet_01v8 w=20 l=9.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xc2b f2 a vssa vssa sky130_fd_pr__nfet_01v8 w=20 l=9.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xc2c ibias vcn f2 vssa sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* start-up
+* The supply ramp couples x high through the MIM. mst pulls b down into a, and msc pulls vcp
+* down into vcn, because each cascode bias needs the core's current to come up. Once a is up,
+* msd holds x at vssa, so the branch draws no current and injects nothing in operation.
+xcst x vdda sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xmst b x a vssa sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsc vcp x vcn vssa sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsd x a vssa vssa sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* c2 switches, equal so that their charge injection cancels
+xs1 r phi1r c2top vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xs2 c2top phi2r vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* hold capacitor on r, eight times c2
+xch r vssa sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+
+* mim array, c1 in the centre, c2 on its four sides, dummies at the corners and in the ring
+xc1 c1top vssa sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
+xc2n c2top vssa sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
+xc2e c2top vssa sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
+xc2s c2top vssa sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
+xc2w c2top vssa sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
+xdm1 vssa vssa sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
+xdm2 vssa vssa sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
+xdm3 vssa vssa sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
+xdm4 vssa vssa sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
+
+* wire loads
+cwa a vssa 5f
+cwb b vssa 5f
+cwr r vssa 5f
+cwc2 c2top vssa 5f
+cwc1 c1top vssa 3f
+cwcn vcn vssa 3f
+cwcp vcp vssa 3f
+cwx x vssa 2f
+
+.ends jt_ptat
