@@ -13,3 +13,9 @@ The first cut biased the amplifier with 10 nA. X and the output current then ran
 ## jt_converter: converter_charge misread the drift at the cap corners
 
 With a fixed preload of 136 fF times Vref f, converter_charge gave q_drift_pct of 0.48 % at ss_cold and 0.39 % at ff_hot, against 0.02 % at tt. The MIM unit is 11 % larger or smaller there, so the preload started the regulator 11 % away from its final current, and the 40 us window still held part of that settling, differently at each frequency and temperature. The bench now measures C1 in a 1 us run first and scales the preload with it. The drift is then 0.033 % at ss_cold and 0.030 % at ff_hot.
+
+## jt_vco: starved inverter chain after the ring
+The first restoring stage was a Schmitt latch followed by starved inverters and a plain output inverter, every stage starved at a few unit currents. Its edges stayed slow all along the chain (about 1 us at the latch, 160 ns before the output inverter), so the plain output inverter drew crowbar current and the cell took 140 nA at 0.22 MHz, above the whole budget. The stage was replaced by two drivers that are each starved on one side only, so that the output pfet and nfet are switched at different ring-node levels and never conduct together; the cell then took about 70 nA at 0.36 MHz.
+
+## jt_vco: ring held at its balanced operating point
+The first vco_curve runs started from the DC operating point and the ring stayed at it (all three nodes near 1.28 V) for the whole transient at some VCTRL values, because the balanced state is an exact solution that a noiseless transient never leaves. The bench now releases one ring node from 0 V with .ic, and every deck that starts jt_vco from an operating point must do the same.
