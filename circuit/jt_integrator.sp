@@ -1,0 +1,54 @@
+.subckt jt_integrator VDDA VSSA IPTAT IOUT VCTRL
+
+* k = (1/4) / (1/5) = 5/4, four pfet units against one and five nfet units against one
+* Every unit is cascoded, with the cascode gates biased from two quarter-scale copies of
+* I_PTAT, so the ratio follows neither VCTRL nor VDDA and no bias waits for the loop to run.
+
+* pfet diode, four units, I_PTAT in all
+xpd1 pi1 IPTAT VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 40 um2 a unit, 0.93 mV sigma
+xpc1 IPTAT pcb pi1 VDDA sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide, so its Vsg sits 0.2 V under the bias diode's
+xpd2 pi2 IPTAT VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpc2 IPTAT pcb pi2 VDDA sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpd3 pi3 IPTAT VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpc3 IPTAT pcb pi3 VDDA sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpd4 pi4 IPTAT VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpc4 IPTAT pcb pi4 VDDA sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* pfet copy, one unit, sources I_PTAT/4 into VCTRL
+xpo po IPTAT VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpoc VCTRL pcb po VDDA sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* nfet diode, five units, I_OUT in all
+xnd1 ni1 IOUT VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 20 um2 a unit, 0.75 mV sigma
+xnc1 IOUT ncb ni1 VSSA sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide, so its Vgs sits 0.2 V under the bias diode's
+xnd2 ni2 IOUT VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnc2 IOUT ncb ni2 VSSA sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnd3 ni3 IOUT VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnc3 IOUT ncb ni3 VSSA sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnd4 ni4 IOUT VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnc4 IOUT ncb ni4 VSSA sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnd5 ni5 IOUT VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnc5 IOUT ncb ni5 VSSA sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* nfet copy, one unit, sinks I_OUT/5 from VCTRL
+xno no IOUT VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnoc VCTRL ncb no VSSA sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* cascode bias from two more pfet units
+xbp1 ncb IPTAT VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, I_PTAT/4
+xbn1 ncb ncb VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ narrow and long: Vgs well above the cascode's
+xbp2 nbr IPTAT VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, I_PTAT/4
+xbn2 nbr nbr VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ same as xbn1
+xbn3 pcb nbr VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ copies I_PTAT/4 into the pfet bias diode
+xbp3 pcb pcb VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ narrow and long: Vsg well above the cascode's
+
+* loop capacitor
+xcint VCTRL VSSA sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5 $ 1.2 pF, a near 0.3 at 0 C with the planned ring gain
+
+* wire loads
+cw1 IPTAT VSSA 3f
+cw2 IOUT VSSA 3f
+cw3 VCTRL VSSA 2f
+cw4 pcb VSSA 1f
+cw5 ncb VSSA 1f
+.ends

@@ -19,3 +19,7 @@ The first restoring stage was a Schmitt latch followed by starved inverters and 
 
 ## jt_vco: ring held at its balanced operating point
 The first vco_curve runs started from the DC operating point and the ring stayed at it (all three nodes near 1.28 V) for the whole transient at some VCTRL values, because the balanced state is an exact solution that a noiseless transient never leaves. The bench now releases one ring node from 0 V with .ic, and every deck that starts jt_vco from an operating point must do the same.
+
+## jt_integrator: self-cascoded units let k follow VCTRL
+
+The first cut built each unit as a long device under a short device on the same gate, which needs no bias branch. The long device then runs in triode and the pair gains little output resistance, so k moved by -1.2 %/V of VCTRL and by ±0.16 % between the supply ends (integrator bench at tt, schematic), which is half the supply budget of the whole loop. The cascodes now have their own gates, biased from two quarter-scale copies of I_PTAT through narrow long diodes, which gives -0.22 %/V and ±0.01 %. The bias comes from I_PTAT and not from I_OUT, because the converter's current is zero until the ring runs, and a bias taken from it would hold VCTRL at zero.
