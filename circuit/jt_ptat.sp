@@ -4,8 +4,11 @@
 * Common-substrate nfet_01v8 pair: the 5x device's source sits on the resistor node r. Units of
 * W 20 L 9.5 (190 um^2) hold the pair's offset sigma near 0.19 mV and keep one unit near an
 * inversion coefficient of 0.01 at 20 nA.
-* ptat_vr at tt, schematic: V_R = 1.165 U_T ln 5 at 30 C, V_R/T +0.44 % at 0 C and -0.37 % at
-* 70 C against 30 C, so this first cut misses both flatness rows.
+* The pair alone leaves V_R/T falling about 0.4 % from 30 to 70 C at any unit size (ptat_vr at tt,
+* schematic: +0.44 % at 0 C, -0.37 % at 70 C). m2x, one short device beside the 5x units, carries
+* a few percent of their current with a steeper threshold drift, so its share rises with
+* temperature and lifts V_R/T. With it, ptat_vr at tt, schematic: V_R = 1.198 U_T ln 5 at 30 C
+* (50.4 mV), V_R/T +0.087 % at 0 C and +0.072 % at 70 C.
 xm1a d1 a vssa vssa sky130_fd_pr__nfet_01v8 w=20 l=9.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xm1b d1 a vssa vssa sky130_fd_pr__nfet_01v8 w=20 l=9.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xm2a d2 a r vssa sky130_fd_pr__nfet_01v8 w=20 l=9.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -18,6 +21,8 @@ xm2g d2 a r vssa sky130_fd_pr__nfet_01v8 w=20 l=9.5 ad=5.8 as=5.8 pd=40.58 ps=40
 xm2h d2 a r vssa sky130_fd_pr__nfet_01v8 w=20 l=9.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xm2i d2 a r vssa sky130_fd_pr__nfet_01v8 w=20 l=9.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xm2j d2 a r vssa sky130_fd_pr__nfet_01v8 w=20 l=9.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* compensation device, its width sets the V_R/T slope
+xm2x d2 a r vssa sky130_fd_pr__nfet_01v8 w=4.4 l=2 ad=1.276 as=1.276 pd=9.38 ps=9.38
 
 * pair cascodes, wide so that their gate-source drop sits well below vcn
 xn3 a vcn d1 vssa sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58

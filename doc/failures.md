@@ -23,3 +23,11 @@ The first vco_curve runs started from the DC operating point and the ring stayed
 ## jt_integrator: self-cascoded units let k follow VCTRL
 
 The first cut built each unit as a long device under a short device on the same gate, which needs no bias branch. The long device then runs in triode and the pair gains little output resistance, so k moved by -1.2 %/V of VCTRL and by ±0.16 % between the supply ends (integrator bench at tt, schematic), which is half the supply budget of the whole loop. The cascodes now have their own gates, biased from two quarter-scale copies of I_PTAT through narrow long diodes, which gives -0.22 %/V and ±0.01 %. The bias comes from I_PTAT and not from I_OUT, because the converter's current is zero until the ring runs, and a bias taken from it would hold VCTRL at zero.
+
+## jt_ptat: V_R/T of the plain pair falls with temperature
+
+The first cut used the common-substrate nfet_01v8 pair with units of W 20 L 9.5, near an inversion coefficient of 0.01. The ptat_vr bench at tt (schematic) gave V_R = 1.165 U_T ln 5 at 30 C, and V_R/T +0.44 % at 0 C and -0.37 % at 70 C against 30 C, four times the flatness rows. A DC screen of the pair alone with forced PTAT currents then held the slope near -0.4 % from 30 to 70 C for every unit size tried, from W/L 0.02 to 190 and L from 0.5 to 20 um, including the narrow bin whose KT2 is near zero (-0.64 % at 70 C in the transient with W 0.5 fingers at L 20), and a higher inversion coefficient (units of three W 4.5 L 14 devices in series, about 20 times the first) moved it only to +0.60 % and -0.27 %. Raising the pair's drains from 0.175 V to 0.4 V gained less than 0.1 %. The pfet_01v8 pair in separate wells gave V_R = 2.25 U_T ln 5 and -3.8 % at 70 C in the same screen, and it would put the resistor node near VDDA, away from the VSSA-referred C2 switches. The fix keeps the nfet pair and adds one short device (W 4.4 L 2) beside the 5x units. Its threshold falls faster with temperature than that of the long units, so its share of the 5x current, and with it V_R/T, rises with temperature. ptat_vr at tt then gave +0.087 % at 0 C and +0.072 % at 70 C. The residual is a bow, both ends above 30 C, because the share grows exponentially while the pair's slope is nearly linear.
+
+## jt_ptat: start-up kick and cascode biases
+
+The first start-up device only pulled the pfet mirror's gate into the pair's gate. Both cascode biases are derived from the core current, so with the core off the cascodes were off too and the operating point stayed at zero current. A second start-up device on the same coupled node now pulls vcp down into vcn. The kick also overshot to three times the final current, and because the core settles with a time constant near 20 us (the gate capacitance of 16 pair-sized units at 25 nA), the overshoot alone took the start-up past 110 us. A stronger discharge device on the coupled node ends the kick earlier, so the core approaches from below.
