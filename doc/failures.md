@@ -31,3 +31,6 @@ The first cut used the common-substrate nfet_01v8 pair with units of W 20 L 9.5,
 ## jt_ptat: start-up kick and cascode biases
 
 The first start-up device only pulled the pfet mirror's gate into the pair's gate. Both cascode biases are derived from the core current, so with the core off the cascodes were off too and the operating point stayed at zero current. A second start-up device on the same coupled node now pulls vcp down into vcn. The kick also overshot to three times the final current, and because the core settles with a time constant near 20 us (the gate capacitance of 16 pair-sized units at 25 nA), the overshoot alone took the start-up past 110 us. A stronger discharge device on the coupled node ends the kick earlier, so the core approaches from below.
+
+## jt_vco: restoring thresholds swapped at high ring current
+The first cut starved each of the restoring stage's two drivers with a copy of the control current. Its upper threshold sits one pfet gate drop below VDDA and its lower one an nfet gate drop above VSSA, both at that current, so once the control current reached strong inversion (VCTRL 0.55 V at ss_cold, 0.6 V at tt) the two drops added up to more than the supply, both output devices stayed off and CLKOUT stuck. In the loop this is a latch-up, because a stopped ring draws no C1 packets and the integrator drives VCTRL further up. The drivers now take one unit of a fixed reference current from a beta multiplier inside the cell, so their thresholds no longer move with VCTRL, and the same reference caps the control current at four units, which bounds the top frequency.
