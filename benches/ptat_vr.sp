@@ -44,7 +44,7 @@ foreach temperature 0 30 70
   tran 2n 300u
 
   * averages over the last 50 periods, and over each half of them
-  linearize v(xdut.r) i(viptat) i(vcell)
+  linearize v(xdut.r) i(viptat) i(vcell) i(vibias)
   let resistor = v(xdut.r)
   let average = mean(resistor[125000, 149999])
   set vr_$temperature = "$&average"
@@ -56,6 +56,8 @@ foreach temperature 0 30 70
   set iptat_$temperature = "$&average"
   let average = mean(i(vcell)[125000, 149999])
   set supply_$temperature = "$&average"
+  let average = mean(i(vibias)[125000, 149999])
+  set ibias_$temperature = "$&average"
 end
 
 * supply ends at 30 C
@@ -96,5 +98,6 @@ print vr_low_pct vr_high_pct
 echo "V_R over each half of the window at 0, 30, 70 C (V): $first_0 $second_0, $first_30 $second_30, $first_70 $second_70"
 echo "V_R at 30 C and 1.62, 1.8, 1.98 V (V): $vr_supply"
 echo "cell supply current at 0, 30, 70 C (A): $supply_0 $supply_30 $supply_70"
+echo "IBIAS copy current at 0, 30, 70 C (A): $ibias_0 $ibias_30 $ibias_70"
 .endc
 .end

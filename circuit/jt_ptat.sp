@@ -8,7 +8,7 @@
 * schematic: +0.44 % at 0 C, -0.37 % at 70 C). m2x, one short device beside the 5x units, carries
 * a few percent of their current with a steeper threshold drift, so its share rises with
 * temperature and lifts V_R/T. With it, ptat_vr at tt, schematic: V_R = 1.198 U_T ln 5 at 30 C
-* (50.4 mV), V_R/T +0.087 % at 0 C and +0.072 % at 70 C.
+* (50.3 mV), V_R/T +0.080 % at 0 C and +0.077 % at 70 C.
 xm1a d1 a vssa vssa sky130_fd_pr__nfet_01v8 w=20 l=9.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xm1b d1 a vssa vssa sky130_fd_pr__nfet_01v8 w=20 l=9.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xm2a d2 a r vssa sky130_fd_pr__nfet_01v8 w=20 l=9.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -28,7 +28,8 @@ xm2x d2 a r vssa sky130_fd_pr__nfet_01v8 w=4.4 l=2 ad=1.276 as=1.276 pd=9.38 ps=
 xn3 a vcn d1 vssa sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xn4 b vcn d2 vssa sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* pfet mirror, 2:2 units of W 2 L 20, moderate inversion at 20 nA
+* pfet mirror, 2:2 units of W 2 L 20, moderate inversion at 20 nA for a smaller offset, with
+* abs(Vgs) near 1.07 V at ss, 0 C
 xp1a e1 b vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xp1b e1 b vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xp2a e2 b vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -45,18 +46,24 @@ xpbn fn b vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=
 xpbnc vcn vcp fn vdda sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xnbn vcn vcn vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* pfet cascode bias, a quarter of the core current
-xnbp fp a vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=9.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* pfet cascode bias, a quarter of the core current, mirrored from vcn to keep it off a
+xnbp fp vcn vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xnbpc vcp vcn fp vssa sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xpbp vcp vcp vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* output copies, 2 units each as m1, drains held at d1 by the cascodes
+* iptat copy, 2 units as m1, drain held at d1 by its cascode
 xc1a f1 a vssa vssa sky130_fd_pr__nfet_01v8 w=20 l=9.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xc1b f1 a vssa vssa sky130_fd_pr__nfet_01v8 w=20 l=9.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xc1c iptat vcn f1 vssa sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xc2a f2 a vssa vssa sky130_fd_pr__nfet_01v8 w=20 l=9.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xc2b f2 a vssa vssa sky130_fd_pr__nfet_01v8 w=20 l=9.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xc2c ibias vcn f2 vssa sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* ibias copy, 4 units as xnbn under a cascode on the same gate
+* The gate capacitance on a sets the core's settling time, so the bias copy, whose ratio the
+* loop does not use, hangs on vcn instead.
+xc2a f2 vcn vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xc2b f2 vcn vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xc2c f2 vcn vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xc2d f2 vcn vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xc2e ibias vcn f2 vssa sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * start-up
 * The supply ramp couples x high through the MIM. mst pulls b down into a, and msc pulls vcp
@@ -71,10 +78,13 @@ xmsd x a vssa vssa sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=
 xs1 r phi1r c2top vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xs2 c2top phi2r vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* hold capacitor on r, eight times c2
-xch r vssa sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+* hold capacitor on r, twelve times c2
+* Each c2 packet dips r by 8 %. A smaller capacitor lets r overshoot during the start-up kick and
+* stretches ptat_startup at 0 C past 100 us (2 pF: 101 us, 6 pF: 63 us, at tt).
+xch r vssa sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7
 
-* mim array, c1 in the centre, c2 on its four sides, dummies at the corners and in the ring
+* mim array of 5 x 5 units: c1 in the centre, c2 on its four sides, dummies at the corners and
+* in the outer ring
 xc1 c1top vssa sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
 xc2n c2top vssa sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
 xc2e c2top vssa sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
@@ -84,6 +94,22 @@ xdm1 vssa vssa sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
 xdm2 vssa vssa sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
 xdm3 vssa vssa sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
 xdm4 vssa vssa sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
+xdm5 vssa vssa sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
+xdm6 vssa vssa sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
+xdm7 vssa vssa sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
+xdm8 vssa vssa sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
+xdm9 vssa vssa sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
+xdm10 vssa vssa sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
+xdm11 vssa vssa sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
+xdm12 vssa vssa sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
+xdm13 vssa vssa sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
+xdm14 vssa vssa sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
+xdm15 vssa vssa sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
+xdm16 vssa vssa sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
+xdm17 vssa vssa sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
+xdm18 vssa vssa sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
+xdm19 vssa vssa sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
+xdm20 vssa vssa sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
 
 * wire loads
 cwa a vssa 5f
