@@ -1,6 +1,8 @@
 .subckt jt_integrator VDDA VSSA IPTAT IOUT VCTRL
 
-* k = (1/4) / (1/5) = 5/4, four pfet units against one and five nfet units against one
+* k = (1/4) / (2/9) = 9/8, four pfet units against one and nine nfet units against two. With
+* V_R = 50.3 mV (ptat_vr at tt) and C1 5 % above its drawn value from the switches and wire
+* (converter_charge at tt), 9/8 puts f_PTAT near 0.36 MHz at 30 C.
 * Every unit is cascoded, with the cascode gates biased from two quarter-scale copies of
 * I_PTAT, so the ratio follows neither VCTRL nor VDDA and no bias waits for the loop to run.
 
@@ -18,7 +20,7 @@ xpc4 IPTAT pcb pi4 VDDA sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58
 xpo po IPTAT VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpoc VCTRL pcb po VDDA sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* nfet diode, five units, I_OUT in all
+* nfet diode, nine units, I_OUT in all
 xnd1 ni1 IOUT VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 20 um2 a unit, 0.75 mV sigma
 xnc1 IOUT ncb ni1 VSSA sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide, so its Vgs sits 0.2 V under the bias diode's
 xnd2 ni2 IOUT VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -29,10 +31,20 @@ xnd4 ni4 IOUT VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58
 xnc4 IOUT ncb ni4 VSSA sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnd5 ni5 IOUT VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnc5 IOUT ncb ni5 VSSA sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnd6 ni6 IOUT VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnc6 IOUT ncb ni6 VSSA sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnd7 ni7 IOUT VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnc7 IOUT ncb ni7 VSSA sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnd8 ni8 IOUT VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnc8 IOUT ncb ni8 VSSA sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnd9 ni9 IOUT VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnc9 IOUT ncb ni9 VSSA sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* nfet copy, one unit, sinks I_OUT/5 from VCTRL
-xno no IOUT VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnoc VCTRL ncb no VSSA sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* nfet copy, two units, sinks 2 I_OUT/9 from VCTRL
+xno1 no1 IOUT VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnoc1 VCTRL ncb no1 VSSA sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xno2 no2 IOUT VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnoc2 VCTRL ncb no2 VSSA sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * cascode bias from two more pfet units
 xbp1 ncb IPTAT VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, I_PTAT/4
