@@ -5,8 +5,8 @@ BOLTZMANN_OVER_Q = 8.617333262e-5
 F_REF = 1e6
 V_REF = 0.6
 CAP_RATIO = 4.0
-K_RATIO = 4 / 3
-VR_OVER_IDEAL = 1.10
+K_RATIO = 9 / 8
+VR_OVER_IDEAL = 1.20
 
 
 def thermal_voltage(celsius):

@@ -1,7 +1,7 @@
 # jewel-therm
 
 jewel-therm is a temperature-sensor macro for a wearable skin-patch SoC on SKY130. It is a
-frequency-locked loop whose output f_PTAT, near 0.37 MHz at 30 C, is proportional to absolute
+frequency-locked loop whose output f_PTAT, near 0.36 MHz at 30 C, is proportional to absolute
 temperature. A window counter reads f_PTAT against the 1 MHz reference clock, and a gain word
 written once at 30 C scales the count to kelvin.
 
