@@ -60,6 +60,12 @@ let n = 0
 foreach point vdda v0p700 v0p560 v0p520 v0p480 v0p440 v0p300
 let vnow = vgrid[n]
 alter vc dc = $&vnow
+let fv[n] = 0
+let running = 1
+if n ge 1
+let running = fv[n-1] gt 0
+end
+if running
 let tstop = 8u
 if n ge 2
 let slope = 15
@@ -74,12 +80,6 @@ let slope = 45
 end
 let tstop = 1u + 4e-6 / (fv[n-1] * exp(-slope * (vgrid[n-1] - vnow)))
 end
-let fv[n] = 0
-let running = 1
-if n ge 1
-let running = fv[n-1] gt 0
-end
-if running
 let tstep = tstop / 500
 tran $&tstep $&tstop
 

@@ -34,3 +34,6 @@ The first start-up device only pulled the pfet mirror's gate into the pair's gat
 
 ## jt_vco: restoring thresholds swapped at high ring current
 The first cut starved each of the restoring stage's two drivers with a copy of the control current. Its upper threshold sits one pfet gate drop below VDDA and its lower one an nfet gate drop above VSSA, both at that current, so once the control current reached strong inversion (VCTRL 0.55 V at ss_cold, 0.6 V at tt) the two drops added up to more than the supply, both output devices stayed off and CLKOUT stuck. In the loop this is a latch-up, because a stopped ring draws no C1 packets and the integrator drives VCTRL further up. The drivers now take one unit of a fixed reference current from a beta multiplier inside the cell, so their thresholds no longer move with VCTRL, and the same reference caps the control current at four units, which bounds the top frequency.
+
+## jt_vco: ring stalls at the top current on ss at 0 C
+With the ceiling in place, vco_curve at ss_cold showed the ring dying out to its balanced state (all nodes near 0.86 V) at 0 C and 30 C once the control current reached about 16 nA, while it ran at 70 C and at tt. The switches were W 0.42 L 0.15 nfets and W 1 L 0.15 pfets, and at 1.62 V and 0 C the short narrow nfet switch left too little loop gain at the balanced state. Switches of L 0.5 keep the ring running at every point of every corner, but they add node capacitance, so the same four-unit ceiling now gives a top of only 0.54 MHz at 70 C on tt and 0.47 MHz on ss_cold, close to the lock frequency. A five-unit ceiling stalled the L 0.5 ring again on ss at 0 C, so the ring's headroom at the top current is still open.
