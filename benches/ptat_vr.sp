@@ -26,6 +26,7 @@ xswitch c1top 0 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4
 * gate and the resistor node at estimates. The transient then settles for 250 periods.
 .param gate_start=0.377 node_start=0.0528
 .ic v(xdut.a)={gate_start} v(xdut.r)={node_start}
+.nodeset v(xdut.vcn)=0.58 v(xdut.vcp)={vdd - 0.95} v(xdut.b)={vdd - 1.0} v(xdut.x)=0
 
 .option method=gear reltol=1e-4
 .save v(xdut.r) i(viptat) i(vcell) i(vibias)

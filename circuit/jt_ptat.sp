@@ -7,8 +7,10 @@
 * The pair alone leaves V_R/T falling about 0.4 % from 30 to 70 C at any unit size (ptat_vr at tt,
 * schematic: +0.44 % at 0 C, -0.37 % at 70 C). m2x, one short device beside the 5x units, carries
 * a few percent of their current with a steeper threshold drift, so its share rises with
-* temperature and lifts V_R/T. With it, ptat_vr at tt, schematic: V_R = 1.198 U_T ln 5 at 30 C
-* (50.3 mV), V_R/T +0.080 % at 0 C and +0.077 % at 70 C.
+* temperature and lifts V_R/T. With it, ptat_vr, schematic: V_R = 1.188 U_T ln 5 at 30 C, tt
+* (49.9 mV), and V_R/T against 30 C of +0.075 % at 0 C and +0.083 % at 70 C at tt, +0.120 % and
+* +0.046 % at ss_cold, +0.017 % and +0.134 % at ff_hot. The residual is a bow that the process
+* corners tilt.
 xm1a d1 a vssa vssa sky130_fd_pr__nfet_01v8 w=20 l=9.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xm1b d1 a vssa vssa sky130_fd_pr__nfet_01v8 w=20 l=9.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xm2a d2 a r vssa sky130_fd_pr__nfet_01v8 w=20 l=9.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -22,7 +24,7 @@ xm2h d2 a r vssa sky130_fd_pr__nfet_01v8 w=20 l=9.5 ad=5.8 as=5.8 pd=40.58 ps=40
 xm2i d2 a r vssa sky130_fd_pr__nfet_01v8 w=20 l=9.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xm2j d2 a r vssa sky130_fd_pr__nfet_01v8 w=20 l=9.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * compensation device, its width sets the V_R/T slope
-xm2x d2 a r vssa sky130_fd_pr__nfet_01v8 w=4.4 l=2 ad=1.276 as=1.276 pd=9.38 ps=9.38
+xm2x d2 a r vssa sky130_fd_pr__nfet_01v8 w=3.9 l=2 ad=1.131 as=1.131 pd=8.38 ps=8.38
 
 * pair cascodes, wide so that their gate-source drop sits well below vcn
 xn3 a vcn d1 vssa sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -42,12 +44,14 @@ xp4 b vcp e2 vdda sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.
 * nfet cascode bias, a quarter of the core current
 * A diode of low W/L sets vcn one weak-inversion drop above the cascodes' own, so the pair's
 * drains sit near 6 U_T and follow temperature as the pair's gate does.
-xpbn fn b vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* two mirror units in series set the quarter, because a narrower unit does not scale with W
+xpbn1 fm b vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpbn2 fn b fm vdda sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpbnc vcn vcp fn vdda sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xnbn vcn vcn vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnbn vcn vcn vssa vssa sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
 * pfet cascode bias, a quarter of the core current, mirrored from vcn to keep it off a
-xnbp fp vcn vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnbp fp vcn vssa vssa sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xnbpc vcp vcn fp vssa sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xpbp vcp vcp vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -57,31 +61,34 @@ xc1b f1 a vssa vssa sky130_fd_pr__nfet_01v8 w=20 l=9.5 ad=5.8 as=5.8 pd=40.58 ps
 xc1c iptat vcn f1 vssa sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * ibias copy, 4 units as xnbn under a cascode on the same gate
+* W 0.6 keeps these long devices out of the narrowest bin, whose card fails at ss and 70 C.
 * The gate capacitance on a sets the core's settling time, so the bias copy, whose ratio the
 * loop does not use, hangs on vcn instead.
-xc2a f2 vcn vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xc2b f2 vcn vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xc2c f2 vcn vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xc2d f2 vcn vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xc2a f2 vcn vssa vssa sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xc2b f2 vcn vssa vssa sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xc2c f2 vcn vssa vssa sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xc2d f2 vcn vssa vssa sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xc2e ibias vcn f2 vssa sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * start-up
 * The supply ramp couples x high through the MIM. mst pulls b down into a, and msc pulls vcp
 * down into vcn, because each cascode bias needs the core's current to come up. Once a is up,
-* msd holds x at vssa, so the branch draws no current and injects nothing in operation.
+* msd holds x at vssa, so the branch draws no current and injects nothing in operation. mst and
+* msd are sized so that the kick ends near the final current at every corner: a stronger msd
+* leaves ss at 0 C rising slowly from below, a weaker one lets ff at 70 C overshoot.
 xcst x vdda sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xmst b x a vssa sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmst b x a vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsc vcp x vcn vssa sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmsd x a vssa vssa sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmsd x a vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * c2 switches, equal so that their charge injection cancels
 xs1 r phi1r c2top vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xs2 c2top phi2r vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* hold capacitor on r, twelve times c2
-* Each c2 packet dips r by 8 %. A smaller capacitor lets r overshoot during the start-up kick and
-* stretches ptat_startup at 0 C past 100 us (2 pF: 101 us, 6 pF: 63 us, at tt).
-xch r vssa sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7
+* hold capacitor on r, sixteen times c2
+* Each c2 packet dips r by 6 %. A smaller capacitor lets r overshoot during the start-up kick and
+* stretches the start-up (at tt and 0 C, 2 pF: 101 us; at ff_hot and 70 C, 6 pF: 90 us, 8 pF: 83 us).
+xch r vssa sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
 
 * mim array of 5 x 5 units: c1 in the centre, c2 on its four sides, dummies at the corners and
 * in the outer ring
