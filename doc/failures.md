@@ -37,3 +37,15 @@ The first cut starved each of the restoring stage's two drivers with a copy of t
 
 ## jt_vco: ring stalls at the top current on ss at 0 C
 With the ceiling in place, vco_curve at ss_cold showed the ring dying out to its balanced state (all nodes near 0.86 V) at 0 C and 30 C once the control current reached about 16 nA, while it ran at 70 C and at tt. The switches were W 0.42 L 0.15 nfets and W 1 L 0.15 pfets, and at 1.62 V and 0 C the short narrow nfet switch left too little loop gain at the balanced state. Switches of L 0.5 keep the ring running at every point of every corner, but they add node capacitance, so the same four-unit ceiling now gives a top of only 0.54 MHz at 70 C on tt and 0.47 MHz on ss_cold, close to the lock frequency. A five-unit ceiling stalled the L 0.5 ring again on ss at 0 C, so the ring's headroom at the top current is still open.
+
+## jt_ptat: flatness misses at the process corners
+
+With the compensation device sized at tt (W 3.9 L 2), ptat_vr gives V_R/T against 30 C of +0.075 % at 0 C and +0.083 % at 70 C at tt, but +0.120 % at 0 C on ss_cold and +0.134 % at 70 C on ff_hot (limits 0.11 % and 0.09 %). The compensation leaves a bow of about 0.16 %, both ends above 30 C, and the short device's share of the 5x current moves with the process, which tilts the bow by about 0.05 % each way. No single width meets both ends at every corner. Raising the pair's drains widens the bow in the DC screen, so the open remedies are a compensating element whose share grows linearly rather than exponentially with temperature, or a bow that the trim can take out.
+
+## jt_ptat: the narrowest long nfet bin fails at ss and 70 C
+
+The bias diodes and the IBIAS copy were first drawn with nfet_01v8 of W 0.42 L 20. At the ss corner and 70 C the kit's card for that bin gives no operating point, even for a single diode-connected device, and both benches stopped at their first time point. These devices now use W 0.6, one bin up.
+
+## jt_ptat: bias branches twice their intended current
+
+The nfet cascode bias was fed by a pfet of W 1 L 20 against mirror units of W 2 L 20, meant as a quarter of the core current. The ff_hot run showed about half, and the IBIAS copy, scaled from that branch, at 1.9 times I_PTAT, because the narrower pfet does not scale with its width. The quarter is now two mirror units in series, and IBIAS reads 1.07 times I_PTAT at tt.
