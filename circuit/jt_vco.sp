@@ -2,8 +2,8 @@
 
 * reference, a pfet beta multiplier
 * The 4x side runs from VDDA through the triode string, so I = n U_T ln 4 / R, with R near
-* 0.7 Mohm a device. The reference sets the top frequency and the restoring stage's current.
-* vco_curve at tt, schematic: 6.2 nA a branch, top 0.72 MHz at 0 C and 0.54 MHz at 70 C.
+* 0.7 Mohm a device, 6.2 nA a branch at tt. The reference sets the top frequency and the
+* restoring stage's current.
 xbp0 pg pg VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of the pair, weak inversion at 6 nA
 xbp1a ng pg rs VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ratio 4 as four units
 xbp1b ng pg rs VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -34,41 +34,66 @@ xsu0 pg sx VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1
 xsu1 sx VDDA VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off, its leakage beats xsu2's at ng = 0
 xsu2 sx ng VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of xbn0
 
-* control branch, capped at four reference units
+* control branch, capped at seven reference units
+* vco_curve, schematic: top 1.47, 1.32 and 1.13 MHz at 0, 30 and 70 C at tt, 1.42 to 1.08 MHz
+* at ss_cold and 1.51 to 1.20 MHz at ff_hot. Eight units put ff_hot near 2 MHz, six put tt
+* at 70 C below 1 MHz.
 xc0p bp bp VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit pfet of the ring
 xc0n bp VCTRL cs VSSA sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak inversion, so f is exponential in VCTRL
 xcla cs ng VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of xbn0, the ceiling
 xclb cs ng VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xclc cs ng VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcld cs ng VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcle cs ng VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xclf cs ng VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xclg cs ng VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xc1p bn bp VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of xc0p
 xc1n bn bn VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit nfet of the ring
 
 * ring
+* Five stages, because a stage of short switches at the balanced state has a gain of only a
+* few once the control current leaves weak inversion on ss at 0 C, which stalls three stages
+* (they need 2) but not five (they need 1.24). Short switches keep each node near 4.5 fF.
 xr1sp r1a bp VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of xc0p
-xr1p r1 r3 r1a VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ L 0.5: enough gain at the top current on ss at 0 C
-xr1n r1 r3 r1b VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xr1p r1 r5 r1a VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, least node capacitance
+xr1n r1 r5 r1b VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xr1sn r1b bn VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of xc1n
 xr2sp r2a bp VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xr2p r2 r1 r2a VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xr2n r2 r1 r2b VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xr2p r2 r1 r2a VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xr2n r2 r1 r2b VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xr2sn r2b bn VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xr3sp r3a bp VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xr3p r3 r2 r3a VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xr3n r3 r2 r3b VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xr3p r3 r2 r3a VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xr3n r3 r2 r3b VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xr3sn r3b bn VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xr4sp r4a bp VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xr4p r4 r3 r4a VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xr4n r4 r3 r4b VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xr4sn r4b bn VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xr5sp r5a bp VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xr5p r5 r4 r5a VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xr5n r5 r4 r5b VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xr5sn r5b bn VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * restoring stage
 * Each driver is starved on one side only, so it trips where its unstarved device falls below
 * the starving current: gp falls late and rises early, gn rises late and falls early. The
 * output devices therefore never conduct together, and the two thresholds give the hysteresis.
-* Both drivers take one reference unit, so the thresholds stay apart at any ring current.
-xgpp gp r3 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xgpn gp r3 gpb VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Both drivers take four reference units, so the thresholds stay apart at any ring current.
+* One unit slewed gp and gn too slowly above 0.8 MHz on ss at 0 C, and CLKOUT stopped short
+* of the rails.
+xgpp gp r5 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgpn gp r5 gpb VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xgpsa gpb ng VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of xbn0, limits the crowbar current
+xgpsb gpb ng VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgpsc gpb ng VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgpsd gpb ng VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xgnsa gna pg VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of xbp0, limits the crowbar current
-xgnp gn r3 gna VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xgnn gn r3 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgnsb gna pg VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xgnsc gna pg VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xgnsd gna pg VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xgnp gn r5 gna VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgnn gn r5 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xop CLKOUT gp VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives about 18 fF of pin, wire and jt_phases
 xon CLKOUT gn VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -83,12 +108,14 @@ xk2sn kc ng VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps
 * wire loads
 cw1 r1 VSSA 1.5f
 cw2 r2 VSSA 1.5f
-cw3 r3 VSSA 2f
-cw4 bp VSSA 2f
-cw5 bn VSSA 2f
-cw6 pg VSSA 2f
-cw7 ng VSSA 2f
-cw8 gp VSSA 1f
-cw9 gn VSSA 1f
-cw10 kb VSSA 0.5f
+cw3 r3 VSSA 1.5f
+cw4 r4 VSSA 1.5f
+cw5 r5 VSSA 1.5f
+cwbp bp VSSA 2f
+cwbn bn VSSA 2f
+cwpg pg VSSA 2f
+cwng ng VSSA 2f
+cwgp gp VSSA 1f
+cwgn gn VSSA 1f
+cwkb kb VSSA 0.5f
 .ends

@@ -49,3 +49,12 @@ The bias diodes and the IBIAS copy were first drawn with nfet_01v8 of W 0.42 L 2
 ## jt_ptat: bias branches twice their intended current
 
 The nfet cascode bias was fed by a pfet of W 1 L 20 against mirror units of W 2 L 20, meant as a quarter of the core current. The ff_hot run showed about half, and the IBIAS copy, scaled from that branch, at 1.9 times I_PTAT, because the narrower pfet does not scale with its width. The quarter is now two mirror units in series, and IBIAS reads 1.07 times I_PTAT at tt.
+
+## jt_vco: restoring stage too slow for a faster ring
+With a ceiling of eight units, vco_curve at ss_cold gave no frequency at 0 C with VCTRL at VDDA, although the ring nodes swung rail to rail near 0.85 MHz. Each driver of the restoring stage slewed gp or gn through one reference unit (about 5 nA on ss), which took about half a period, so CLKOUT stopped between the rails and never crossed mid-supply. Each driver now takes four reference units.
+
+## jt_vco: nfet-only starving through a VCTRL device in each stage
+A ring starved on its nfet side only, with its own VCTRL device and ceiling units under each switch, never settled into oscillation at tt. With VCTRL at VDDA the VCTRL device sits in triode, and its channel, about 35 fF, loads the node under the switch, so each falling edge shared charge into it and the nodes hung near 0.9 V. The ring went back to starving both sides from mirrored copies of one control branch.
+
+## jt_vco: three stages of short switches stall at the top current
+Three stages with L 0.15 switches stalled at ss_cold, 0 C, even with the four-unit ceiling, and three stages with L 0.3 switches and a wide pfet stalled there with eight units: the nodes settled at about 0.87 V, with the ring's current sources left 0.12 to 0.2 V of drain voltage. At the balanced state a stage's gain is about the intrinsic gain of its switches, which falls once the current leaves weak inversion, and three stages need a gain of 2. Five stages of minimum switches need only 1.24, and they also halve the node capacitance, so seven units give a top of 1.1 to 1.5 MHz at every corner and temperature.
