@@ -18,7 +18,7 @@ xc1 c1top 0 sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
 cwire c1top 0 6f
 vpreload preload 0 pwl(0 1 {period/2-gap-20n} 1 {period/2-gap-10n} 0)
 bpreload c1top 0 i = 0.6e-15 * (v(c1size) + 6.4) / period * v(preload)
-ibias ibias 0 20n
+ibias ibias 0 28n
 vammeter iout load 0
 xload load load 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdut vdda 0 vref phi1f phi2f c1top ibias iout jt_converter

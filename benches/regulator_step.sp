@@ -28,7 +28,7 @@ bpreload c1top 0 i = 0.6e-15 * (v(c1size) + 6.4) / period1 * v(preload)
 vramp ramp 0 pwl(0 0 1u 0.6)
 xc1copy ramp 0 sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
 vc1size c1size 0 125
-ibias ibias 0 20n
+ibias ibias 0 28n
 vammeter iout load 0
 xload load load 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdut vdda 0 vref phi1f phi2f c1top ibias iout jt_converter

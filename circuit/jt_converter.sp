@@ -8,11 +8,13 @@ xs2 C1TOP PHI2F VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 * hold capacitor, 31 C1: the packet dips X by 19.3 mV (converter_charge at tt, schematic)
 xhold X VSSA sky130_fd_pr__cap_mim_m3_1 w=44 l=44
 
-* bias mirror, 20 nA in, 5 nA out
+* bias mirror, 28 nA in (IBIAS at tt, 30 C), 4.7 nA out
 xb1 IBIAS IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xb2 IBIAS IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xb3 IBIAS IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xb4 IBIAS IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xb6 IBIAS IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xb7 IBIAS IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xb5 NBIAS IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * tail mirror, 5 nA
