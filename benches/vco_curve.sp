@@ -54,7 +54,7 @@ setplot const
 foreach celsius 0 30 70
 option temp=$celsius
 
-* VCTRL from the top down, each run long enough for four periods at the frequency
+* VCTRL from the top down, each run long enough for six periods at the frequency
 * extrapolated from the two points above it
 let n = 0
 foreach point vdda v0p700 v0p560 v0p520 v0p480 v0p440 v0p300
@@ -78,12 +78,14 @@ end
 if slope gt 45
 let slope = 45
 end
-let tstop = 1u + 4e-6 / (fv[n-1] * exp(-slope * (vgrid[n-1] - vnow)))
+let tstop = 1u + 6e-6 / (fv[n-1] * exp(-slope * (vgrid[n-1] - vnow)))
 end
 let tstep = tstop / 500
 tran $&tstep $&tstop
 
-* mean period over the rising edges of CLKOUT after the first
+* mean period over the rising edges of CLKOUT after the second
+* The first periods after the release from .ic run a few percent off, enough to fold the
+* curve near the ceiling, so they are left out.
 let x = v(k)
 let len = length(x)
 let a = x[1,len-1]
@@ -93,12 +95,14 @@ let tb = time[0,len-2]
 let rise = (a gt vmid) * (b le vmid)
 let tc = tb + (vmid - b) * (ta - tb) / (a - b + 1e-12)
 let count = mean(rise) * length(rise)
-if count ge 3
+if count ge 4
 let tfirst = vecmin(tc * rise + 1 * (1 - rise))
 let later = rise * (tc gt tfirst)
 let tsecond = vecmin(tc * later + 1 * (1 - later))
+let later = rise * (tc gt tsecond)
+let tthird = vecmin(tc * later + 1 * (1 - later))
 let tlast = vecmax(tc * rise)
-let fv[n] = (count - 2) / (tlast - tsecond) / 1e6
+let fv[n] = (count - 3) / (tlast - tthird) / 1e6
 end
 end
 let fnow = fv[n]

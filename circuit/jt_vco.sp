@@ -35,9 +35,9 @@ xsu1 sx VDDA VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 xsu2 sx ng VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of xbn0
 
 * control branch, capped at seven reference units
-* vco_curve, schematic: top 1.47, 1.32 and 1.13 MHz at 0, 30 and 70 C at tt, 1.42 to 1.08 MHz
-* at ss_cold and 1.51 to 1.20 MHz at ff_hot. Eight units put ff_hot near 2 MHz, six put tt
-* at 70 C below 1 MHz.
+* vco_curve, schematic: top 1.45, 1.30 and 1.11 MHz at 0, 30 and 70 C at tt, 1.41 to 1.06 MHz
+* at ss_cold and 1.49 to 1.18 MHz at ff_hot. Six units gave 0.95 MHz at 70 C at tt, and nine
+* gave 1.93 MHz at 0 C at ss_cold.
 xc0p bp bp VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit pfet of the ring
 xc0n bp VCTRL cs VSSA sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak inversion, so f is exponential in VCTRL
 xcla cs ng VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of xbn0, the ceiling
@@ -98,8 +98,8 @@ xop CLKOUT gp VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.243
 xon CLKOUT gn VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * keeper, holds CLKOUT while both output devices are off
-xk1p kb CLKOUT VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, little crowbar on the fast output edges
-xk1n kb CLKOUT VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xk1p kb CLKOUT VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 1: little crowbar on the fast output edges, 3.5 fF on CLKOUT
+xk1n kb CLKOUT VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xk2sp ka pg VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of xbp0, weak against the output devices
 xk2p CLKOUT kb ka VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xk2n CLKOUT kb kc VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

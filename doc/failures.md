@@ -58,3 +58,6 @@ A ring starved on its nfet side only, with its own VCTRL device and ceiling unit
 
 ## jt_vco: three stages of short switches stall at the top current
 Three stages with L 0.15 switches stalled at ss_cold, 0 C, even with the four-unit ceiling, and three stages with L 0.3 switches and a wide pfet stalled there with eight units: the nodes settled at about 0.87 V, with the ring's current sources left 0.12 to 0.2 V of drain voltage. At the balanced state a stage's gain is about the intrinsic gain of its switches, which falls once the current leaves weak inversion, and three stages need a gain of 2. Five stages of minimum switches need only 1.24, and they also halve the node capacitance, so seven units give a top of 1.1 to 1.5 MHz at every corner and temperature.
+
+## jt_vco: halved control branch stalls the ring on ss at 0 C
+To cut the two bias branches' current, the control branch was run at half the ring current, with each ring current source built of two units and a ceiling of three units. At tt the top was 1.49 to 1.07 MHz and the cell drew 100 nA at lock, but at ss_cold the ring stopped at 0 C with VCTRL at VDDA, and vco_curve's four-period runs printed curves that folded near the ceiling at 70 C. The four-period runs were too short, because the first periods after the release from .ic run a few percent off; the bench now runs six periods and leaves the first two out. The stall at ss_cold was left unexplained, and the cell keeps one unit for each ring current source.
