@@ -18,7 +18,7 @@ xphases al 0 k p1 p2 jt_phases
 .ic v(xvco.r1)=0
 
 .option method=gear reltol=1e-3 noinit
-.save v(k) v(xvco.r5) i(vs)
+.save v(k) v(xvco.r3) i(vs)
 
 .control
 let vtop = @vs[dc]
@@ -145,8 +145,8 @@ tran 10n 12u
 meas tran tfirst when v(k)=$&vmid rise=2
 meas tran tlast when v(k)=$&vmid rise=last
 meas tran iavg avg i(vs) from=$&tfirst to=$&tlast
-meas tran vhigh find v(xvco.r5) when v(k)=$&vmid rise=2
-meas tran vlow find v(xvco.r5) when v(k)=$&vmid fall=2
+meas tran vhigh find v(xvco.r3) when v(k)=$&vmid rise=2
+meas tran vlow find v(xvco.r3) when v(k)=$&vmid fall=2
 let idd_na = -iavg * 1e9
 let hysteresis_mv = (vhigh - vlow) * 1000
 print idd_na hysteresis_mv

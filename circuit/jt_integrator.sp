@@ -55,7 +55,7 @@ xbn3 pcb nbr VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=
 xbp3 pcb pcb VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ narrow and long: Vsg well above the cascode's
 
 * loop capacitor
-xcint VCTRL VSSA sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5 $ 1.2 pF, a near 0.3 at 0 C with the planned ring gain
+xcint VCTRL VSSA sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5 $ 1.2 pF: a = 0.23 at 0 C at tt and 0.31 at ff_hot from the K_vco of vco_curve
 
 * wire loads
 cw1 IPTAT VSSA 3f

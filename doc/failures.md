@@ -61,3 +61,7 @@ Three stages with L 0.15 switches stalled at ss_cold, 0 C, even with the four-un
 
 ## jt_vco: halved control branch stalls the ring on ss at 0 C
 To cut the two bias branches' current, the control branch was run at half the ring current, with each ring current source built of two units and a ceiling of three units. At tt the top was 1.49 to 1.07 MHz and the cell drew 100 nA at lock, but at ss_cold the ring stopped at 0 C with VCTRL at VDDA, and vco_curve's four-period runs printed curves that folded near the ceiling at 70 C. The four-period runs were too short, because the first periods after the release from .ic run a few percent off; the bench now runs six periods and leaves the first two out. The stall at ss_cold was left unexplained, and the cell keeps one unit for each ring current source.
+
+## jt_vco: five-stage ring outside the specification
+
+To raise the top frequency, one cut made the ring five stages of minimum switches under a seven-unit cap, because three stages of minimum switches settled at their balanced state on ss at 0 C. The specification asks for a three-stage ring, so that cut was not kept. The stall that had been blamed on the ring came from the restoring drivers, which one reference unit could not slew above 0.8 MHz on ss at 0 C. Three stages of L 0.5 switches with drivers of four units and a six-unit cap run at every VCTRL from 0.3 V to VDDA at the three corners and 0, 30 and 70 C, with the top at 1.11 to 1.26 MHz at 0 C and K_vco near lock at 70 C between 0.65 and 0.96 of its 0 C value (vco_curve, schematic).
