@@ -48,11 +48,11 @@ xnoc2 VCTRL ncb no2 VSSA sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58
 
 * cascode bias from two more pfet units
 xbp1 ncb IPTAT VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, I_PTAT/4
-xbn1 ncb ncb VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ narrow and long: Vgs well above the cascode's
+xbn1 ncb ncb VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ narrow and long: Vgs well above the cascode's
 xbp2 nbr IPTAT VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, I_PTAT/4
-xbn2 nbr nbr VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ same as xbn1
-xbn3 pcb nbr VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ copies I_PTAT/4 into the pfet bias diode
-xbp3 pcb pcb VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ narrow and long: Vsg well above the cascode's
+xbn2 nbr nbr VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ same as xbn1
+xbn3 pcb nbr VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ copies I_PTAT/4 into the pfet bias diode
+xbp3 pcb pcb VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ narrow and long: Vsg well above the cascode's
 
 * loop capacitor
 xcint VCTRL VSSA sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5 $ 1.2 pF: a = 0.23 at 0 C at tt and 0.31 at ff_hot from the K_vco of vco_curve

@@ -65,3 +65,7 @@ To cut the two bias branches' current, the control branch was run at half the ri
 ## jt_vco: five-stage ring outside the specification
 
 To raise the top frequency, one cut made the ring five stages of minimum switches under a seven-unit cap, because three stages of minimum switches settled at their balanced state on ss at 0 C. The specification asks for a three-stage ring, so that cut was not kept. The stall that had been blamed on the ring came from the restoring drivers, which one reference unit could not slew above 0.8 MHz on ss at 0 C. Three stages of L 0.5 switches with drivers of four units and a six-unit cap run at every VCTRL from 0.3 V to VDDA at the three corners and 0, 30 and 70 C, with the top at 1.11 to 1.26 MHz at 0 C and K_vco near lock at 70 C between 0.65 and 0.96 of its 0 C value (vco_curve, schematic).
+
+## jt_integrator: long narrow bias diodes on ss
+
+With the cascode-bias diodes drawn as W 0.42 L 20, the integrator bench gave k 25 % off at 30 C on ss_cold, with singular-matrix warnings on those devices, while 0 and 70 C read normally. The kit's bin for the narrowest long devices misbehaves on the slow corner, as jt_ptat also met. The four bias devices are now W 0.6 L 20, and k holds within 0.013 % over temperature and supply at the three corners (integrator bench, schematic).
