@@ -1,14 +1,11 @@
 CONFIG := signoff/jewel_therm.toml
 PYTHON := python3
 
-.PHONY: setup conversion test signoff sim clean
+.PHONY: setup test signoff sim clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 	@for tool in ngspice signoff; do command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
-
-conversion: setup
-	signoff sim $(CONFIG) conversion --corner tt --at temp=30
 
 test: setup
 	$(PYTHON) -m pytest -q tests
