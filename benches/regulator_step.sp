@@ -36,16 +36,22 @@ xdut vdda 0 vref phi1f phi2f c1top ibias iout jt_converter
 * X is sampled 2 ns before each PHI1F pulse ends, where the packet is taken. With x_final the
 * mean of the last ten samples and x_min the lowest sample after the step, overshoot_pct is the
 * highest later sample above x_final over (x_final - x_min), or zero when none lies above.
+* The IOUT current is averaged over each period, from one PHI1F rise to the next. With i_final
+* the mean of the last ten periods and i_start the mean of the last five before the step,
+* iout_overshoot_pct is the highest period after the step above i_final over (i_final - i_start),
+* and iout_settle_us is the time from the step to the end of the last period that lies more than
+* 1 % from i_final.
 .control
-save v(xdut.x) i(vramp)
+save v(xdut.x) i(vramp) i(vammeter)
 tran 10n 1u
 meas tran iramp avg i(vramp) from=0.2u to=0.8u
 let c1_ff = -iramp / 0.6e6 * 1e15
 alter @vc1size[dc] = $&c1_ff
 
-tran 10n 270.6u
+* 168 periods after the step, so that the final values come after X's slow return to VREF
+tran 10n 470.6u
 let before = 24
-let after = 84
+let after = 168
 let x = vector(before + after)
 let k = 0
 while k < before
@@ -73,5 +79,36 @@ if overshoot_pct < 0
   let overshoot_pct = 0
 end
 print overshoot_pct
+
+let iavg = vector(before + after)
+let k = 0
+while k < before
+  let t1 = k * 2.941176e-6
+  let t2 = t1 + 2.941176e-6
+  meas tran period_avg avg i(vammeter) from=$&t1 to=$&t2
+  let iavg[k] = period_avg
+  let k = k + 1
+end
+while k < before + after
+  let t1 = 70.58824e-6 + (k - before) * 2.380952e-6
+  let t2 = t1 + 2.380952e-6
+  meas tran period_avg avg i(vammeter) from=$&t1 to=$&t2
+  let iavg[k] = period_avg
+  let k = k + 1
+end
+
+let i_final = mean(iavg[before + after - 10, before + after - 1])
+let i_start = mean(iavg[before - 5, before - 1])
+let i_peak = vecmax(iavg[before, before + after - 1])
+let iout_overshoot_pct = 100 * (i_peak - i_final) / (i_final - i_start)
+if iout_overshoot_pct < 0
+  let iout_overshoot_pct = 0
+end
+let k = before + after - 1
+while abs(iavg[k] - i_final) <= 0.01 * abs(i_final)
+  let k = k - 1
+end
+let iout_settle_us = (k - before + 1) * 2.380952
+print iout_overshoot_pct iout_settle_us
 .endc
 .end

@@ -69,3 +69,15 @@ To raise the top frequency, one cut made the ring five stages of minimum switche
 ## jt_integrator: long narrow bias diodes on ss
 
 With the cascode-bias diodes drawn as W 0.42 L 20, the integrator bench gave k 25 % off at 30 C on ss_cold, with singular-matrix warnings on those devices, while 0 and 70 C read normally. The kit's bin for the narrowest long devices misbehaves on the slow corner, as jt_ptat also met. The four bias devices are now W 0.6 L 20, and k holds within 0.013 % over temperature and supply at the three corners (integrator bench, schematic).
+
+## jt_converter: output current overshot while the hold capacitor recharged
+
+The first cut (tail 4.7 nA, Miller capacitor 1.35 pF, hold capacitor 31 C1) settled X within about 10 periods, but its IOUT current, averaged over each period, overshot the 0.34 to 0.42 MHz step of regulator_step by 20 % and stayed more than 1 % from its final value for 60 us at tt. The pass device carries the step with its pole gm/C_X (near 16 kHz), and the integrator (the pair's gm over the Miller capacitor, near 7 kHz) then returned X to VREF so fast that the charge the hold capacitor took back came out of IOUT on top of the packets. The fix raises the pass pole to about 29 kHz (short, wide pass units at 22 /V, hold capacitor 25.6 C1) and slows the integrator to about 2.5 kHz (2.3 nA tail, 2.05 pF), near C1 f / C_X, where the charge the hold capacitor takes back matches the charge that the low X withholds from the packets. IOUT then settles in 14.3 us with 3 % overshoot.
+
+## jt_converter: a wider pass unit of the same length gave no gm/I
+
+Redrawing the pass and copy units from W/L 2/6 to 4/3 at the same 12 um^2 raised their gm/I only from 17.0 to 17.4 /V at 13.4 nA a unit (regulator_step at tt), because the long pfet's slope factor, not its inversion level, set it. Shorter units do better at the same area: 19.7 /V at L 1.5 and 22.1 /V at L 1, which the pass and copy units now use, cascoded so that the short channel's DIBL does not set the copy ratio.
+
+## regulator_step: 200 us after the step hid the output current's slow tail
+
+With the slower integrator, the last ten periods of a run ending 200 us after the step still stood about 0.3 % above the current reached 400 us after the step, so the final value that iout_settle_us is measured against was wrong by a third of its 1 % band. The bench now runs 168 periods (400 us) after the step.
