@@ -24,7 +24,7 @@ xt3 NBIAS NBIAS VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.5
 xt2 TAIL NBIAS VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * amplifier
-* wide nfet pair in weak inversion leaves the tail 0.18 V on ss_cold (regulator_step); X on the diode side
+* wide nfet pair in weak inversion leaves the tail 0.20 V on ss_cold (regulator_step); X on the diode side
 xi1 D X TAIL VSSA sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xi2 G VREF TAIL VSSA sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * long loads for gain
@@ -42,17 +42,17 @@ xmiller G X sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * pass device and output copy
 * A pfet pass device is used because an nfet follower under a pfet diode has no drain voltage left:
-* these units take 1.01 V on ss_cold (regulator_step), so a diode of them would hold the follower's
-* drain at 0.61 V, level with X.
-* two units a side, short and wide for the highest gm/I (22 /V against 17 /V at L 6, regulator_step
-* at tt) at the old unit area of 12 um^2; the cascodes hold both drains level, so the short
-* channel's DIBL does not set the ratio
+* these units take 0.83 V on ss_cold (regulator_step), so a diode of them would hold the follower's
+* drain 0.19 V above X, too little for the cascode that the diode side of the copy needs.
+* two units a side of 12 um^2 for matching, short and wide for the highest gm/I (22 /V against
+* 17 /V at L 6, regulator_step at tt); the cascodes hold both drains level, so the short channel's
+* DIBL does not set the ratio
 xp1 NPASS G VDDA VDDA sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xp2 NPASS G VDDA VDDA sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xq1 NCOPY G VDDA VDDA sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xq2 NCOPY G VDDA VDDA sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * Cascode gates sit on VSSA and need no bias. At the operating point of regulator_step (schematic)
-* the units keep 0.56 V and the cascode 0.46 V on ss_cold, and the cascode 0.37 V on ff_hot.
+* the units keep 0.57 V and the cascode 0.45 V on ss_cold, and the cascode 0.37 V on ff_hot.
 xpc X VSSA NPASS VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xqc IOUT VSSA NCOPY VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
