@@ -7,5 +7,4 @@ rreference vrefsource vref 10k
 vclock fclock 0 pulse(0 {vdd} 0.25u 1n 1n 499n 1u)
 rclock fclock fref 200
 cpin fptat 0 10f
-.ic v(xdut.vctrl)={vctrl0}
 .include $ROOT/circuit/jewel_therm.sp

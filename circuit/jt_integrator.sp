@@ -1,12 +1,14 @@
 .subckt jt_integrator VDDA VSSA IPTAT IOUT VCTRL
 
-* k = (1/4) / (2/9) = 9/8, four pfet units against one and nine nfet units against two. With
-* V_R = 50.3 mV (ptat_vr at tt) and C1 5 % above its drawn value from the switches and wire
-* (converter_charge at tt), 9/8 puts f_PTAT near 0.36 MHz at 30 C.
-* Every unit is cascoded, with the cascode gates biased from two quarter-scale copies of
-* I_PTAT, so the ratio follows neither VCTRL nor VDDA and no bias waits for the loop to run.
+* k = (1/7) / (1/8) = 8/7, seven pfet units against one and eight nfet units against one, set
+* from the closed loop: 9/8 locked at 0.353 MHz at 30 C on tt (schematic).
+* The copies are at one eighth scale rather than a quarter because the loop's crossover falls
+* with the copy of I_OUT, and at a quarter it sat on the converter regulator's own crossover,
+* where the loop rang for over 100 us.
+* Every unit is cascoded, with the cascode gates biased from two further pfet units, so the
+* ratio follows neither VCTRL nor VDDA and no bias waits for the loop to run.
 
-* pfet diode, four units, I_PTAT in all
+* pfet diode, seven units, I_PTAT in all
 xpd1 pi1 IPTAT VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 40 um2 a unit, 0.93 mV sigma
 xpc1 IPTAT pcb pi1 VDDA sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide, so its Vsg sits 0.2 V under the bias diode's
 xpd2 pi2 IPTAT VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -15,12 +17,18 @@ xpd3 pi3 IPTAT VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.5
 xpc3 IPTAT pcb pi3 VDDA sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpd4 pi4 IPTAT VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpc4 IPTAT pcb pi4 VDDA sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpd5 pi5 IPTAT VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpc5 IPTAT pcb pi5 VDDA sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpd6 pi6 IPTAT VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpc6 IPTAT pcb pi6 VDDA sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpd7 pi7 IPTAT VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpc7 IPTAT pcb pi7 VDDA sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* pfet copy, one unit, sources I_PTAT/4 into VCTRL
+* pfet copy, one unit, sources I_PTAT/7 into VCTRL
 xpo po IPTAT VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpoc VCTRL pcb po VDDA sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* nfet diode, nine units, I_OUT in all
+* nfet diode, eight units, I_OUT in all
 xnd1 ni1 IOUT VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 20 um2 a unit, 0.75 mV sigma
 xnc1 IOUT ncb ni1 VSSA sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide, so its Vgs sits 0.2 V under the bias diode's
 xnd2 ni2 IOUT VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -37,21 +45,17 @@ xnd7 ni7 IOUT VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58
 xnc7 IOUT ncb ni7 VSSA sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnd8 ni8 IOUT VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnc8 IOUT ncb ni8 VSSA sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnd9 ni9 IOUT VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnc9 IOUT ncb ni9 VSSA sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* nfet copy, two units, sinks 2 I_OUT/9 from VCTRL
+* nfet copy, one unit, sinks I_OUT/8 from VCTRL
 xno1 no1 IOUT VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnoc1 VCTRL ncb no1 VSSA sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xno2 no2 IOUT VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnoc2 VCTRL ncb no2 VSSA sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * cascode bias from two more pfet units
-xbp1 ncb IPTAT VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, I_PTAT/4
+xbp1 ncb IPTAT VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, I_PTAT/7
 xbn1 ncb ncb VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ narrow and long: Vgs well above the cascode's
-xbp2 nbr IPTAT VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, I_PTAT/4
+xbp2 nbr IPTAT VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, I_PTAT/7
 xbn2 nbr nbr VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ same as xbn1
-xbn3 pcb nbr VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ copies I_PTAT/4 into the pfet bias diode
+xbn3 pcb nbr VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ copies I_PTAT/7 into the pfet bias diode
 xbp3 pcb pcb VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ narrow and long: Vsg well above the cascode's
 
 * loop capacitor

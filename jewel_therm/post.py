@@ -1,4 +1,4 @@
-"""Figures of the whole-loop deck benches, from what their decks wrote with wrdata."""
+"""Figures of the start-up deck, from what it wrote with wrdata, and edge checks that the loop benches share."""
 import os
 import sys
 from pathlib import Path
@@ -8,39 +8,10 @@ import numpy as np
 from . import waveform
 from .waveform import MeasureError
 
-SETTLE_US = 30
-AVERAGE_US = 50
-TRIM_C = 30.0
-
 
 def _edges(folder, name, names, supply):
     waves = waveform.read(Path(folder) / f"{name}.data", names)
     return {key: waveform.rising_edges(*waves[key], supply / 2) for key in names}
-
-
-def _window(settle_us=SETTLE_US, average_us=AVERAGE_US):
-    return settle_us * 1e-6, (settle_us + average_us) * 1e-6
-
-
-def supply(folder, supply_volts, celsius=TRIM_C):
-    """f_PTAT at 1.98 V against 1.62 V, in C equivalent."""
-    low = _edges(folder, "low", ["fptat"], 1.62)["fptat"]
-    high = _edges(folder, "high", ["fptat"], 1.98)["fptat"]
-    window = _window()
-    f_low, f_high = (waveform.mean_frequency(edges, *window) for edges in (low, high))
-    return {"f_low_mhz": f_low / 1e6, "f_high_mhz": f_high / 1e6, "shift_c": waveform.shift_c(f_high, f_low, celsius),
-            "halves_low_c": waveform.halves_c(low, *window, celsius), "halves_high_c": waveform.halves_c(high, *window, celsius)}
-
-
-def ripple(folder, supply_volts, celsius):
-    """f_PTAT with supply ripple against without, and FPTAT edges against PHI1F pulses in the ripple run."""
-    window = _window()
-    quiet = _edges(folder, "quiet", ["fptat", "phi1f"], supply_volts)
-    noisy = _edges(folder, "ripple", ["fptat", "phi1f"], supply_volts)
-    f_quiet, f_noisy = (waveform.mean_frequency(run["fptat"], *window) for run in (quiet, noisy))
-    return {"f_quiet_mhz": f_quiet / 1e6, "f_ripple_mhz": f_noisy / 1e6, "shift_c": waveform.shift_c(f_noisy, f_quiet, celsius),
-            "extra_edges": unmatched_edges(noisy["fptat"], noisy["phi1f"], *window),
-            "shortest_period": shortest_period(noisy["fptat"], *window), "halves_c": waveform.halves_c(noisy["fptat"], *window, celsius)}
 
 
 def unmatched_edges(clock, pulses, start, stop):
@@ -67,9 +38,8 @@ def startup(folder, supply_volts, celsius, stop_us=450, final_us=40, tolerance=0
     return {"final_mhz": final / 1e6, "settle_us": waveform.settling_time(edges, final, tolerance) * 1e6}
 
 
-def loop_step(folder, supply_volts, celsius, step_us=40, stop_us=100, before_us=10, final_us=25):
+def overshoot(edges, step_us, stop_us, before_us=10, final_us=25):
     """Overshoot of f_PTAT, period by period, after a step at step_us, as a share of the step."""
-    edges = _edges(folder, "step", ["fptat"], supply_volts)["fptat"]
     before = waveform.mean_frequency(edges, (step_us - before_us) * 1e-6, step_us * 1e-6)
     after = waveform.mean_frequency(edges, (stop_us - final_us) * 1e-6, stop_us * 1e-6)
     late = np.asarray([edge for edge in edges if edge > step_us * 1e-6])
@@ -83,7 +53,7 @@ def loop_step(folder, supply_volts, celsius, step_us=40, stop_us=100, before_us=
     return {"f_before_mhz": before / 1e6, "f_after_mhz": after / 1e6, "overshoot_pct": max(beyond, 0.0) / abs(size) * 100}
 
 
-BENCHES = {"supply": supply, "ripple": ripple, "startup": startup, "loop_step": loop_step}
+BENCHES = {"startup": startup}
 
 
 def main(argv):

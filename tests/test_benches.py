@@ -2,36 +2,36 @@ import math
 
 import pytest
 
-from jewel_therm import conversion, design, spread
+from jewel_therm import design, loop, spread
 from jewel_therm.waveform import MeasureError
 
 
 def test_starting_vctrl_interpolates_log_frequency():
     curve = [(0.6, 0.1e6), (0.8, 0.4e6), (1.0, 1.6e6)]
-    assert conversion.starting_vctrl(curve, 0.2e6) == pytest.approx(0.7, abs=1e-9)
-    assert conversion.starting_vctrl(curve, 0.8e6) == pytest.approx(0.9, abs=1e-9)
+    assert loop.starting_vctrl(curve, 0.2e6) == pytest.approx(0.7, abs=1e-9)
+    assert loop.starting_vctrl(curve, 0.8e6) == pytest.approx(0.9, abs=1e-9)
 
 
 def test_falling_ring_curve_fails():
     with pytest.raises(MeasureError):
-        conversion.starting_vctrl([(0.6, 0.4e6), (0.8, 0.3e6)], 0.35e6)
+        loop.starting_vctrl([(0.6, 0.4e6), (0.8, 0.3e6)], 0.35e6)
 
 
 def test_flat_top_is_cut():
     curve = [(0.6, 0.1e6), (0.8, 0.4e6), (1.0, 1.6e6), (1.2, 1.605e6), (1.4, 1.9e6)]
-    assert conversion.starting_vctrl(curve, 0.8e6) == pytest.approx(0.9, abs=1e-9)
+    assert loop.starting_vctrl(curve, 0.8e6) == pytest.approx(0.9, abs=1e-9)
     with pytest.raises(MeasureError):
-        conversion.starting_vctrl(curve, 1.7e6)
+        loop.starting_vctrl(curve, 1.7e6)
 
 
 def test_target_off_the_curve_fails():
     with pytest.raises(MeasureError):
-        conversion.starting_vctrl([(0.6, 0.1e6), (0.8, 0.4e6)], 0.05e6)
+        loop.starting_vctrl([(0.6, 0.1e6), (0.8, 0.4e6)], 0.05e6)
 
 
 def test_a_ring_that_never_ran_fails():
     with pytest.raises(MeasureError):
-        conversion.starting_vctrl([(0.6, 0.4e6)], 0.35e6)
+        loop.starting_vctrl([(0.6, 0.4e6)], 0.35e6)
 
 
 @pytest.mark.parametrize("lock", [0.35e6, 0.39e6])

@@ -23,14 +23,6 @@ def write(path, *waves):
     np.savetxt(path, np.array(columns).T)
 
 
-def test_supply_shift(tmp_path):
-    for name, frequency, volts in (("low", 0.3700e6, 1.62), ("high", 0.3705e6, 1.98)):
-        write(tmp_path / f"{name}.data", clock_rows(np.arange(0.2e-6, 80e-6, 1 / frequency), 80e-6, volts))
-    figures = post.supply(tmp_path, 1.8)
-    assert figures["shift_c"] == pytest.approx(0.0005 / 0.37 * 303.15, rel=0.03)
-    assert figures["f_low_mhz"] == pytest.approx(0.37, rel=1e-3)
-
-
 def test_runt_is_an_unmatched_edge():
     clock = list(np.arange(0, 80e-6, 2.7e-6))
     pulses = [edge + 30e-9 for edge in clock]
@@ -38,16 +30,6 @@ def test_runt_is_an_unmatched_edge():
     runt = sorted(clock + [41.0e-6])
     assert post.unmatched_edges(runt, pulses, 30e-6, 80e-6) == 1
     assert post.shortest_period(runt, 30e-6, 80e-6) < 0.5
-
-
-def test_ripple_figures(tmp_path):
-    quiet = np.arange(0.3e-6, 80e-6, 1 / 0.3700e6)
-    noisy = np.arange(0.3e-6, 80e-6, 1 / 0.3702e6)
-    for name, edges in (("quiet", quiet), ("ripple", noisy)):
-        write(tmp_path / f"{name}.data", clock_rows(edges, 80e-6), clock_rows(edges + 40e-9, 80e-6))
-    figures = post.ripple(tmp_path, 1.8, 27.0)
-    assert figures["shift_c"] == pytest.approx(0.0002 / 0.37 * 300.15, rel=0.05)
-    assert figures["extra_edges"] == 0
 
 
 def test_startup_settling(tmp_path):
@@ -64,17 +46,15 @@ def test_startup_settling(tmp_path):
 def test_overshoot_both_directions(tmp_path, before, after, peak):
     periods = [1 / before] * 15 + [1 / peak] * 3 + [1 / after] * 30
     edges = 40e-6 - 15 / before + np.cumsum([0] + periods)
-    write(tmp_path / "step.data", clock_rows(edges[edges < 100e-6], 100e-6))
-    figures = post.loop_step(tmp_path, 1.8, 27.0)
+    figures = post.overshoot(edges[edges < 100e-6], 40, 100)
     assert figures["overshoot_pct"] == pytest.approx(abs(peak - after) / abs(after - before) * 100, rel=0.02)
 
 
 def test_no_step_fails(tmp_path):
-    write(tmp_path / "step.data", clock_rows(np.arange(0.1e-6, 100e-6, 1 / 0.37e6), 100e-6))
     with pytest.raises(MeasureError):
-        post.loop_step(tmp_path, 1.8, 27.0)
+        post.overshoot(np.arange(0.1e-6, 100e-6, 1 / 0.37e6), 40, 100)
 
 
 def test_missing_run_fails(tmp_path):
     with pytest.raises(MeasureError):
-        post.supply(tmp_path, 1.8)
+        post.startup(tmp_path, 1.8, 27.0)

@@ -1,0 +1,110 @@
+"""Whole-loop benches that start near lock: supply, ripple, power and loop_step.
+
+    python3 -m jewel_therm.benches {supply|ripple|power|loop_step}
+
+Each runs the probes of jewel_therm.loop for its conditions, then all its loop runs in one ngspice
+launch, and prints its figures as 'name = number'.
+"""
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import loop, post, spice, waveform
+from .waveform import MeasureError
+
+ROOT = Path(__file__).resolve().parent.parent
+SUPPLY_ENDS = (1.62, 1.98)
+STEP_US, STEP_STOP_US = 40, 100
+BLOCKS = ("reference", "ptat", "integrator", "vco", "feedback", "converter")
+
+
+def supply(header, netlist, folder, celsius, volts):
+    """f_PTAT at each supply end against 1.8 V, and 1.98 V against 1.62 V, in C equivalent."""
+    conditions = [(celsius, 1.8), (celsius, SUPPLY_ENDS[0]), (celsius, SUPPLY_ENDS[1])]
+    presets = loop.presets(header, netlist, folder, conditions)
+    runs = [loop.Run(name, *condition, presets[condition]) for name, condition in zip(("mid", "low", "high"), conditions)]
+    spice.run(loop.loop_deck(header, netlist, runs), folder, "loop")
+    window = loop.window()
+    found = {run.name: loop.edges(folder, run)["fptat"] for run in runs}
+    f = {name: waveform.mean_frequency(edges, *window) for name, edges in found.items()}
+    return {"f_mid_mhz": f["mid"] / 1e6, "f_low_mhz": f["low"] / 1e6, "f_high_mhz": f["high"] / 1e6,
+            "shift_c": waveform.shift_c(f["high"], f["low"], celsius),
+            "shift_low_c": waveform.shift_c(f["low"], f["mid"], celsius),
+            "shift_high_c": waveform.shift_c(f["high"], f["mid"], celsius),
+            "halves_c": waveform.halves_c(found["mid"], *window, celsius),
+            "halves_low_c": waveform.halves_c(found["low"], *window, celsius),
+            "halves_high_c": waveform.halves_c(found["high"], *window, celsius)}
+
+
+def ripple(header, netlist, folder, celsius, volts):
+    """f_PTAT under 100 mVpp at 12.5 MHz against the quiet run from the same start; runts under ripple.
+
+    The halves are judged on the quiet run, because under ripple each edge moves by nanoseconds.
+    """
+    condition = (celsius, volts)
+    preset = loop.presets(header, netlist, folder, [condition])[condition]
+    vectors = ("v(fptat)", "v(xdut.phi1f)")
+    runs = [loop.Run("quiet", *condition, preset, vectors=vectors),
+            loop.Run("ripple", *condition, preset, step_ns=2, params=(("ripple", 0.1),), vectors=vectors)]
+    spice.run(loop.loop_deck(header, netlist, runs), folder, "loop")
+    window = loop.window()
+    quiet, noisy = (loop.edges(folder, run, ("fptat", "phi1f")) for run in runs)
+    f_quiet, f_noisy = (waveform.mean_frequency(run["fptat"], *window) for run in (quiet, noisy))
+    return {"f_quiet_mhz": f_quiet / 1e6, "f_ripple_mhz": f_noisy / 1e6, "shift_c": waveform.shift_c(f_noisy, f_quiet, celsius),
+            "extra_edges": post.unmatched_edges(noisy["fptat"], noisy["phi1f"], *window),
+            "shortest_period": post.shortest_period(noisy["fptat"], *window),
+            "halves_c": waveform.halves_c(quiet["fptat"], *window, celsius),
+            "halves_ripple_c": waveform.halves_c(noisy["fptat"], *window, celsius)}
+
+
+def power(header, netlist, folder, celsius, volts):
+    """Core power and each block's supply current, averaged over the transient's window in lock."""
+    condition = (celsius, volts)
+    preset = loop.presets(header, netlist, folder, [condition])[condition]
+    ammeters = tuple(f"i(vm{block})" for block in BLOCKS)
+    run = loop.Run("power", *condition, preset, vectors=("v(fptat)", "i(vsupply)") + ammeters)
+    spice.run(loop.loop_deck(header, netlist, [run], fixture=ROOT / "benches" / "power.sp", prefix=""), folder, "loop")
+    waves = waveform.read(Path(folder) / f"{run.name}.data", ["fptat", "supply"] + list(BLOCKS))
+    start, stop = loop.window()
+
+    def mean(name):
+        time, value = waves[name]
+        inside = (time >= start) & (time <= stop)
+        return float(np.trapezoid(value[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+
+    edges = waveform.rising_edges(*waves["fptat"], volts / 2)
+    figures = {"f_ptat_mhz": waveform.mean_frequency(edges, start, stop) / 1e6, "core_uw": -mean("supply") * volts * 1e6}
+    figures.update({f"{block}_na": mean(block) * 1e9 for block in BLOCKS})
+    return figures
+
+
+def loop_step(header, netlist, folder, celsius, volts):
+    """Overshoot of f_PTAT after a 40 mV step of VREF, which moves the lock by about 7 %."""
+    condition = (celsius, volts)
+    preset = loop.presets(header, netlist, folder, [condition])[condition]
+    run = loop.Run("step", *condition, preset, stop_us=STEP_STOP_US, params=(("dref", 0.04), ("tstep", STEP_US)))
+    spice.run(loop.loop_deck(header, netlist, [run]), folder, "loop")
+    return post.overshoot(loop.edges(folder, run)["fptat"], STEP_US, STEP_STOP_US)
+
+
+BENCHES = {"supply": supply, "ripple": ripple, "power": power, "loop_step": loop_step}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        sys.exit(f"usage: python3 -m jewel_therm.benches {{{'|'.join(BENCHES)}}}")
+    try:
+        header, netlist, folder = spice.signoff_paths()
+        figures = BENCHES[argv[1]](header, netlist, folder, float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"]))
+    except KeyError as missing:
+        sys.exit(f"{argv[1]}: {missing} is not set: run this bench through signoff")
+    except MeasureError as error:
+        sys.exit(f"{argv[1]}: {error}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)

@@ -1,0 +1,196 @@
+"""Whole-loop runs that start near lock.
+
+Each condition (temperature, supply) gets two probes before the loop runs: the ring's curve, from
+a short run of jt_vco alone at fixed VCTRL, and the open loop, in which the ring is replaced by a
+clock at the formula's frequency and VCTRL is held. The open loop gives the lock frequency from
+the two currents that meet on VCTRL, and the settled voltages of the nodes that the operating
+point can't find: the core's resistor node r and gate a (the core's current level is free while
+the C2 switches are open), and the converter's X and pass gate G (no packets flow at DC). The
+loop then starts from those voltages, with VCTRL from the ring's curve at the lock frequency.
+"""
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import design, spice, waveform
+from .waveform import MeasureError
+
+ROOT = Path(__file__).resolve().parent.parent
+FIXTURE = ROOT / "benches" / "loop_fixture.sp"
+PROBE_VCTRL = tuple(round(0.40 + 0.025 * n, 3) for n in range(15))
+PROBE_START_US = 4
+PROBE_US = 20
+OPEN_US = 120
+OPEN_AVERAGE_US = 10
+SETTLE_US = 30
+AVERAGE_US = 50
+OPTIONS = ".option method=gear reltol=1e-3"
+
+
+@dataclass(frozen=True)
+class Preset:
+    vctrl: float
+    a: float
+    r: float
+    g: float
+    x: float
+    f_lock: float
+
+    def params(self, tag):
+        return " ".join(f"{name}{tag}={getattr(self, name):.5f}" for name in ("vctrl", "a", "r", "g", "x"))
+
+
+def tag(celsius, volts):
+    return f"_{celsius:g}C_{volts:g}V".replace(".", "p").replace("-", "m")
+
+
+def ring_deck(header, netlist, conditions):
+    """jt_vco alone, loaded as in the loop, run once at each probe VCTRL for each (celsius, volts).
+
+    The points run one after another on one instance: rings side by side in one transient
+    share its time steps, and ten of them ran six times slower than ten runs of one.
+    """
+    lines = ["* ring curve probe", f".include {header}", f".include {netlist}", OPTIONS, f".param vdd={conditions[0][1]} vc={PROBE_VCTRL[0]}",
+             "vsupply vdda 0 {vdd}", "vctrl vc 0 {vc}", "xvco vdda 0 vc clk jt_vco", "cload clk 0 14f",
+             "xload vdda 0 clk p1 p2 jt_phases", ".ic v(xvco.r1)=0", ".save v(clk)", ".control", "set num_threads=1"]
+    for celsius, volts in conditions:
+        lines += [f"option temp={celsius}", f"alterparam vdd={volts}"]
+        for n, vctrl in enumerate(PROBE_VCTRL):
+            lines += [f"alterparam vc={vctrl}", "reset", f"tran 5n {PROBE_US}u", f"wrdata ring{tag(celsius, volts)}_{n}.data v(clk)"]
+    return "\n".join(lines + [".endc", ".end", ""])
+
+
+def ring_curve(folder, celsius, volts):
+    curve = []
+    for n, vctrl in enumerate(PROBE_VCTRL):
+        waves = waveform.read(Path(folder) / f"ring{tag(celsius, volts)}_{n}.data", ["clk"])
+        edges = waveform.rising_edges(*waves["clk"], volts / 2)
+        try:
+            curve.append((vctrl, waveform.mean_frequency(edges, PROBE_START_US * 1e-6, PROBE_US * 1e-6)))
+        except MeasureError:
+            continue
+    return curve
+
+
+def starting_vctrl(curve, frequency):
+    """VCTRL at which the ring runs at frequency, interpolated in log frequency along its rising curve.
+
+    The curve is cut where it stops rising by 1 % a step, because the ring's top frequency is
+    bounded and the flat end would make the interpolation ambiguous.
+    """
+    rising = curve[:1]
+    for vctrl, hertz in curve[1:]:
+        if hertz < rising[-1][1]:
+            raise MeasureError(f"the ring's frequency falls with VCTRL: {curve}")
+        if hertz < 1.01 * rising[-1][1]:
+            break
+        rising.append((vctrl, hertz))
+    if len(rising) < 2:
+        raise MeasureError(f"the ring's curve rises over {len(rising)} of the probe's VCTRL values")
+    volts, hertz = np.array(rising).T
+    if not hertz[0] <= frequency <= hertz[-1]:
+        raise MeasureError(f"{frequency / 1e6:.3f} MHz lies outside the ring's rising curve, {hertz[0] / 1e6:.3f} to {hertz[-1] / 1e6:.3f} MHz")
+    return float(np.interp(np.log(frequency), np.log(hertz), volts))
+
+
+OPEN_CIRCUIT = """vsupply vsup 0 pwl(0 0 10u {vdd})
+rsupply vsup vdda 10
+vreference vref 0 0.6
+vclock fclock 0 pulse(0 {vdd} 0.25u 1n 1n 499n 1u)
+rclock fclock fref 200
+vring fring 0 pulse(0 {vdd} 0.1u 1n 1n {0.5/fclk} {1/fclk})
+rring fring fptat 2k
+xreference vdda 0 fref phi1r phi2r jt_phases
+xptat vdda 0 phi1r phi2r iptat ibias c1top jt_ptat
+xintegrator vdda 0 iptatm ioutm vctrl jt_integrator
+xfeedback vdda 0 fptat phi1f phi2f jt_phases
+xconverter vdda 0 vref phi1f phi2f c1top ibias iout jt_converter
+vmiptat iptatm iptat 0
+vmiout iout ioutm 0
+vhold vctrl 0 0.9"""
+OPEN_FIGURES = {"a": "v(xptat.a)", "r": "v(xptat.r)", "g": "v(xconverter.g)", "x": "v(xconverter.x)",
+                "iptat": "i(vmiptat)", "iout": "i(vmiout)"}
+
+
+def open_deck(header, netlist, conditions):
+    """The loop cut at VCTRL, with a clock at the formula's frequency in place of the ring."""
+    lines = ["* open loop probe", f".include {header}", f".include {netlist}", OPTIONS,
+             f".param vdd={conditions[0][1]} fclk={design.lock_frequency(conditions[0][0])}", OPEN_CIRCUIT,
+             ".save " + " ".join(OPEN_FIGURES.values()), ".control", "set num_threads=1"]
+    start, stop = (OPEN_US - OPEN_AVERAGE_US) * 1e-6, OPEN_US * 1e-6
+    for n, (celsius, volts) in enumerate(conditions):
+        lines += [f"option temp={celsius}", f"alterparam vdd={volts}", f"alterparam fclk={design.lock_frequency(celsius):.6g}",
+                  "reset", f"tran 10n {OPEN_US}u"]
+        lines += [f"meas tran {name}_{n} avg {vector} from={start:.6g} to={stop:.6g}" for name, vector in OPEN_FIGURES.items()]
+    return "\n".join(lines + [".endc", ".end", ""])
+
+
+def presets(header, netlist, folder, conditions):
+    """{(celsius, volts): Preset} from the two probes, each one ngspice launch for all conditions."""
+    conditions = list(dict.fromkeys(conditions))
+    spice.run(ring_deck(header, netlist, conditions), folder, "ring")
+    found = spice.values(spice.run(open_deck(header, netlist, conditions), folder, "open"))
+    result = {}
+    for n, (celsius, volts) in enumerate(conditions):
+        try:
+            state = {name: found[f"{name}_{n}"] for name in OPEN_FIGURES}
+        except KeyError as missing:
+            raise MeasureError(f"the open-loop probe printed no {missing} at {celsius} C, {volts} V") from None
+        if not state["iout"] > 0:
+            raise MeasureError(f"the converter drew no current in the open-loop probe at {celsius} C, {volts} V")
+        f_lock = design.lock_frequency(celsius) * design.K_RATIO * state["iptat"] / state["iout"]
+        vctrl = starting_vctrl(ring_curve(folder, celsius, volts), f_lock)
+        result[(celsius, volts)] = Preset(vctrl, state["a"], state["r"], state["g"], state["x"], f_lock)
+    return result
+
+
+@dataclass(frozen=True)
+class Run:
+    """One transient of the loop: its data file's name, condition, start and the deck's own settings."""
+    name: str
+    celsius: float
+    volts: float
+    preset: Preset
+    stop_us: float = SETTLE_US + AVERAGE_US
+    step_ns: float = 10
+    params: tuple = ()
+    vectors: tuple = ("v(fptat)",)
+
+    def settings(self):
+        return {**DECK_DEFAULTS, **dict(self.params)}
+
+
+# supply ripple in volts peak to peak, VREF step in volts and its time in us
+DECK_DEFAULTS = {"ripple": 0, "dref": 0, "tstep": 40}
+SOURCES = """vsupply vsup 0 pulse({vdd-ripple/2} {vdd+ripple/2} 0 1n 1n 39n 80n)
+vrefstep refstep 0 pwl(0 0 {tstep*1u} 0 {tstep*1u+1u} {dref})"""
+
+
+def loop_deck(header, netlist, runs, fixture=FIXTURE, prefix="xdut."):
+    """One launch for all runs; the fixture holds the circuit, .ic presets come from each run's Preset."""
+    body = Path(fixture).read_text().split("\n", 1)[1].replace("$ROOT", str(ROOT))
+    first = runs[0]
+    names = ("vctrl", "a", "r", "g", "x")
+    params = " ".join(f"{name}0={getattr(first.preset, name):.5f}" for name in names)
+    extra = " ".join(f"{key}={value}" for key, value in first.settings().items())
+    nodes = {"vctrl": "vctrl", "a": "xptat.a", "r": "xptat.r", "g": "xconverter.g", "x": "xconverter.x"}
+    lines = ["* whole loop", f".include {header}", f".include {netlist}", OPTIONS,
+             f".param vdd={first.volts} {params} {extra}", SOURCES, body,
+             ".ic " + " ".join(f"v({prefix}{node})={{{name}0}}" for name, node in nodes.items()) + f" v({prefix}xvco.r1)=0",
+             ".save " + " ".join(sorted({vector for run in runs for vector in run.vectors})), ".control", "set num_threads=1"]
+    for run in runs:
+        lines += [f"option temp={run.celsius}", f"alterparam vdd={run.volts}"]
+        lines += [f"alterparam {name}0={getattr(run.preset, name):.5f}" for name in names]
+        lines += [f"alterparam {key}={value}" for key, value in run.settings().items()]
+        lines += ["reset", f"tran {run.step_ns:g}n {run.stop_us:g}u", f"wrdata {run.name}.data {' '.join(run.vectors)}"]
+    return "\n".join(lines + [".endc", ".end", ""])
+
+
+def window(settle_us=SETTLE_US, average_us=AVERAGE_US):
+    return settle_us * 1e-6, (settle_us + average_us) * 1e-6
+
+
+def edges(folder, run, names=("fptat",)):
+    waves = waveform.read(Path(folder) / f"{run.name}.data", list(names))
+    return {name: waveform.rising_edges(*waves[name], run.volts / 2) for name in names}
