@@ -1,91 +1,241 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reviewers who saw only the requirements and
-the plan. A second reading of the plan added cases 12 to 14. Each row gives the failing case, its
-severity, the fix taken and the test or run that covers it. A row whose part is not built yet
-names that part, which stands in the pending list of the sign-off.
+This table holds the nineteen cases that the design review found in the plan, with the fix
+taken in this project and the test or run that covers each. Cases 1 to 11 were found before any
+circuit existed, by reviewers who had only the requirements and the plan. Cases 12 to 14 were
+found on a second reading of the budgets after the first blocks landed, and cases 15 to 19 on one
+further review of the revised budgets. No requirement was eased for any case.
+
+A row named plainly is run by the sign-off and gates it. A row marked pending is run and printed
+where its bench is in the configuration, but its key stands in the sign-off's pending list with
+the reason, so a miss does not fail the sign-off. The whole-loop benches (conversion, supply,
+ripple, power, loop_step and startup) are in the configuration, and every row that they carry
+stays pending until the loop locks at the typical corner. The spread bench is built but held out
+of the configuration. A part that is not built yet is named by its key in the pending list.
+Figures are from the block benches on the schematic, with estimated wire loads, at the corner
+named.
 
 .. list-table::
    :header-rows: 1
-   :widths: 4 34 8 28 26
+   :widths: 4 30 8 32 26
 
    * - No.
      - Failing case
      - Severity
-     - Fix
+     - Fix in this project
      - Covered by
    * - 1
-     - An uncascoded long nfet_01v8 in weak inversion loses 2 to 4 % of current from 1.62 to
-       1.98 V to drain-induced barrier lowering, which moves V_R by 1.3 to 2.4 %, four to seven
-       times the supply row.
+     - A long nfet_01v8 in weak inversion without a cascode loses 2 to 4 % of its current to
+       drain-induced barrier lowering between 1.62 and 1.98 V. V_R then moves by 1.3 to 2.4 %,
+       four to seven times what the supply row allows.
      - blocker
-     - The pair, its mirror and every copy that sets a ratio are cascoded, and the pair's drains
-       sit at equal voltages.
-     - supply_shift; the ptat_vr bench of V_R at 1.62 and 1.98 V
+     - Every device that sets a ratio is cascoded: the pair and its pfet mirror in jt_ptat, the
+       I_PTAT and IBIAS copies, every unit of the integrator and the converter's output mirror.
+       The pair's two cascodes share one gate, so both drains sit at the same voltage.
+     - ptat_supply_low and ptat_supply_high (ptat_vr); integrator_k_low and integrator_k_high
+       (integrator); supply_shift (supply; pending)
    * - 2
-     - The kit's slope and body-effect terms do not cancel, so V_R is 1.10 to 1.17 times
-       U_T ln 5 and a fixed k of 4/3 puts f_PTAT above the typical row.
+     - The kit's slope and body-effect terms do not cancel in a common-substrate pair, so V_R is
+       1.10 to 1.17 times U_T ln 5. A fixed k of 4/3 then puts f_PTAT at 0.41 to 0.44 MHz, above
+       the typical row, and KT2 tilts it by -0.47 % at 70 C.
      - major
-     - The pair's structure and inversion are chosen from the ptat_vr bench at 0, 30 and 70 C on
-       every corner, and k is then set from the measured V_R.
-     - ptat_vr; f_ptat_typical; trimmed_error
+     - The common-substrate nfet_01v8 pair was kept after ptat_vr, because a pfet pair in
+       separate wells gave V_R = 2.25 U_T ln 5 and a steeper slope. ptat_vr gives
+       V_R = 1.188 U_T ln 5 (49.9 mV) at 30 C at tt. k was first set to 9/8 from that V_R, and
+       is now 8/7, set from the closed loop at tt, in which 9/8 locked at 0.353 MHz at 30 C.
+     - ptat_vr; f_ptat_typical and trimmed_error (conversion; pending)
    * - 3
-     - An inversion coefficient of 0.1 at 70 C bends V_R/T by 1.2 to 2.3 C on the slow corner.
+     - An inversion coefficient as high as 0.1 at 70 C bends V_R/T, because V_R/U_T grows with
+       the inversion coefficient, which itself grows with temperature. On ss with high
+       capacitance the reading is 1.2 to 2.3 C off at 70 C against 0.5 C budgeted.
      - major
-     - The pair starts at an inversion coefficient of 0.01 or less at 70 C on the slow corner,
-       judged by the flatness of V_R/T.
-     - trimmed_error at ss_cold and 70 C; ptat_vr
+     - Pair units of W 20 L 9.5 keep one unit near an inversion coefficient of 0.01 at 20 nA.
+       The plain pair still left V_R/T about 0.4 % low at 70 C at every unit size tried, so a
+       short device (W 3.9 L 2) beside the 5x units lifts V_R/T with temperature. A bow of about
+       0.16 % remains, which the process corners tilt (row 19).
+     - ptat_flat_0 and ptat_flat_70 (ptat_vr; pending, row 19); trimmed_error at ss_cold, 0 C
+       (conversion; pending)
    * - 4
-     - The dip on the converter's hold capacitor is fixed in millivolts and recovers at a
-       temperature-dependent speed, so the charge per packet drifts by an amount the trim
-       cannot remove.
+     - Each C1 packet dips the converter's hold capacitor by a fixed voltage (54.5 mV at
+       10 C1), and the subthreshold follower recovers at a speed that depends on temperature.
+       X at the end of the phase then drifts by 1.7 mV over 0 to 70 C, which the trim cannot
+       remove.
      - major
-     - The hold capacitor on X is at least 25 C1, and the regulator's step response is checked.
-     - converter_charge at 0.34, 0.37 and 0.42 MHz and 0, 30 and 70 C; regulator_overshoot
+     - The hold capacitor on X is 25.6 C1, and a packet dips X by 23 mV at tt. Short, wide pass
+       units put the pass device's pole on X near 29 kHz, and the amplifier's integrator, near
+       2.5 kHz, only returns X to VREF, so the output current follows the packet rate without a
+       slow tail.
+     - converter_drift (converter_charge at 0.34, 0.37 and 0.42 MHz and 0, 30 and 70 C);
+       regulator_overshoot (regulator_step, which also prints the output current's settling
+       and overshoot)
    * - 5
-     - A restoring stage without hysteresis re-crosses its threshold under 12.5 MHz ripple, and
-       the counter counts runts that draw no C1 packet.
+     - A restoring stage without hysteresis re-crosses its threshold under 100 mVpp of 12.5 MHz
+       ripple while a ring node crawls at 2 mV/ns. The counter then counts runts that draw no
+       C1 packet, and 0.2 % of extra edges is 0.5 C.
      - major
-     - A Schmitt restoring stage with 100 mV of hysteresis or more, whose one squared clock
-       feeds both jt_phases and FPTAT.
-     - ripple_shift; ripple_runts, which counts FPTAT periods against PHI1F pulses
+     - jt_vco's restoring stage has two drivers, each starved on one side by four reference
+       units, so its two thresholds lie apart. CLKOUT is the one squared clock, and it drives
+       both the feedback jt_phases and the FPTAT pin.
+     - vco_hysteresis (vco_curve), 898, 636 and 1164 mV at tt, ss_cold and ff_hot against
+       100 mV; ripple_runts and ripple_shift (ripple; pending)
    * - 6
-     - A plain restoring inverter on 0.5 us ring edges draws about 1.4 uW of crowbar current.
+     - A plain inverter on the ring's 0.5 us edges draws about 1.4 uW of crowbar current, more
+       than the whole power limit. The budget also carried the integrator's 80 nA as 80 nW and
+       left out the 200 nW of the reference phases.
      - major
-     - A current-limited restoring stage, quarter-scale integrator copies and a rewritten
-       power budget.
-     - core_power, with each block's current printed
+     - The restoring drivers are starved on opposite sides, so the output pfet and nfet never
+       conduct together, and a weak keeper holds CLKOUT between edges. The integrator's copies
+       run near one eighth scale (I_PTAT/7 against I_OUT/8) rather than the plan's quarter. The
+       budget is 770 nW in the architecture, Budgets.
+     - core_power (power, which prints each block's current; pending). The phases bench gives
+       129 nA for jt_phases at 1 MHz and tt, 233 nW against its budget line of 200 nW.
    * - 7
-     - A reading that ignores the window misreads at another window, wraps, or takes a loop
-       stuck at 1.63 MHz for 25 C.
+     - A reading that ignores the window misreads. A gain trimmed at a window of 4095 reads
+       75.8 K at 1024, a gain trimmed at 1024 overflows 16 bits at 4095, and a loop stuck at
+       1.63 MHz reads 25 C.
      - major
-     - A saturating 13-bit count and product, a gain word that carries its window, and a
-       reading flagged invalid off its window or outside the lock range.
-     - counter bench at windows 1024 and 4095 and with FPTAT at 1.63 MHz (not built yet)
+     - None yet, because the counter is not built. The design to build is a 13-bit saturating
+       count and product, a gain word that carries its trim window, and a reading flagged
+       invalid at another window or outside 0.25 to 0.50 MHz.
+     - counter_bench_failures, with cases at windows 1024 and 4095 under one gain word and with
+       FPTAT at 1.63 MHz (not built; counter_rtl)
    * - 8
-     - A range check on the code alone catches neither a doubled f_ref nor an inverted count
-       edge.
+     - A range check on the code alone catches neither fault that the specification names. The
+       code is ratiometric in f_ref, so a doubled f_ref still passes, and an inverted count edge
+       moves the code by one.
      - major
-     - The trim procedure takes the f_ref the counter ran on and checks the implied f_PTAT,
-       with exact edge-level test cases.
-     - pytest of the trim procedure and counter (not built yet)
+     - None yet. The trim procedure is to take the f_ref that the counter ran on and check the
+       implied f_PTAT, with exact edge-level cases (FPTAT at 25 % duty, the gate closing inside
+       a high phase). The project's tests of the one-point trim arithmetic do not cover this.
+     - pytest cases of the trim procedure and counter, each planted case failing (not built;
+       trim_procedure, counter_rtl and fault_logic)
    * - 9
      - A model reading counted once at the trim point and once at 70 C carries up to 0.42 C of
-       quantisation.
+       quantisation, most of the 0.5 C agreement row.
      - major
-     - Agreement is judged on the model's own 50 us average of f_PTAT.
-     - model_agreement (not built yet)
+     - None yet, because the model is not built. Agreement is to be judged on the model's own
+       50 us average of f_PTAT, and counted readings kept for the counter and the stretch row.
+     - model_agreement, printing quantised and unquantised readings (not built; model)
    * - 10
-     - The sign-off run could take twice the CPU time first planned and pass 120 minutes on
-       2 cores.
+     - Separate trim runs, 450 us start-up runs, model reruns and planted faults at every corner
+       take about twice the 90 CPU minutes first planned, which can pass 120 minutes on 2 cores.
      - blocker
-     - The trim and the point share one ngspice launch, runs start near lock, start-up runs
-       end at 450 us and circuit faults sit on rows run at the typical corner.
-     - the timed sign-off run, with each bench's CPU time in the README
+     - The conversion bench runs the trim at 30 C and 1.8 V and the point in one ngspice
+       launch, as every whole-loop bench runs all of a point's loop runs in one launch. Each of
+       these runs starts near lock from a probe of the ring's curve and of the open loop, and
+       settles for 30 us before its 50 us average. The startup bench, which starts from the
+       supply ramp, ends at 450 us. The spread bench must still be cut to fit 30 samples in the
+       CI time.
+     - the first timed sign-off run with the locked loop, with each bench's CPU time in the
+       README (not made yet; the README holds no CPU times)
    * - 11
-     - With full-scale copies the integrating capacitor would be 17 to 19 pF, and lock within
-       200 us was missed at ss and 0 C.
+     - With full-scale copies the integrating capacitor needs 17 to 19 pF of MIM, and lock
+       within 200 us is missed on ss at 0 C (about 265 us).
      - minor
-     - Quarter-scale copies, a lock budget of 300 us and an optional start-up boost.
-     - loop_overshoot; startup_time at ss_cold and 0 C
+     - The integrator's copies run near one eighth scale, and C_int is 1.2 pF of MIM. No
+       start-up boost is built, so the startup row decides whether one is needed.
+     - startup_time at ss_cold, 0 C (startup; pending); loop_overshoot (loop_step; pending)
+   * - 12
+     - A pair offset of 1.8 mV, one sigma of the 4 % spread row, hardly changes with
+       temperature. After the trim the part reads 1.5 C low at 70 C, and no gating row ran
+       mismatch away from 30 C.
+     - major
+     - Pair units of 190 um^2 (W 20 L 9.5) put the pair's offset sigma near 0.19 mV, and
+       mismatch is budgeted at 3 sigma within the 2.0 C. The spread bench samples jt_ptat, the
+       integrator's mirrors and jt_converter together, and runs 0, 30 and 70 C in one launch.
+     - mismatch_trimmed_error over 30 samples (spread, not in the configuration; pending)
+   * - 13
+     - A 5 pF loop capacitor on quarter-scale copies gives a time constant near 30 us. A 30 us
+       settle then leaves a third of the starting error, which pulls the 50 us average toward
+       the ideal line.
+     - major
+     - C_int is 1.2 pF (row 18). The conversion, supply and ripple benches print the difference
+       of their window's two halves in C. The settle is still 30 us, and the copy of I_OUT into
+       C_int is now I_OUT/8 rather than 2 I_OUT/9, which lowers the loop gain to 0.56 of its
+       former value, so only the halves rows show whether 30 us is enough.
+     - conversion_settled, supply_settled, supply_settled_high and ripple_settled (all pending)
+   * - 14
+     - Accuracy at 1.62 and 1.98 V away from 30 C was neither budgeted nor simulated, and the
+       budget did not add up once the supply ends and the counts were counted in.
+     - major
+     - The architecture, Budgets, adds the terms at 1.8 V, the supply ends, mismatch and counts
+       to 1.90 C against 2.0 C. A project row runs the conversion at 0 and 70 C at both supply
+       ends, trimmed at 30 C and 1.8 V.
+     - trimmed_error_supply (conversion; pending)
+   * - 15
+     - A mirror's threshold offset is not a pure gain error. With a PTAT bias, gm/I at 70 C is
+       0.86 to 0.88 of its 30 C value, so about 13 % of each ratio error survives the trim, and
+       mirrors of the pair's unit area would take the total to 2.27 C.
+     - blocker
+     - Mirror offsets are budgeted at 0.3 C (3 sigma) beside the pair. Every mirror and copy is
+       built of equal units, each its own instance: 40 um^2 pfet units in jt_ptat's mirror and
+       the integrator, 20 um^2 nfet units in the I_OUT mirror and 12 um^2 pfet units (L 1) in
+       the converter's output mirror. Two mirrors stand between the C1 packet and C_int.
+       Rotation of units is not built.
+     - mismatch_trimmed_error (spread, not in the configuration; pending). The spread bench
+       prints each sample's trimmed error but not yet each element's share.
+   * - 16
+     - The supply budget assumed that the trim removes the supply shift, but the trim is taken
+       at 1.8 V, so a reading at 1.62 V carries the whole shift from 1.8 V. Where the shift lies
+       below 1.8 V, trimmed_error_supply reads 2.38 C.
+     - major
+     - f_PTAT is to stay within 0.1 % of its 1.8 V value at either end and every temperature
+       (0.35 C). Block rows hold V_R within 0.1 % and k within 0.05 % at each end, at the
+       corner's temperature. The supply bench prints the shift from 1.8 V to each end beside the
+       shift between the ends, but no row gates it yet, and the charge per packet has no supply
+       row.
+     - ptat_supply_low, ptat_supply_high, integrator_k_low and integrator_k_high;
+       trimmed_error_supply (conversion; pending)
+   * - 17
+     - Under the 12.5 MHz ripple each FPTAT edge moves by up to 7 ns, so the halves of a locked
+       50 us window differ by up to 0.34 C, and a 0.1 C halves row fails at random on the
+       ripple run.
+     - major
+     - The ripple bench runs a quiet run and a ripple run from the same start in one launch.
+       It takes halves_c, which ripple_settled reads, from the quiet run, and prints the ripple
+       run's halves beside it as halves_ripple_c.
+     - ripple_settled (ripple; pending)
+   * - 18
+     - With C_int of 1.3 pF the loop gain a per period is 0.43 at 0 C (crossover near
+       f_PTAT/15, 16 % overshoot), where the plan claimed less than 10 % by design.
+     - minor
+     - C_int is sized from K_vco near lock at 0 C (vco_curve, 5.2 MHz/V at tt and 7.0 MHz/V at
+       ff_hot). With quarter-scale copies 1.2 pF gave a = 0.23 at tt and 0.31 at ff_hot, so
+       C_int is 1.2 pF rather than the plan's 1.8 pF. The copies were then cut to near one
+       eighth, because at a quarter the loop's crossover sat on the converter regulator's and
+       the loop rang for more than 100 us.
+     - loop_overshoot at ss_cold, 0 C (loop_step; pending)
+   * - 19
+     - A flatness aim of 0.15 % for V_R/T allows 0.51 C at 70 C, more than its own line of the
+       budget.
+     - minor
+     - The limits follow the budget line, relative to 30 C: 0.09 % at 70 C and 0.11 % at 0 C.
+       jt_ptat meets both at tt (+0.083 % and +0.075 %) but reads +0.134 % at 70 C on ff_hot
+       and +0.120 % at 0 C on ss_cold. Both misses stand in the pending list.
+     - ptat_flat_70 and ptat_flat_0 (ptat_vr; pending)
+
+Second review of the plan
+-------------------------
+
+A second reading of the plan raised three cases, which are rows 12, 13 and 14 in substance.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Case
+     - How the project holds it
+   * - A threshold offset that survives the one-point trim
+     - Row 12, with the mirrors in row 15. The row mismatch_trimmed_error holds the trimmed
+       error of 30 samples at 0 and 70 C within 2.0 C. It is pending, because the spread bench
+       is held out of the configuration until the loop locks and must first fit the CI time.
+   * - A loop capacitor that leaves part of the starting guess in the average
+     - Row 13. The rows conversion_settled, supply_settled, supply_settled_high and
+       ripple_settled hold the two halves of each window within 0.1 C. Their benches are in the
+       configuration, but all four rows are pending until the loop locks, and the settle is
+       still 30 us.
+   * - Accuracy at 1.62 and 1.98 V away from 30 C
+     - Row 14. The row trimmed_error_supply holds the error at 0 and 70 C at both supply ends
+       within 2.0 C. The conversion bench is in the configuration, but the row is pending until
+       the loop locks. The block rows on V_R and k at the supply ends gate now.
