@@ -1,4 +1,4 @@
-loop fixture
+* loop fixture
 * supply through the 10 ohm of the ripple row, reference through its source impedance, clock with 1 ns edges
 rsupply vsup vdda 10
 xdut vdda 0 vref fref fptat jewel_therm

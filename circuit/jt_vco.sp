@@ -49,6 +49,24 @@ xclf cs ng VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=
 xc1p bn bp VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of xc0p
 xc1n bn bn VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit nfet of the ring
 
+* start-up boost
+* det compares a copy of the control branch with half a reference unit. While the ring runs below
+* about a twelfth of its top current, det stays low and four reference units charge VCTRL beside
+* the integrator, near 20 mV/us into its 1.2 pF, which cuts the slew from the supply ramp by about
+* 150 us. Near lock det sits at VDDA, so the switch leaks nothing into VCTRL that would move the
+* lock, and the branch draws only the half unit.
+* xsbk holds the boost off while sx is high, because the reference's start-up kick pulls pg to
+* VSSA and four units would then throw VCTRL to the top of the ring's range.
+xsbp det bp VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of xc0p
+xsbn1 det ng sbm VSSA sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two units in series for half
+xsbn2 sbm ng VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsba sba pg VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of xbp0
+xsbb sba pg VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsbc sba pg VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsbd sba pg VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsbk sbk sx sba VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsbs VCTRL det sbk VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 1 for low leakage when off
+
 * ring
 * Switches of L 0.5 keep a stage's gain above the 2 that three stages need at the top current
 * on ss at 0 C, where minimum switches let the ring settle at its balanced state.
@@ -106,4 +124,5 @@ cwng ng VSSA 2f
 cwgp gp VSSA 1f
 cwgn gn VSSA 1f
 cwkb kb VSSA 0.5f
+cwdet det VSSA 1f
 .ends

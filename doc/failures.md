@@ -81,3 +81,12 @@ Redrawing the pass and copy units from W/L 2/6 to 4/3 at the same 12 um^2 raised
 ## regulator_step: 200 us after the step hid the output current's slow tail
 
 With the slower integrator, the last ten periods of a run ending 200 us after the step still stood about 0.3 % above the current reached 400 us after the step, so the final value that iout_settle_us is measured against was wrong by a third of its 1 % band. The bench now runs 168 periods (400 us) after the step.
+
+## startup: fixture title read as an inductor
+The start-up deck includes the loop fixture, whose first line was a title. The loop benches strip that line, but ngspice reads it inside an include as an element line ("loop fixture" as an inductor), and signoff voided both start-up runs on the warning. The fixture's first line is now a comment, which the loop benches still strip.
+
+## jt_vco: slow slew to lock from the supply ramp
+Started from the all-zero state, the ring stayed near its balanced point until the integrator's I_PTAT/7 alone had raised VCTRL to about 0.45 V, at 194 us at 0 C and 116 us at 70 C (startup at tt, schematic). settle_us was 382 and 384 us against the 400 us limit, and f_PTAT was still drifting at the end of the run. jt_vco now has a start-up boost of four reference units into VCTRL that stops once the control branch carries half a reference unit.
+
+## jt_vco: start-up boost driven by the reference's kick
+The first boost took its units' gate from pg alone. The reference's start-up kick pulls pg to VSSA during the supply ramp, so the boost threw VCTRL to 0.82 V at 0 C and 1.42 V at 70 C within 5 us, and at 70 C the integrator then needed over 400 us to bring the ring down from its ceiling. A switch on sx now holds the boost off until the reference runs.
