@@ -1,7 +1,7 @@
 CONFIG := signoff/jewel_therm.toml
 PYTHON := python3
 
-.PHONY: setup test signoff sim clean
+.PHONY: setup test conversion signoff sim clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
@@ -9,6 +9,9 @@ setup:
 
 test: setup
 	$(PYTHON) -m pytest -q tests
+
+conversion: setup
+	signoff sim $(CONFIG) conversion --corner tt --at temp=30 --at vdd=1.8 --out build/conversion
 
 signoff: setup
 	signoff run $(CONFIG)

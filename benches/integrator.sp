@@ -10,12 +10,12 @@ iout vdda iout 25n
 vhold vctrl 0 0.9
 xdut vdda 0 iptat iout vctrl jt_integrator
 
-* slew: the loop capacitor and the ring's input gates, with no I_OUT and with twice its lock value
+* slew: the loop capacitor and the ring's input gates, with no I_OUT and with about three times its lock value
 ibias2 iptat2 0 20n
 xup vdda 0 iptat2 iout2 vup jt_integrator
 iout2 vdda iout2 0
 cgate2 vup 0 5f
-iout3 vdda iout3 50n
+iout3 vdda iout3 80n
 xdown vdda 0 iptat3 iout3 vdown jt_integrator
 ibias3 iptat3 0 20n
 cgate3 vdown 0 5f
@@ -26,7 +26,7 @@ save i(vhold) v(vup) v(vdown)
 set numdgt=12
 
 * slew, first so that it runs at the deck's own temperature
-tran 0.1u 200u
+tran 0.1u 300u
 meas tran tu1 when v(vup)=0.5 rise=1
 meas tran tu2 when v(vup)=0.9 rise=1
 meas tran td1 when v(vdown)=1.1 fall=1

@@ -18,9 +18,8 @@ xb6 IBIAS IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.5
 xb7 IBIAS IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xb5 NBIAS IBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* tail mirror, 2:1 for 2.3 nA
+* tail mirror, 1:1 for 4.7 nA
 xt1 NBIAS NBIAS VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xt3 NBIAS NBIAS VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xt2 TAIL NBIAS VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * amplifier
@@ -31,14 +30,15 @@ xi2 G VREF TAIL VSSA sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=
 xl1 D D VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xl2 G D VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Miller capacitor, 2.05 pF
+* Miller capacitor, 1.0 pF
 * Above the amplifier's integrator G follows X, so the pass device loads X like a diode and the
 * output current follows the packet rate with the pass pole gm/C_X, near 29 kHz (by hand). The
-* integrator, the pair's 32 nS over this capacitor (2.5 kHz), only returns X to VREF. It is placed
-* near C1 f / C_X because then the charge that C_X takes back while X returns matches the charge
-* that the low X withholds from the packets, and IOUT shows no slow tail. The first cut's 7 kHz
-* integrator gave IOUT a slow overshoot of 20 % (regulator_step at tt).
-xmiller G X sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+* integrator, the pair's 70 nS over this capacitor (11 kHz), returns X to VREF. In the closed loop
+* f_PTAT follows the packet charge C1 X, so X's return sets the loop's slowest mode: 2.5 kHz
+* (2.05 pF on a 2.3 nA tail) left f_PTAT drifting for over 100 us (conversion at tt, 30 C). At
+* 11 kHz IOUT carries the charge that C_X takes back, a slow overshoot of 19 % on a step of the
+* packet rate (regulator_step at tt), which the loop integrates away.
+xmiller G X sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 
 * pass device and output copy
 * A pfet pass device is used because an nfet follower under a pfet diode has no drain voltage left:

@@ -1,13 +1,19 @@
 """Whole-loop runs that start near lock.
 
-Each condition (temperature, supply) gets two probes before the loop runs: the ring's curve, from
-a short run of jt_vco alone at fixed VCTRL, and the open loop, in which the ring is replaced by a
-clock at the formula's frequency and VCTRL is held. The open loop gives the lock frequency from
-the two currents that meet on VCTRL, and the settled voltages of the nodes that the operating
-point can't find: the core's resistor node r and gate a (the core's current level is free while
-the C2 switches are open), and the converter's X and pass gate G (no packets flow at DC). The
-loop then starts from those voltages, with VCTRL from the ring's curve at the lock frequency.
+Each condition (temperature, supply) gets two probes before the loop runs. The ring's curve comes
+from short runs of jt_vco alone at fixed VCTRL. In the open loop, VCTRL is held where the curve
+puts the formula's lock frequency, and the ring, converter, core and integrator run for 160 us
+from a supply ramp. The open loop gives the settled voltages of the nodes that the operating point
+can't find: the core's resistor node r and gate a (the core's current level is free while the C2
+switches are open), and the converter's X and pass gate G (no packets flow at DC). It also gives
+the ring's frequency at the held VCTRL in the loop's own surroundings, from which the curve's
+slope moves VCTRL to the formula's lock frequency.
+
+The open loop's two currents on VCTRL are not used for the lock frequency: at tt and 30 C they
+balanced at 0.374 MHz while the closed loop locked at 0.358 MHz, and the formula with the measured
+V_R and charge per period gives 0.362 MHz.
 """
+import os
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -21,11 +27,26 @@ FIXTURE = ROOT / "benches" / "loop_fixture.sp"
 PROBE_VCTRL = tuple(round(0.40 + 0.025 * n, 3) for n in range(15))
 PROBE_START_US = 4
 PROBE_US = 20
-OPEN_US = 120
+OPEN_US = 160
 OPEN_AVERAGE_US = 10
-SETTLE_US = 30
+SETTLE_US = 100
 AVERAGE_US = 50
 OPTIONS = ".option method=gear reltol=1e-3"
+# A 100 ns ceiling on the time step, in place of the print step's 10 ns, runs the loop 1.7 times
+# faster and moves 10 us averages of f_PTAT by 0.02 % at most (conversion at tt, 30 C).
+MAX_STEP_NS = 100
+
+
+# The whole-loop benches run at tt alone until the loop has been brought to lock at the other
+# corners. Elsewhere they stop with an error, so that their rows fail there and stand in
+# signoff/pending, and the sign-off stays within its time on two cores.
+CORNERS = ("tt",)
+
+
+def require_corner():
+    corner = os.environ.get("SIGNOFF_CORNER")
+    if corner not in CORNERS:
+        raise MeasureError(f"the whole-loop benches run at {', '.join(CORNERS)} alone for now, not at {corner}; see signoff/pending")
 
 
 @dataclass(frozen=True)
@@ -57,7 +78,7 @@ def ring_deck(header, netlist, conditions):
     for celsius, volts in conditions:
         lines += [f"option temp={celsius}", f"alterparam vdd={volts}"]
         for n, vctrl in enumerate(PROBE_VCTRL):
-            lines += [f"alterparam vc={vctrl}", "reset", f"tran 5n {PROBE_US}u", f"wrdata ring{tag(celsius, volts)}_{n}.data v(clk)"]
+            lines += [f"alterparam vc={vctrl}", "reset", f"tran 5n {PROBE_US}u 0 20n", f"wrdata ring{tag(celsius, volts)}_{n}.data v(clk)"]
     return "\n".join(lines + [".endc", ".end", ""])
 
 
@@ -99,29 +120,37 @@ rsupply vsup vdda 10
 vreference vref 0 0.6
 vclock fclock 0 pulse(0 {vdd} 0.25u 1n 1n 499n 1u)
 rclock fclock fref 200
-vring fring 0 pulse(0 {vdd} 0.1u 1n 1n {0.5/fclk} {1/fclk})
-rring fring fptat 2k
 xreference vdda 0 fref phi1r phi2r jt_phases
 xptat vdda 0 phi1r phi2r iptat ibias c1top jt_ptat
 xintegrator vdda 0 iptatm ioutm vctrl jt_integrator
+xvco vdda 0 vctrl fptat jt_vco
+cpin fptat 0 14f
 xfeedback vdda 0 fptat phi1f phi2f jt_phases
 xconverter vdda 0 vref phi1f phi2f c1top ibias iout jt_converter
 vmiptat iptatm iptat 0
 vmiout iout ioutm 0
-vhold vctrl 0 0.9"""
+vhold vctrl 0 {vhold}
+.ic v(xvco.r1)=0"""
 OPEN_FIGURES = {"a": "v(xptat.a)", "r": "v(xptat.r)", "g": "v(xconverter.g)", "x": "v(xconverter.x)",
                 "iptat": "i(vmiptat)", "iout": "i(vmiout)"}
 
 
-def open_deck(header, netlist, conditions):
-    """The loop cut at VCTRL, with a clock at the formula's frequency in place of the ring."""
+def curve_slope(curve, vctrl):
+    """d ln f / d VCTRL of the ring's curve at vctrl, from the two probe points around it."""
+    volts, hertz = np.array(curve).T
+    n = int(np.clip(np.searchsorted(volts, vctrl), 1, len(volts) - 1))
+    return float(np.log(hertz[n] / hertz[n - 1]) / (volts[n] - volts[n - 1]))
+
+
+def open_deck(header, netlist, conditions, holds):
+    """The loop cut at VCTRL, which holds the ring and the integrator's output at the formula's lock."""
     lines = ["* open loop probe", f".include {header}", f".include {netlist}", OPTIONS,
-             f".param vdd={conditions[0][1]} fclk={design.lock_frequency(conditions[0][0])}", OPEN_CIRCUIT,
-             ".save " + " ".join(OPEN_FIGURES.values()), ".control", "set num_threads=1"]
+             f".param vdd={conditions[0][1]} vhold={holds[0]:.5f}", OPEN_CIRCUIT,
+             ".save v(fptat) " + " ".join(OPEN_FIGURES.values()), ".control", "set num_threads=1"]
     start, stop = (OPEN_US - OPEN_AVERAGE_US) * 1e-6, OPEN_US * 1e-6
-    for n, (celsius, volts) in enumerate(conditions):
-        lines += [f"option temp={celsius}", f"alterparam vdd={volts}", f"alterparam fclk={design.lock_frequency(celsius):.6g}",
-                  "reset", f"tran 10n {OPEN_US}u"]
+    for n, ((celsius, volts), hold) in enumerate(zip(conditions, holds)):
+        lines += [f"option temp={celsius}", f"alterparam vdd={volts}", f"alterparam vhold={hold:.5f}",
+                  "reset", f"tran 10n {OPEN_US}u 0 {MAX_STEP_NS}n", f"wrdata open{tag(celsius, volts)}.data v(fptat)"]
         lines += [f"meas tran {name}_{n} avg {vector} from={start:.6g} to={stop:.6g}" for name, vector in OPEN_FIGURES.items()]
     return "\n".join(lines + [".endc", ".end", ""])
 
@@ -130,17 +159,22 @@ def presets(header, netlist, folder, conditions):
     """{(celsius, volts): Preset} from the two probes, each one ngspice launch for all conditions."""
     conditions = list(dict.fromkeys(conditions))
     spice.run(ring_deck(header, netlist, conditions), folder, "ring")
-    found = spice.values(spice.run(open_deck(header, netlist, conditions), folder, "open"))
+    curves = [ring_curve(folder, *condition) for condition in conditions]
+    holds = [starting_vctrl(curve, design.lock_frequency(celsius)) for curve, (celsius, _) in zip(curves, conditions)]
+    found = spice.values(spice.run(open_deck(header, netlist, conditions, holds), folder, "open"))
     result = {}
-    for n, (celsius, volts) in enumerate(conditions):
+    start, stop = (OPEN_US - 4 * OPEN_AVERAGE_US) * 1e-6, OPEN_US * 1e-6
+    for n, ((celsius, volts), curve) in enumerate(zip(conditions, curves)):
         try:
             state = {name: found[f"{name}_{n}"] for name in OPEN_FIGURES}
         except KeyError as missing:
             raise MeasureError(f"the open-loop probe printed no {missing} at {celsius} C, {volts} V") from None
         if not state["iout"] > 0:
             raise MeasureError(f"the converter drew no current in the open-loop probe at {celsius} C, {volts} V")
-        f_lock = design.lock_frequency(celsius) * design.K_RATIO * state["iptat"] / state["iout"]
-        vctrl = starting_vctrl(ring_curve(folder, celsius, volts), f_lock)
+        clock = waveform.read(Path(folder) / f"open{tag(celsius, volts)}.data", ["fptat"])["fptat"]
+        f_probe = waveform.mean_frequency(waveform.rising_edges(*clock, volts / 2), start, stop)
+        f_lock = design.lock_frequency(celsius)
+        vctrl = holds[n] + np.log(f_lock / f_probe) / curve_slope(curve, holds[n])
         result[(celsius, volts)] = Preset(vctrl, state["a"], state["r"], state["g"], state["x"], f_lock)
     return result
 
@@ -183,7 +217,7 @@ def loop_deck(header, netlist, runs, fixture=FIXTURE, prefix="xdut."):
         lines += [f"option temp={run.celsius}", f"alterparam vdd={run.volts}"]
         lines += [f"alterparam {name}0={getattr(run.preset, name):.5f}" for name in names]
         lines += [f"alterparam {key}={value}" for key, value in run.settings().items()]
-        lines += ["reset", f"tran {run.step_ns:g}n {run.stop_us:g}u", f"wrdata {run.name}.data {' '.join(run.vectors)}"]
+        lines += ["reset", f"tran {run.step_ns:g}n {run.stop_us:g}u 0 {min(run.step_ns * 10, MAX_STEP_NS):g}n", f"wrdata {run.name}.data {' '.join(run.vectors)}"]
     return "\n".join(lines + [".endc", ".end", ""])
 
 

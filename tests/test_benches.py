@@ -48,4 +48,4 @@ def test_net_current_that_rises_with_frequency_fails():
 
 def test_lock_formula():
     ideal = design.K_RATIO * 4 * 1e6 / 0.6 * 8.617333262e-5 * 303.15 * math.log(5)
-    assert design.lock_frequency(30.0, vr_over_ideal=1.0) == pytest.approx(ideal, rel=1e-12)
+    assert design.lock_frequency(30.0, vr_over_ideal=1.0, q_over_ideal=1.0) == pytest.approx(ideal, rel=1e-12)

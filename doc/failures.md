@@ -90,3 +90,15 @@ Started from the all-zero state, the ring stayed near its balanced point until t
 
 ## jt_vco: start-up boost driven by the reference's kick
 The first boost took its units' gate from pg alone. The reference's start-up kick pulls pg to VSSA during the supply ramp, so the boost threw VCTRL to 0.82 V at 0 C and 1.42 V at 70 C within 5 us, and at 70 C the integrator then needed over 400 us to bring the ring down from its ceiling. A switch on sx now holds the boost off until the reference runs.
+
+## jt_integrator: quarter-scale copies put the loop's crossover on the regulator's
+
+With k = 9/8 from quarter-scale copies (I_PTAT/4 against 2 I_OUT/9) and 1.2 pF, the loop's crossover sat near 14 kHz, on top of the converter regulator's own 8 kHz, and the first closed loop at tt and 30 C rang with a period near 50 us for more than 100 us. The copies are now at one eighth (I_PTAT/7 against I_OUT/8, k = 8/7), which lowers the loop's crossover to about 8 kHz and trims the subtractor's current.
+
+## jt_converter: a slow integrator leaves f_PTAT drifting in the closed loop
+
+The regulator was first slowed to 2.5 kHz (2.3 nA tail, 2.05 pF), which took the slow tail out of IOUT on a step of the packet rate. In the closed loop, though, f_PTAT follows the packet charge C1 X, and X then returned to VREF with a time constant near 64 us, so f_PTAT was still drifting 100 us after the start, and from a supply ramp X was still 80 mV high after 300 us. The tail is back at 4.7 nA and the Miller capacitor is 1.0 pF (11 kHz), which makes X the faster of the two at the cost of a 19 % slow overshoot on IOUT (regulator_step at tt).
+
+## Whole-loop benches: the operating point does not find the core's current
+
+Started from an operating point with VCTRL preset alone, the loop did not lock: with the C2 switches open at DC the core's current level is free, and the operating point put 10 uA in it, while the converter's pass gate sat at the rail because no packet flows at DC. The benches now take the core's r and a and the converter's X and G from a 160 us open-loop probe and preset them with VCTRL.
