@@ -76,9 +76,9 @@ def ring_deck(header, netlist, conditions):
              "vsupply vdda 0 {vdd}", "vctrl vc 0 {vc}", "xvco vdda 0 vc clk jt_vco", "cload clk 0 14f",
              "xload vdda 0 clk p1 p2 jt_phases", ".ic v(xvco.r1)=0", ".save v(clk)", ".control", "set num_threads=1"]
     for celsius, volts in conditions:
-        lines += [f"option temp={celsius}", f"alterparam vdd={volts}"]
+        lines += [f"alterparam vdd={volts}"]
         for n, vctrl in enumerate(PROBE_VCTRL):
-            lines += [f"alterparam vc={vctrl}", "reset", f"tran 5n {PROBE_US}u 0 20n", f"wrdata ring{tag(celsius, volts)}_{n}.data v(clk)"]
+            lines += [f"alterparam vc={vctrl}", "reset", f"option temp={celsius}", f"tran 5n {PROBE_US}u 0 20n", f"wrdata ring{tag(celsius, volts)}_{n}.data v(clk)"]
     return "\n".join(lines + [".endc", ".end", ""])
 
 
@@ -98,13 +98,14 @@ def starting_vctrl(curve, frequency):
     """VCTRL at which the ring runs at frequency, interpolated in log frequency along its rising curve.
 
     The curve is cut where it stops rising by 1 % a step, because the ring's top frequency is
-    bounded and the flat end would make the interpolation ambiguous.
+    bounded and the flat end would make the interpolation ambiguous. Below the target, a step that
+    falls starts the curve again: the slowest points hold few periods in the probe's window.
     """
     rising = curve[:1]
     for vctrl, hertz in curve[1:]:
-        if hertz < rising[-1][1]:
-            raise MeasureError(f"the ring's frequency falls with VCTRL: {curve}")
-        if hertz < 1.01 * rising[-1][1]:
+        if hertz < rising[-1][1] and rising[-1][1] < frequency:
+            rising = []
+        elif hertz < 1.01 * rising[-1][1]:
             break
         rising.append((vctrl, hertz))
     if len(rising) < 2:
@@ -149,8 +150,8 @@ def open_deck(header, netlist, conditions, holds):
              ".save v(fptat) " + " ".join(OPEN_FIGURES.values()), ".control", "set num_threads=1"]
     start, stop = (OPEN_US - OPEN_AVERAGE_US) * 1e-6, OPEN_US * 1e-6
     for n, ((celsius, volts), hold) in enumerate(zip(conditions, holds)):
-        lines += [f"option temp={celsius}", f"alterparam vdd={volts}", f"alterparam vhold={hold:.5f}",
-                  "reset", f"tran 10n {OPEN_US}u 0 {MAX_STEP_NS}n", f"wrdata open{tag(celsius, volts)}.data v(fptat)"]
+        lines += [f"alterparam vdd={volts}", f"alterparam vhold={hold:.5f}", "reset", f"option temp={celsius}",
+                  f"tran 10n {OPEN_US}u 0 {MAX_STEP_NS}n", f"wrdata open{tag(celsius, volts)}.data v(fptat)"]
         lines += [f"meas tran {name}_{n} avg {vector} from={start:.6g} to={stop:.6g}" for name, vector in OPEN_FIGURES.items()]
     return "\n".join(lines + [".endc", ".end", ""])
 
@@ -214,10 +215,10 @@ def loop_deck(header, netlist, runs, fixture=FIXTURE, prefix="xdut."):
              ".ic " + " ".join(f"v({prefix}{node})={{{name}0}}" for name, node in nodes.items()) + f" v({prefix}xvco.r1)=0",
              ".save " + " ".join(sorted({vector for run in runs for vector in run.vectors})), ".control", "set num_threads=1"]
     for run in runs:
-        lines += [f"option temp={run.celsius}", f"alterparam vdd={run.volts}"]
+        lines += [f"alterparam vdd={run.volts}"]
         lines += [f"alterparam {name}0={getattr(run.preset, name):.5f}" for name in names]
         lines += [f"alterparam {key}={value}" for key, value in run.settings().items()]
-        lines += ["reset", f"tran {run.step_ns:g}n {run.stop_us:g}u 0 {min(run.step_ns * 10, MAX_STEP_NS):g}n", f"wrdata {run.name}.data {' '.join(run.vectors)}"]
+        lines += ["reset", f"option temp={run.celsius}", f"tran {run.step_ns:g}n {run.stop_us:g}u 0 {min(run.step_ns * 10, MAX_STEP_NS):g}n", f"wrdata {run.name}.data {' '.join(run.vectors)}"]
     return "\n".join(lines + [".endc", ".end", ""])
 
 
