@@ -102,3 +102,6 @@ The regulator was first slowed to 2.5 kHz (2.3 nA tail, 2.05 pF), which took the
 ## Whole-loop benches: the operating point does not find the core's current
 
 Started from an operating point with VCTRL preset alone, the loop did not lock: with the C2 switches open at DC the core's current level is free, and the operating point put 10 uA in it, while the converter's pass gate sat at the rail because no packet flows at DC. The benches now take the core's r and a and the converter's X and G from a 160 us open-loop probe and preset them with VCTRL.
+
+## jt_vco: boost on a VCTRL comparator with a bp kick left the ring stopped
+A second cut stopped the boost on a comparator that sensed VCTRL directly rather than a copy of bp, and let the reference's kick pull bp down (and, in a further try, hold r1 at VSSA) so that the ring would not wait for bp to slew. In both tries the startup bench at tt saw no more than one FPTAT edge at 0 C and none at 70 C: bp sat at the ceiling current, the converter drew no packets, and VCTRL climbed to 1.5 V by 450 us. The cause was not isolated in the time given, and the cut was withdrawn in favour of the boost that stops on the copy of bp.
