@@ -1,9 +1,9 @@
-"""Whole-loop benches that start near lock: supply, ripple, power and loop_step.
+"""Whole-loop benches: supply, ripple, power and loop_step start near lock, startup from the ramp.
 
-    python3 -m jewel_therm.benches {supply|ripple|power|loop_step}
+    python3 -m jewel_therm.benches {supply|ripple|power|loop_step|startup}
 
-Each runs the probes of jewel_therm.loop for its conditions, then all its loop runs in one ngspice
-launch, and prints its figures as 'name = number'.
+The first four run the probes of jewel_therm.loop for their conditions, then all their loop runs
+in one ngspice launch. Each prints its figures as 'name = number'.
 """
 import os
 import sys
@@ -89,7 +89,22 @@ def loop_step(header, netlist, folder, celsius, volts):
     return post.overshoot(loop.edges(folder, run)["fptat"], STEP_US, STEP_STOP_US)
 
 
-BENCHES = {"supply": supply, "ripple": ripple, "power": power, "loop_step": loop_step}
+def startup(header, netlist, folder, celsius, volts):
+    """The plain deck benches/startup.sp, from the supply ramp, with the loop fixture written in."""
+    title, body = (ROOT / "benches" / "startup.sp").read_text().split("\n", 1)
+    fixture = (ROOT / "benches" / "loop_fixture.sp").read_text().replace("$ROOT", str(ROOT))
+    body = body.replace(".include loop_fixture.sp", fixture).replace(".control\n", ".control\nset num_threads=1\n", 1)
+    log = spice.run("\n".join([f"* {title}", f".include {header}", f".include {netlist}", body]), folder, "startup")
+    printed = spice.values(log)
+    figures = post.startup(folder, volts, celsius)
+    for name in ("ring_start_us", "vctrl_lock_us"):
+        if name not in printed:
+            raise MeasureError(f"the start-up deck printed no {name}")
+        figures[name] = printed[name]
+    return figures
+
+
+BENCHES = {"supply": supply, "ripple": ripple, "power": power, "loop_step": loop_step, "startup": startup}
 
 
 def main(argv):

@@ -1,6 +1,4 @@
-"""Figures of the start-up deck, from what it wrote with wrdata, and edge checks that the loop benches share."""
-import os
-import sys
+"""Figures from the edges that the whole-loop benches wrote with wrdata."""
 from pathlib import Path
 
 import numpy as np
@@ -51,25 +49,3 @@ def overshoot(edges, step_us, stop_us, before_us=10, final_us=25):
         raise MeasureError(f"the step moved f_PTAT by {size / before:.2%}, too little to judge overshoot")
     beyond = np.max((periods - after) * np.sign(size))
     return {"f_before_mhz": before / 1e6, "f_after_mhz": after / 1e6, "overshoot_pct": max(beyond, 0.0) / abs(size) * 100}
-
-
-BENCHES = {"startup": startup}
-
-
-def main(argv):
-    if len(argv) != 2 or argv[1] not in BENCHES:
-        sys.exit(f"usage: python3 -m jewel_therm.post {{{'|'.join(BENCHES)}}}")
-    try:
-        folder, supply_volts, celsius = Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
-    except KeyError as missing:
-        sys.exit(f"post: {missing} is not set: run this through signoff")
-    try:
-        figures = BENCHES[argv[1]](folder, supply_volts, celsius)
-    except MeasureError as error:
-        sys.exit(f"post {argv[1]}: {error}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-
-
-if __name__ == "__main__":
-    main(sys.argv)
