@@ -10,9 +10,9 @@ further review of the revised budgets. No requirement was eased for any case.
 A row named plainly is run by the sign-off and gates it. A row marked pending is run and printed
 where its bench is in the configuration, but its key stands in the sign-off's pending list with
 the reason, so a miss does not fail the sign-off. The whole-loop benches (conversion, supply,
-ripple, power, loop_step and startup) are in the configuration, and every row that they carry
-stays pending until the loop locks at the typical corner. The spread bench is built but held out
-of the configuration. A part that is not built yet is named by its key in the pending list.
+ripple, power, loop_step and startup) are in the configuration and run at the typical corner
+alone so far; every row that they carry at ss_cold and ff_hot stays pending, with its tt
+figure. The spread bench is built but held out of the configuration. A part that is not built yet is named by its key in the pending list.
 Figures are from the block benches on the schematic, with estimated wire loads, at the corner
 named.
 
@@ -44,7 +44,7 @@ named.
        separate wells gave V_R = 2.25 U_T ln 5 and a steeper slope. ptat_vr gives
        V_R = 1.188 U_T ln 5 (49.9 mV) at 30 C at tt. k was first set to 9/8 from that V_R, and
        is now 8/7, set from the closed loop at tt, in which 9/8 locked at 0.353 MHz at 30 C.
-     - ptat_vr; f_ptat_typical and trimmed_error (conversion; pending)
+     - ptat_vr; f_ptat_typical (conversion, met at tt) and trimmed_error (conversion; pending)
    * - 3
      - An inversion coefficient as high as 0.1 at 70 C bends V_R/T, because V_R/U_T grows with
        the inversion coefficient, which itself grows with temperature. On ss with high
@@ -88,8 +88,9 @@ named.
        conduct together, and a weak keeper holds CLKOUT between edges. The integrator's copies
        run near one eighth scale (I_PTAT/7 against I_OUT/8) rather than the plan's quarter. The
        budget is 770 nW in the architecture, Budgets.
-     - core_power (power, which prints each block's current; pending). The phases bench gives
-       129 nA for jt_phases at 1 MHz and tt, 233 nW against its budget line of 200 nW.
+     - core_power (power, which prints each block's current; met at tt, 0.879 uW). The
+       power bench gives 124 nA for the FREF phase generator at tt, 223 nW against its budget
+       line of 200 nW.
    * - 7
      - A reading that ignores the window misreads. A gain trimmed at a window of 4095 reads
        75.8 K at 1024, a gain trimmed at 1024 overflows 16 bits at 4095, and a loop stuck at
@@ -150,10 +151,10 @@ named.
        settle then leaves a third of the starting error, which pulls the 50 us average toward
        the ideal line.
      - major
-     - C_int is 1.2 pF (row 18). The conversion, supply and ripple benches print the difference
-       of their window's two halves in C. The settle is still 30 us, and the copy of I_OUT into
-       C_int is now I_OUT/8 rather than 2 I_OUT/9, which lowers the loop gain to 0.56 of its
-       former value, so only the halves rows show whether 30 us is enough.
+     - C_int is 1.2 pF (row 18), with the copy of I_OUT into C_int at I_OUT/8. The conversion,
+       supply and ripple benches print the difference of their window's two halves in C. The
+       loop starts from the node voltages of an open-loop probe and settles for 100 us, because
+       30 and 50 us left the halves 1.3 and 0.5 C apart at 30 C on tt.
      - conversion_settled, supply_settled, supply_settled_high and ripple_settled (all pending)
    * - 14
      - Accuracy at 1.62 and 1.98 V away from 30 C was neither budgeted nor simulated, and the
@@ -229,13 +230,14 @@ A second reading of the plan raised three cases, which are rows 12, 13 and 14 in
    * - A threshold offset that survives the one-point trim
      - Row 12, with the mirrors in row 15. The row mismatch_trimmed_error holds the trimmed
        error of 30 samples at 0 and 70 C within 2.0 C. It is pending, because the spread bench
-       is held out of the configuration until the loop locks and must first fit the CI time.
+       is held out of the configuration until 30 samples of the closed loop fit the CI time.
    * - A loop capacitor that leaves part of the starting guess in the average
      - Row 13. The rows conversion_settled, supply_settled, supply_settled_high and
-       ripple_settled hold the two halves of each window within 0.1 C. Their benches are in the
-       configuration, but all four rows are pending until the loop locks, and the settle is
-       still 30 us.
+       ripple_settled hold the two halves of each window within 0.1 C. Their benches run at tt,
+       after a settle of 100 us: the supply runs hold (-0.07 and -0.09 C), and the conversion
+       at 0 C misses (0.136 C) and stands in the pending list.
    * - Accuracy at 1.62 and 1.98 V away from 30 C
      - Row 14. The row trimmed_error_supply holds the error at 0 and 70 C at both supply ends
-       within 2.0 C. The conversion bench is in the configuration, but the row is pending until
-       the loop locks. The block rows on V_R and k at the supply ends gate now.
+       within 2.0 C. The conversion bench runs it at tt in the sign-off; the row is pending
+       because ss_cold and ff_hot are not run yet. The block rows on V_R and k at the supply
+       ends gate now.

@@ -3,17 +3,8 @@
 jewel-therm is a temperature-sensor macro for a wearable skin-patch SoC on SKY130. It is a
 frequency-locked loop whose output f_PTAT, near 0.36 MHz at 30 C, is proportional to absolute
 temperature. A window counter reads f_PTAT against the 1 MHz reference clock, and a gain word
-written once at 30 C scales the count to kelvin.
-
-## Design
-
-A weak-inversion beta multiplier (jt_ptat) sets a PTAT current with a resistor made of the
-capacitor C2 switched at f_ref. A switched-capacitor converter (jt_converter) draws the charge
-C1 Vref from a node held at Vref once each period of f_PTAT. The integrator (jt_integrator)
-compares k I_PTAT with the converter's current and tunes the current-starved ring (jt_vco) until
-they match, so that
-
-    f_PTAT = k (C2/C1) (f_ref/Vref) n U_T ln 5,   C2/C1 = 4, f_ref = 1 MHz, Vref = 0.6 V
+written once at 30 C scales the count to kelvin. The analog core is hand-written SPICE on the
+kit's nfet_01v8, pfet_01v8 and cap_mim_m3_1.
 
 ```
             FREF                                           FPTAT
@@ -34,12 +25,58 @@ they match, so that
                         +--------+
 ```
 
+## Results
+
+Every figure below comes from the schematic (hand-written netlists with junction areas and
+estimated wire loads), from the bench and corner named beside it. The whole-loop benches run at
+tt alone so far; their rows at ss_cold and ff_hot stand in signoff/pending.
+
+| Figure | Value | Bench | Corner | Limit |
+|---|---|---|---|---|
+| f_PTAT at 30 C, 1.8 V | 0.3582 MHz | conversion | tt | 0.31 to 0.41 MHz |
+| f_PTAT at 0 and 70 C | 0.3229, 0.4069 MHz | conversion | tt | 0.25 to 0.50 MHz |
+| trimmed error at 0 and 70 C (trim at 30 C, 1.8 V) | +0.02, +1.05 C | conversion | tt | ±2.0 C |
+| halves of the 50 us window at 0, 30 and 70 C | +0.136, -0.015, -0.025 C | conversion | tt | ±0.1 C |
+| supply shift, 1.62 to 1.98 V at 30 C | +0.51 C | supply | tt | ±1.0 C |
+| shift from 1.8 V to 1.62 V and to 1.98 V | -0.23, +0.28 C | supply | tt | |
+| ripple shift, 100 mVpp at 12.5 MHz | +0.12 C | ripple | tt | ±0.5 C |
+| FPTAT periods without a PHI1F pulse under ripple | 0 | ripple | tt | 0 |
+| halves of the quiet run's window | +0.016 C | ripple | tt | ±0.1 C |
+| start-up from the supply ramp, 0 and 70 C | 160, 234 us | startup | tt | 400 us |
+| loop overshoot on a 40 mV step of VREF | 48.7 % (missed) | loop_step | tt | 25 % |
+| analog core power, 27 C, 1.8 V | 0.879 uW | power | tt | 1.1 uW |
+| regulator overshoot | 1.7 % | regulator_step | tt | 25 % |
+| PTAT start-up, 0 and 70 C, the later | 69 us | ptat_startup | tt | 100 us |
+| V_R/(U_T ln 5) at 30 C | 1.188 | ptat_vr | tt | |
+| V_R/T at 0 and 70 C against 30 C | +0.075, +0.083 % | ptat_vr | tt | ±0.11, ±0.09 % |
+| ratio k (8/7 drawn) | 1.1418 | integrator | tt | |
+| charge per period over C1 Vref, drift over 0.34 to 0.42 MHz and 0 to 70 C | 0.027 % | converter_charge | tt | 0.1 % |
+| non-overlap gap | 4.9 ns | phases | tt | 3 ns or more |
+| ring top frequency, restoring hysteresis | 1.18 MHz, 905 mV | vco_curve | tt | 0.6 to 2.0 MHz, 100 mV |
+
+Block currents in lock at tt, 27 C and 1.8 V (power): the FREF phase generator 124 nA, jt_ptat
+66 nA, jt_integrator 41 nA, jt_vco 114 nA, the FPTAT phase generator 47 nA and jt_converter 96 nA
+with the 28 nA of bias that it takes from jt_ptat. At ss_cold and ff_hot the block benches give
+the figures in their rows (the sign-off's report); the misses there, ptat_flat_0 at ss_cold and
+ptat_flat_70 at ff_hot, stand in signoff/pending with the rest.
+
+## Design
+
+A weak-inversion beta multiplier (jt_ptat) sets a PTAT current with a resistor made of the
+capacitor C2 switched at f_ref. A switched-capacitor converter (jt_converter) draws the charge
+C1 Vref from a node held at Vref once each period of f_PTAT. The integrator (jt_integrator)
+compares k I_PTAT with the converter's current and tunes the current-starved ring (jt_vco) until
+they match, so that
+
+    f_PTAT = k (C2/C1) (f_ref/Vref) n U_T ln 5,   C2/C1 = 4, f_ref = 1 MHz, Vref = 0.6 V
+
+
 | Cell | Function |
 |---|---|
 | jt_ptat | beta multiplier with the 1:5 pair as 2:10 units, cascoded mirror and copies, start-up, C2 switches and the MIM array of C2, C1 and dummies |
 | jt_phases | input buffer and non-overlapping two-phase clock, used on FREF and on FPTAT |
-| jt_integrator | current subtractor with the ratio k at quarter scale and the loop capacitor |
-| jt_vco | three-stage current-starved ring and current-limited Schmitt restoring stage |
+| jt_integrator | current subtractor with the ratio k = 8/7 at one-eighth scale, and the 1.2 pF loop capacitor |
+| jt_vco | three-stage current-starved ring with its own reference, current-limited Schmitt restoring stage, and a start-up boost into VCTRL |
 | jt_converter | C1 switches, node X held at Vref by an amplifier and a pfet pass device, hold capacitor, cascoded output mirror |
 
 The top level, circuit/jewel_therm.sp, wires the blocks with estimated wire loads.
@@ -54,39 +91,56 @@ The top level, circuit/jewel_therm.sp, wires the blocks with estimated wire load
 | FREF | input | 1 MHz, VDDA levels |
 | FPTAT | output | VDDA levels |
 
-## Results
-
-Figures of the block benches on the schematic, with estimated wire loads. The loop is not closed
-yet, so no figure of the whole loop is given.
-
-| Figure | Bench | tt | ss_cold | ff_hot | Limit |
-|---|---|---|---|---|---|
-| V_R/(U_T ln 5) at 30 C | ptat_vr | 1.188 | 1.192 | 1.183 | |
-| V_R/T at 0 C against 30 C | ptat_vr | +0.075 % | +0.120 % | +0.017 % | ±0.11 % |
-| V_R/T at 70 C against 30 C | ptat_vr | +0.083 % | +0.046 % | +0.134 % | ±0.09 % |
-| I_PTAT at 30 C | ptat_vr | 26.2 nA | 30.0 nA | 22.8 nA | |
-| PTAT start-up, 0 and 70 C | ptat_startup | 69 us | 63 us | 83 us | 100 us |
-| non-overlap gap | phases | 4.9 ns | 8.5 ns | 3.2 ns | 3 ns or more |
-| ring top frequency | vco_curve | 1.18 MHz | 1.11 MHz | 1.26 MHz | 0.6 to 2.0 MHz |
-| K_vco near lock at 0 C | vco_curve | 5.2 MHz/V | 5.9 MHz/V | 7.0 MHz/V | |
-| restoring hysteresis | vco_curve | 898 mV | 636 mV | 1164 mV | 100 mV or more |
-| ratio k (9/8 drawn) | integrator | 1.1242 | 1.1242 | 1.1241 | |
-| charge per period, drift over 0.34 to 0.42 MHz and 0 to 70 C | converter_charge | 0.023 % | | | 0.1 % |
-| regulator overshoot | regulator_step | 2.2 % | 0.7 % | 4.1 % | 25 % |
-
-Supply currents at tt and 1.8 V are 129 nA for jt_phases at 1 MHz, 115 nA for jt_vco at lock and
-30 C, and 98 nA for jt_converter at 0.37 MHz with its 28 nA of bias. The misses and the parts not
-built yet stand in signoff/pending.
-
 ## Set-up and use
 
 The project needs ngspice and `signoff`, the sign-off command installed on the design machine.
-Only a run whose last line is SIGNOFF PASS is signed off.
+Only a run whose last line is SIGNOFF PASS is signed off. On a fresh machine these two commands
+do all the set-up that they need:
 
-    make signoff        # the whole sign-off at the three corners; its last line is the verdict
+    make conversion     # the trim at 30 C and 1.8 V on the whole loop at tt; prints f_ptat_mhz and reading_c
     make test           # the project's pytest cases
 
-`make sim BENCH=name CORNER=tt` runs one bench at one corner. Rows and
-parts that are not met or not built yet stand in signoff/pending with their reason. The
-whole-loop benches (conversion, supply, ripple, startup, power, loop_step and spread) rejoin the
-configuration once the loop locks.
+`make signoff` runs the whole sign-off, `make sim BENCH=name CORNER=tt` one bench at one corner.
+Rows and parts that are not met or not built yet stand in signoff/pending with their reason.
+
+## Whole-loop benches
+
+Each whole-loop bench except startup begins with two probes at each of its conditions: the
+ring's curve from short runs of jt_vco alone, and a 160 us run of the open loop with VCTRL held.
+The loop then starts from the open loop's node voltages, with VCTRL at the formula's lock
+frequency, settles for 100 us and averages f_PTAT over the whole periods of the next 50 us. The
+conversion bench runs the trim at 30 C and 1.8 V and the point in one ngspice launch. These
+benches run at tt alone for now; at ss_cold and ff_hot they stop with an error, and their rows
+stand in signoff/pending.
+
+## Simulation time
+
+CPU time of each bench at tt on this machine, one thread a run (ngspice with gear, reltol 1e-3
+and a 100 ns ceiling on the time step in the whole-loop runs).
+
+| Bench | CPU time at tt | Runs at tt |
+|---|---|---|
+| ptat_vr | 223 s | one deck, 0, 30 and 70 C and both supply ends |
+| ptat_startup | 28 s | 0 and 70 C |
+| phases | 22 s | |
+| vco_curve | 43 s | |
+| integrator | 3 s | |
+| converter_charge | 35 s | |
+| regulator_step | 11 s | |
+| conversion at 30 C | 179 s | the trim alone |
+| conversion at 0 C | 396 s | the trim and the point |
+| conversion at 70 C | 424 s | the trim and the point |
+| supply | 604 s | 1.8, 1.62 and 1.98 V |
+| ripple | 328 s | quiet, and under ripple at a 2 ns step |
+| power | 237 s | |
+| loop_step | 143 s | |
+| startup | 167 s | one run of 450 us from the ramp |
+
+The whole loop runs at about 1.3 CPU minutes per 100 us simulated (80 us of loop took 61 s at
+tt and 30 C), against the architecture's estimate of 1. Against the
+architecture's run table, each loop run is 150 us rather than 80 us, because 30 and 50 us of
+settling left the halves of the window 1.3 and 0.5 C apart at 30 C, and each condition adds
+about 70 s of probes. The whole sign-off, with the whole-loop benches at tt alone, took TOTAL.
+At three corners the whole-loop benches would take about three times their tt time, which would
+pass 120 minutes on 2 cores; the probes, shared between the trim and its points, and a faster
+converter mode that allows a shorter settle are the first cuts.

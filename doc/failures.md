@@ -105,3 +105,7 @@ Started from an operating point with VCTRL preset alone, the loop did not lock: 
 
 ## jt_vco: boost on a VCTRL comparator with a bp kick left the ring stopped
 A second cut stopped the boost on a comparator that sensed VCTRL directly rather than a copy of bp, and let the reference's kick pull bp down (and, in a further try, hold r1 at VSSA) so that the ring would not wait for bp to slew. In both tries the startup bench at tt saw no more than one FPTAT edge at 0 C and none at 70 C: bp sat at the ceiling current, the converter drew no packets, and VCTRL climbed to 1.5 V by 450 us. The cause was not isolated in the time given, and the cut was withdrawn in favour of the boost that stops on the copy of bp.
+
+## Whole loop: underdamped on a step of VREF
+
+loop_step at tt overshoots by 48.7 % against the 25 % row: a 40 mV step of VREF moves f_PTAT from 0.355 to 0.313 MHz, and the loop swings well past the new lock. The loop's slow pair comes from the integrator and the converter's X returning to VREF (a linear model of VCTRL, X and the Miller node gives a pair near 12 us and a real mode near 24 us), and the large step also slews the converter's amplifier. Not fixed yet; it stands in signoff/pending.
