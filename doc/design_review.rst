@@ -88,7 +88,7 @@ named.
        conduct together, and a weak keeper holds CLKOUT between edges. The integrator's copies
        run near one eighth scale (I_PTAT/7 against I_OUT/8) rather than the plan's quarter. The
        budget is 770 nW in the architecture, Budgets.
-     - core_power (power, which prints each block's current; met at tt, 0.879 uW). The
+     - core_power (power, which prints each block's current; met at tt, 0.882 uW). The
        power bench gives 124 nA for the FREF phase generator at tt, 223 nW against its budget
        line of 200 nW.
    * - 7
@@ -234,8 +234,8 @@ A second reading of the plan raised three cases, which are rows 12, 13 and 14 in
    * - A loop capacitor that leaves part of the starting guess in the average
      - Row 13. The rows conversion_settled, supply_settled, supply_settled_high and
        ripple_settled hold the two halves of each window within 0.1 C. Their benches run at tt,
-       after a settle of 100 us: the supply runs hold (-0.07 and -0.09 C), and the conversion
-       at 0 C misses (0.136 C) and stands in the pending list.
+       after a settle of 100 us: the supply runs hold (-0.004 and +0.019 C), and the conversion
+       at 0 C misses (0.134 C) and stands in the pending list.
    * - Accuracy at 1.62 and 1.98 V away from 30 C
      - Row 14. The row trimmed_error_supply holds the error at 0 and 70 C at both supply ends
        within 2.0 C. The conversion bench runs it at tt in the sign-off; the row is pending

@@ -28,24 +28,27 @@ kit's nfet_01v8, pfet_01v8 and cap_mim_m3_1.
 ## Results
 
 Every figure below comes from the schematic (hand-written netlists with junction areas and
-estimated wire loads), from the bench and corner named beside it. The whole-loop benches run at
+estimated wire loads), from the bench and corner named beside it, in the sign-off run of .ci/run
+on a clean clone. The whole-loop benches run at
 tt alone so far; their rows at ss_cold and ff_hot stand in signoff/pending.
 
 | Figure | Value | Bench | Corner | Limit |
 |---|---|---|---|---|
-| f_PTAT at 30 C, 1.8 V | 0.3582 MHz | conversion | tt | 0.31 to 0.41 MHz |
-| f_PTAT at 0 and 70 C | 0.3229, 0.4069 MHz | conversion | tt | 0.25 to 0.50 MHz |
-| trimmed error at 0 and 70 C (trim at 30 C, 1.8 V) | +0.02, +1.05 C | conversion | tt | ±2.0 C |
-| halves of the 50 us window at 0, 30 and 70 C | +0.136, -0.015, -0.025 C | conversion | tt | ±0.1 C |
-| supply shift, 1.62 to 1.98 V at 30 C | +0.51 C | supply | tt | ±1.0 C |
-| shift from 1.8 V to 1.62 V and to 1.98 V | -0.23, +0.28 C | supply | tt | |
-| ripple shift, 100 mVpp at 12.5 MHz | +0.12 C | ripple | tt | ±0.5 C |
+| f_PTAT at 30 C, 1.8 V | 0.3584 MHz | conversion | tt | 0.31 to 0.41 MHz |
+| f_PTAT at 0 and 70 C | 0.3230, 0.4069 MHz | conversion | tt | 0.25 to 0.50 MHz |
+| trimmed error at 0 and 70 C (trim at 30 C, 1.8 V) | -0.01, +0.98 C | conversion | tt | ±2.0 C |
+| trimmed error at 0 C, 1.62 and 1.98 V | -0.30, +0.33 C | conversion | tt | ±2.0 C |
+| trimmed error at 70 C, 1.62 and 1.98 V | +0.82, +1.19 C | conversion | tt | ±2.0 C |
+| halves of the 50 us window at 0, 30 and 70 C | +0.134 (missed), -0.022, -0.057 C | conversion | tt | ±0.1 C |
+| supply shift, 1.62 to 1.98 V at 30 C | +0.52 C | supply | tt | ±1.0 C |
+| shift from 1.8 V to 1.62 V and to 1.98 V | -0.30, +0.22 C | supply | tt | |
+| ripple shift, 100 mVpp at 12.5 MHz | +0.26 C | ripple | tt | ±0.5 C |
 | FPTAT periods without a PHI1F pulse under ripple | 0 | ripple | tt | 0 |
-| halves of the quiet run's window | +0.016 C | ripple | tt | ±0.1 C |
+| halves of the quiet run's window | +0.029 C | ripple | tt | ±0.1 C |
 | start-up from the supply ramp, 0 and 70 C | 160, 234 us | startup | tt | 400 us |
-| loop overshoot on a 40 mV step of VREF | 48.7 % (missed) | loop_step | tt | 25 % |
-| analog core power, 27 C, 1.8 V | 0.879 uW | power | tt | 1.1 uW |
-| regulator overshoot | 1.7 % | regulator_step | tt | 25 % |
+| loop overshoot on a 40 mV step of VREF | 48.2 % (missed) | loop_step | tt | 25 % |
+| analog core power, 27 C, 1.8 V | 0.882 uW | power | tt | 1.1 uW |
+| regulator overshoot | 0.9 to 2.5 % | regulator_step | tt, ss_cold, ff_hot | 25 % |
 | PTAT start-up, 0 and 70 C, the later | 69 us | ptat_startup | tt | 100 us |
 | V_R/(U_T ln 5) at 30 C | 1.188 | ptat_vr | tt | |
 | V_R/T at 0 and 70 C against 30 C | +0.075, +0.083 % | ptat_vr | tt | ±0.11, ±0.09 % |
@@ -55,7 +58,7 @@ tt alone so far; their rows at ss_cold and ff_hot stand in signoff/pending.
 | ring top frequency, restoring hysteresis | 1.18 MHz, 905 mV | vco_curve | tt | 0.6 to 2.0 MHz, 100 mV |
 
 Block currents in lock at tt, 27 C and 1.8 V (power): the FREF phase generator 124 nA, jt_ptat
-66 nA, jt_integrator 41 nA, jt_vco 114 nA, the FPTAT phase generator 47 nA and jt_converter 96 nA
+66 nA, jt_integrator 41 nA, jt_vco 114 nA, the FPTAT phase generator 49 nA and jt_converter 96 nA
 with the 28 nA of bias that it takes from jt_ptat. At ss_cold and ff_hot the block benches give
 the figures in their rows (the sign-off's report); the misses there, ptat_flat_0 at ss_cold and
 ptat_flat_70 at ff_hot, stand in signoff/pending with the rest.
@@ -116,7 +119,8 @@ stand in signoff/pending.
 ## Simulation time
 
 CPU time of each bench at tt on this machine, one thread a run (ngspice with gear, reltol 1e-3
-and a 100 ns ceiling on the time step in the whole-loop runs).
+and a 100 ns ceiling on the time step in the whole-loop runs), as GNU time gave it for one run
+of `signoff sim` (block benches) or of the bench's command (whole loop) at tt.
 
 | Bench | CPU time at tt | Runs at tt |
 |---|---|---|
@@ -136,11 +140,12 @@ and a 100 ns ceiling on the time step in the whole-loop runs).
 | loop_step | 143 s | |
 | startup | 167 s | one run of 450 us from the ramp |
 
-The whole loop runs at about 1.3 CPU minutes per 100 us simulated (80 us of loop took 61 s at
-tt and 30 C), against the architecture's estimate of 1. Against the
-architecture's run table, each loop run is 150 us rather than 80 us, because 30 and 50 us of
-settling left the halves of the window 1.3 and 0.5 C apart at 30 C, and each condition adds
-about 70 s of probes. The whole sign-off, with the whole-loop benches at tt alone, took TOTAL.
-At three corners the whole-loop benches would take about three times their tt time, which would
-pass 120 minutes on 2 cores; the probes, shared between the trim and its points, and a faster
-converter mode that allows a shorter settle are the first cuts.
+The whole loop runs at about 1.3 CPU minutes per 100 us simulated (80 us of loop took 61 s at tt
+and 30 C), against the architecture's estimate of 1. Against the architecture's run table, each
+loop run is 150 us rather than 80 us, because 30 and 50 us of settling left the halves of the
+window 1.3 and 0.5 C apart at 30 C, and each condition adds about 70 s of probes. The whole sign-
+off, with the whole-loop benches at tt alone, took 12.2 minutes of wall time on this machine's 8
+cores and 88 CPU minutes, about 44 minutes on 2 cores. At three corners the whole-loop benches
+would take about three times their tt time, which would pass 120 minutes on 2 cores; the probes,
+shared between the trim and its points, and a faster converter mode that allows a shorter settle
+are the first cuts.
