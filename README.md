@@ -143,9 +143,9 @@ of `signoff sim` (block benches) or of the bench's command (whole loop) at tt.
 The whole loop runs at about 1.3 CPU minutes per 100 us simulated (80 us of loop took 61 s at tt
 and 30 C), against the architecture's estimate of 1. Against the architecture's run table, each
 loop run is 150 us rather than 80 us, because 30 and 50 us of settling left the halves of the
-window 1.3 and 0.5 C apart at 30 C, and each condition adds about 70 s of probes. The whole sign-
-off, with the whole-loop benches at tt alone, took 12.2 minutes of wall time on this machine's 8
-cores and 88 CPU minutes, about 44 minutes on 2 cores. At three corners the whole-loop benches
-would take about three times their tt time, which would pass 120 minutes on 2 cores; the probes,
-shared between the trim and its points, and a faster converter mode that allows a shorter settle
-are the first cuts.
+window 1.3 and 0.5 C apart at 30 C, and each condition adds about 70 s of probes. The whole
+sign-off, with the whole-loop benches at tt alone, took 12.2 minutes of wall time on this
+machine's 8 cores and 88 CPU minutes, about 44 minutes on 2 cores. At three corners the whole-loop
+benches would take about three times their tt time, which would pass 120 minutes on 2 cores; the
+probes, shared between the trim and its points, and a faster converter mode that allows a shorter
+settle are the first cuts.
