@@ -28,7 +28,7 @@ def main():
     f_point, halves_point = measured[runs[-1].name]
     error = trim.trimmed_error_c(f_point, point[0], f_trim)
     print(f"vctrl_start = {presets[point].vctrl:.4f}")
-    print(f"f_lock_open_mhz = {presets[point].f_lock / 1e6:.6f}")
+    print(f"f_lock_formula_mhz = {presets[point].f_lock / 1e6:.6f}")
     print(f"f_trim_mhz = {f_trim / 1e6:.6f}")
     print(f"f_ptat_mhz = {f_point / 1e6:.6f}")
     print(f"reading_c = {error + point[0]:.4f}")
