@@ -59,7 +59,7 @@ xbn3 pcb nbr VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1
 xbp3 pcb pcb VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ narrow and long: Vsg well above the cascode's
 
 * loop capacitor
-xcint VCTRL VSSA sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5 $ 1.2 pF: a = 0.23 at 0 C at tt and 0.31 at ff_hot from the K_vco of vco_curve
+xcint VCTRL VSSA sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5 $ 1.2 pF: with copies at one eighth the loop's slow modes sit near 12 and 24 us (linear model of VCTRL, X and the Miller node, by hand)
 
 * wire loads
 cw1 IPTAT VSSA 3f

@@ -58,9 +58,6 @@ class Preset:
     x: float
     f_lock: float
 
-    def params(self, tag):
-        return " ".join(f"{name}{tag}={getattr(self, name):.5f}" for name in ("vctrl", "a", "r", "g", "x"))
-
 
 def tag(celsius, volts):
     return f"_{celsius:g}C_{volts:g}V".replace(".", "p").replace("-", "m")
@@ -123,17 +120,15 @@ vclock fclock 0 pulse(0 {vdd} 0.25u 1n 1n 499n 1u)
 rclock fclock fref 200
 xreference vdda 0 fref phi1r phi2r jt_phases
 xptat vdda 0 phi1r phi2r iptat ibias c1top jt_ptat
-xintegrator vdda 0 iptatm ioutm vctrl jt_integrator
+xintegrator vdda 0 iptat ioutm vctrl jt_integrator
 xvco vdda 0 vctrl fptat jt_vco
 cpin fptat 0 14f
 xfeedback vdda 0 fptat phi1f phi2f jt_phases
 xconverter vdda 0 vref phi1f phi2f c1top ibias iout jt_converter
-vmiptat iptatm iptat 0
 vmiout iout ioutm 0
 vhold vctrl 0 {vhold}
 .ic v(xvco.r1)=0"""
-OPEN_FIGURES = {"a": "v(xptat.a)", "r": "v(xptat.r)", "g": "v(xconverter.g)", "x": "v(xconverter.x)",
-                "iptat": "i(vmiptat)", "iout": "i(vmiout)"}
+OPEN_FIGURES = {"a": "v(xptat.a)", "r": "v(xptat.r)", "g": "v(xconverter.g)", "x": "v(xconverter.x)", "iout": "i(vmiout)"}
 
 
 def curve_slope(curve, vctrl):
@@ -161,11 +156,12 @@ def presets(header, netlist, folder, conditions):
     conditions = list(dict.fromkeys(conditions))
     spice.run(ring_deck(header, netlist, conditions), folder, "ring")
     curves = [ring_curve(folder, *condition) for condition in conditions]
-    holds = [starting_vctrl(curve, design.lock_frequency(celsius)) for curve, (celsius, _) in zip(curves, conditions)]
+    locks = [design.lock_frequency(celsius) for celsius, _ in conditions]
+    holds = [starting_vctrl(curve, lock) for curve, lock in zip(curves, locks)]
     found = spice.values(spice.run(open_deck(header, netlist, conditions, holds), folder, "open"))
     result = {}
     start, stop = (OPEN_US - 4 * OPEN_AVERAGE_US) * 1e-6, OPEN_US * 1e-6
-    for n, ((celsius, volts), curve) in enumerate(zip(conditions, curves)):
+    for n, ((celsius, volts), curve, f_lock) in enumerate(zip(conditions, curves, locks)):
         try:
             state = {name: found[f"{name}_{n}"] for name in OPEN_FIGURES}
         except KeyError as missing:
@@ -174,7 +170,6 @@ def presets(header, netlist, folder, conditions):
             raise MeasureError(f"the converter drew no current in the open-loop probe at {celsius} C, {volts} V")
         clock = waveform.read(Path(folder) / f"open{tag(celsius, volts)}.data", ["fptat"])["fptat"]
         f_probe = waveform.mean_frequency(waveform.rising_edges(*clock, volts / 2), start, stop)
-        f_lock = design.lock_frequency(celsius)
         vctrl = holds[n] + np.log(f_lock / f_probe) / curve_slope(curve, holds[n])
         result[(celsius, volts)] = Preset(vctrl, state["a"], state["r"], state["g"], state["x"], f_lock)
     return result

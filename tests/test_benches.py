@@ -24,6 +24,16 @@ def test_flat_top_is_cut():
         loop.starting_vctrl(curve, 1.7e6)
 
 
+def test_a_slow_point_that_falls_restarts_the_curve():
+    curve = [(0.40, 0.18e6), (0.425, 0.21e6), (0.45, 0.19e6), (0.50, 0.25e6), (0.525, 0.38e6)]
+    assert loop.starting_vctrl(curve, 0.30e6) == pytest.approx(0.50 + 0.025 * math.log(0.30 / 0.25) / math.log(0.38 / 0.25), abs=1e-9)
+
+
+def test_curve_slope_between_the_points_around():
+    curve = [(0.50, 0.25e6), (0.525, 0.38e6), (0.55, 0.53e6)]
+    assert loop.curve_slope(curve, 0.51) == pytest.approx(math.log(0.38 / 0.25) / 0.025, rel=1e-12)
+
+
 def test_target_off_the_curve_fails():
     with pytest.raises(MeasureError):
         loop.starting_vctrl([(0.6, 0.1e6), (0.8, 0.4e6)], 0.05e6)
