@@ -29,24 +29,25 @@ kit's nfet_01v8, pfet_01v8 and cap_mim_m3_1.
 
 Every figure below comes from the schematic (hand-written netlists with junction areas and
 estimated wire loads), from the bench and corner named beside it, in the sign-off run of .ci/run
-on a clean clone. The whole-loop benches run at
+on a clean clone. The halves of the window moved by up to 0.09 C between two runs of the same
+circuit whose probes differed by one 0 V ammeter, so they sit near their 0.1 C limit. The whole-loop benches run at
 tt alone so far; their rows at ss_cold and ff_hot stand in signoff/pending.
 
 | Figure | Value | Bench | Corner | Limit |
 |---|---|---|---|---|
 | f_PTAT at 30 C, 1.8 V | 0.3584 MHz | conversion | tt | 0.31 to 0.41 MHz |
 | f_PTAT at 0 and 70 C | 0.3230, 0.4069 MHz | conversion | tt | 0.25 to 0.50 MHz |
-| trimmed error at 0 and 70 C (trim at 30 C, 1.8 V) | -0.01, +0.98 C | conversion | tt | ±2.0 C |
-| trimmed error at 0 C, 1.62 and 1.98 V | -0.30, +0.33 C | conversion | tt | ±2.0 C |
-| trimmed error at 70 C, 1.62 and 1.98 V | +0.82, +1.19 C | conversion | tt | ±2.0 C |
-| halves of the 50 us window at 0, 30 and 70 C | +0.134 (missed), -0.022, -0.057 C | conversion | tt | ±0.1 C |
-| supply shift, 1.62 to 1.98 V at 30 C | +0.52 C | supply | tt | ±1.0 C |
-| shift from 1.8 V to 1.62 V and to 1.98 V | -0.30, +0.22 C | supply | tt | |
-| ripple shift, 100 mVpp at 12.5 MHz | +0.26 C | ripple | tt | ±0.5 C |
+| trimmed error at 0 and 70 C (trim at 30 C, 1.8 V) | +0.00, +0.98 C | conversion | tt | ±2.0 C |
+| trimmed error at 0 C, 1.62 and 1.98 V | -0.32, +0.35 C | conversion | tt | ±2.0 C |
+| trimmed error at 70 C, 1.62 and 1.98 V | +0.85, +1.21 C | conversion | tt | ±2.0 C |
+| halves of the 50 us window at 0, 30 and 70 C | +0.048, -0.092, +0.019 C | conversion | tt | ±0.1 C |
+| supply shift, 1.62 to 1.98 V at 30 C | +0.51 C | supply | tt | ±1.0 C |
+| shift from 1.8 V to 1.62 V and to 1.98 V | -0.27, +0.24 C | supply | tt | |
+| ripple shift, 100 mVpp at 12.5 MHz | +0.005 C | ripple | tt | ±0.5 C |
 | FPTAT periods without a PHI1F pulse under ripple | 0 | ripple | tt | 0 |
-| halves of the quiet run's window | +0.029 C | ripple | tt | ±0.1 C |
+| halves of the quiet run's window | -0.039 C | ripple | tt | ±0.1 C |
 | start-up from the supply ramp, 0 and 70 C | 160, 234 us | startup | tt | 400 us |
-| loop overshoot on a 40 mV step of VREF | 48.2 % (missed) | loop_step | tt | 25 % |
+| loop overshoot on a 40 mV step of VREF | 48.8 % (missed) | loop_step | tt | 25 % |
 | analog core power, 27 C, 1.8 V | 0.882 uW | power | tt | 1.1 uW |
 | regulator overshoot | 0.9 to 2.5 % | regulator_step | tt, ss_cold, ff_hot | 25 % |
 | PTAT start-up, 0 and 70 C, the later | 69 us | ptat_startup | tt | 100 us |
