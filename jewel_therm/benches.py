@@ -111,7 +111,6 @@ def main(argv):
     if len(argv) != 2 or argv[1] not in BENCHES:
         sys.exit(f"usage: python3 -m jewel_therm.benches {{{'|'.join(BENCHES)}}}")
     try:
-        loop.require_corner()
         header, netlist, folder = spice.signoff_paths()
         figures = BENCHES[argv[1]](header, netlist, folder, float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"]))
     except KeyError as missing:

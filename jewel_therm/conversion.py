@@ -9,7 +9,6 @@ TRIM_VOLTS = 1.8
 
 
 def main():
-    loop.require_corner()
     header, netlist, folder = spice.signoff_paths()
     point = (float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"]))
     trimming = (trim.TRIM_C, TRIM_VOLTS)

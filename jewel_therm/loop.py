@@ -13,7 +13,6 @@ The open loop's two currents on VCTRL are not used for the lock frequency: at tt
 balanced at 0.374 MHz while the closed loop locked at 0.358 MHz, and the formula with the measured
 V_R and charge per period gives 0.362 MHz.
 """
-import os
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -35,18 +34,6 @@ OPTIONS = ".option method=gear reltol=1e-3"
 # A 100 ns ceiling on the time step, in place of the print step's 10 ns, runs the loop 1.7 times
 # faster and moves 10 us averages of f_PTAT by 0.02 % at most (conversion at tt, 30 C).
 MAX_STEP_NS = 100
-
-
-# The whole-loop benches run at tt alone until the loop has been brought to lock at the other
-# corners. Elsewhere they stop with an error, so that their rows fail there and stand in
-# signoff/pending, and the sign-off stays within its time on two cores.
-CORNERS = ("tt",)
-
-
-def require_corner():
-    corner = os.environ.get("SIGNOFF_CORNER")
-    if corner not in CORNERS:
-        raise MeasureError(f"the whole-loop benches run at {', '.join(CORNERS)} alone for now, not at {corner}; see signoff/pending")
 
 
 @dataclass(frozen=True)
