@@ -8,21 +8,35 @@
 * schematic: +0.44 % at 0 C, -0.37 % at 70 C). m2x, one short device beside the 5x units, carries
 * a few percent of their current with a steeper threshold drift, so its share rises with
 * temperature and lifts V_R/T. With it, ptat_vr, schematic: V_R = 1.188 U_T ln 5 at 30 C, tt
-* (49.9 mV), and V_R/T against 30 C of +0.075 % at 0 C and +0.083 % at 70 C at tt, +0.120 % and
-* +0.046 % at ss_cold, +0.017 % and +0.134 % at ff_hot. The residual is a bow that the process
+* (49.9 mV), and V_R/T against 30 C of +0.071 % at 0 C and +0.046 % at 70 C at tt, +0.120 % and
+* +0.013 % at ss_cold, +0.018 % and +0.085 % at ff_hot. The residual is a bow that the process
 * corners tilt.
-xm1a d1 a vssa vssa sky130_fd_pr__nfet_01v8 w=20 l=9.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm1b d1 a vssa vssa sky130_fd_pr__nfet_01v8 w=20 l=9.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm2a d2 a r vssa sky130_fd_pr__nfet_01v8 w=20 l=9.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm2b d2 a r vssa sky130_fd_pr__nfet_01v8 w=20 l=9.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm2c d2 a r vssa sky130_fd_pr__nfet_01v8 w=20 l=9.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm2d d2 a r vssa sky130_fd_pr__nfet_01v8 w=20 l=9.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm2e d2 a r vssa sky130_fd_pr__nfet_01v8 w=20 l=9.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm2f d2 a r vssa sky130_fd_pr__nfet_01v8 w=20 l=9.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm2g d2 a r vssa sky130_fd_pr__nfet_01v8 w=20 l=9.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm2h d2 a r vssa sky130_fd_pr__nfet_01v8 w=20 l=9.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm2i d2 a r vssa sky130_fd_pr__nfet_01v8 w=20 l=9.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm2j d2 a r vssa sky130_fd_pr__nfet_01v8 w=20 l=9.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* Junction areas are those of the common-centroid row, in strips of W x 0.29 um. A strip that two
+* fingers share gives each half its area and its ends; an end strip belongs whole to its finger.
+* The 5x units form one block of ten fingers with d2 at both ends, so r holds only five shared
+* strips. One m1 unit sits at each end of the block and shares its drain with two dummy fingers
+* outside it (gates on vssa, both sides on d1, no channel current), so d1 holds two end and four
+* shared strips, as d2 does. xm1x is a dummy of m2x's size whose drain matches m2x's. Its source is
+* xd1b's end strip, which xd1b counts whole, less the 3.9 um that faces xm1x's gate. d1 and d2
+* then carry 35.93 um^2 each, with 44.06 and 47.96 um of field edge. The pfet mirror feeds both
+* drains, so a difference in their leakage would move the pair's current ratio and V_R.
+xm1a d1 a vssa vssa sky130_fd_pr__nfet_01v8 w=20 l=9.5 ad=2.9 as=5.8 pd=20.29 ps=40.58
+xd1a d1 vssa d1 vssa sky130_fd_pr__nfet_01v8 w=20 l=9.5 ad=2.9 as=2.9 pd=20.29 ps=20.29
+xd1b d1 vssa d1 vssa sky130_fd_pr__nfet_01v8 w=20 l=9.5 ad=5.8 as=2.9 pd=36.68 ps=20.29
+xm1x d1 vssa d1 vssa sky130_fd_pr__nfet_01v8 w=3.9 l=2 ad=1.131 as=0 pd=8.38 ps=3.9
+xm2a d2 a r vssa sky130_fd_pr__nfet_01v8 w=20 l=9.5 ad=5.8 as=2.9 pd=40.58 ps=20.29
+xm2b d2 a r vssa sky130_fd_pr__nfet_01v8 w=20 l=9.5 ad=2.9 as=2.9 pd=20.29 ps=20.29
+xm2c d2 a r vssa sky130_fd_pr__nfet_01v8 w=20 l=9.5 ad=2.9 as=2.9 pd=20.29 ps=20.29
+xm2d d2 a r vssa sky130_fd_pr__nfet_01v8 w=20 l=9.5 ad=2.9 as=2.9 pd=20.29 ps=20.29
+xm2e d2 a r vssa sky130_fd_pr__nfet_01v8 w=20 l=9.5 ad=2.9 as=2.9 pd=20.29 ps=20.29
+xm2f d2 a r vssa sky130_fd_pr__nfet_01v8 w=20 l=9.5 ad=2.9 as=2.9 pd=20.29 ps=20.29
+xm2g d2 a r vssa sky130_fd_pr__nfet_01v8 w=20 l=9.5 ad=2.9 as=2.9 pd=20.29 ps=20.29
+xm2h d2 a r vssa sky130_fd_pr__nfet_01v8 w=20 l=9.5 ad=2.9 as=2.9 pd=20.29 ps=20.29
+xm2i d2 a r vssa sky130_fd_pr__nfet_01v8 w=20 l=9.5 ad=2.9 as=2.9 pd=20.29 ps=20.29
+xm2j d2 a r vssa sky130_fd_pr__nfet_01v8 w=20 l=9.5 ad=5.8 as=2.9 pd=40.58 ps=20.29
+xm1b d1 a vssa vssa sky130_fd_pr__nfet_01v8 w=20 l=9.5 ad=2.9 as=5.8 pd=20.29 ps=40.58
+xd1c d1 vssa d1 vssa sky130_fd_pr__nfet_01v8 w=20 l=9.5 ad=2.9 as=2.9 pd=20.29 ps=20.29
+xd1d d1 vssa d1 vssa sky130_fd_pr__nfet_01v8 w=20 l=9.5 ad=5.8 as=2.9 pd=40.58 ps=20.29
 * compensation device, its width sets the V_R/T slope
 xm2x d2 a r vssa sky130_fd_pr__nfet_01v8 w=3.9 l=2 ad=1.131 as=1.131 pd=8.38 ps=8.38
 
@@ -56,8 +70,9 @@ xnbpc vcp vcn fp vssa sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps
 xpbp vcp vcp vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * iptat copy, 2 units as m1, drain held at d1 by its cascode
-xc1a f1 a vssa vssa sky130_fd_pr__nfet_01v8 w=20 l=9.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xc1b f1 a vssa vssa sky130_fd_pr__nfet_01v8 w=20 l=9.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* The two units share one drain strip, because every junction on f1 adds to I_PTAT.
+xc1a f1 a vssa vssa sky130_fd_pr__nfet_01v8 w=20 l=9.5 ad=2.9 as=5.8 pd=20.29 ps=40.58
+xc1b f1 a vssa vssa sky130_fd_pr__nfet_01v8 w=20 l=9.5 ad=2.9 as=5.8 pd=20.29 ps=40.58
 xc1c iptat vcn f1 vssa sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * ibias copy, 4 units as xnbn under a cascode on the same gate

@@ -109,3 +109,7 @@ A second cut stopped the boost on a comparator that sensed VCTRL directly rather
 ## Whole loop: underdamped on a step of VREF
 
 loop_step at tt overshoots by 48.7 % against the 25 % row: a 40 mV step of VREF moves f_PTAT from 0.355 to 0.313 MHz, and the loop swings well past the new lock. The loop's slow pair comes from the integrator and the converter's X returning to VREF (a linear model of VCTRL, X and the Miller node gives a pair near 12 us and a real mode near 24 us), and the large step also slews the converter's amplifier. Not fixed yet; it stands in signoff/pending.
+
+## jt_ptat: lone junction strips leaked into r and unbalanced the pair's drains
+
+Every finger of the pair and of the I_PTAT copy was first given two whole end strips (ad = as = 5.8 um^2 at W 20). At 70 C such a strip leaks 2.16 pA with the kit's js and jsw, 76 times its 30 C value, so the leakage stayed out of the trim and showed up at 70 C. The eleven sources on r leaked 17.0 pA, 0.058 % of C2 f_ref V_R at tt and 0.067 % at ff_hot. d2 carried eleven drains against d1's three, 17.5 pA more, and the pfet mirror supplies both, so m2 ran below m1 and V_R rose. The copy's three strips on f1 added 6.4 pA to I_PTAT (leakage bench, schematic). ptat_vr at tt then gave I_PTAT/T at 70 C of +0.212 % against 30 C, while V_R/T gave +0.083 %. The fix counts the strips as the common-centroid row draws them. The 5x units form one block with d2 at both ends, so r holds five shared strips. Dummy fingers on d1 give d1 the same strips as d2, and the two copy units share their drain strip. r then leaks 5.2 pA, d1 and d2 are within 0.18 pA of each other, and f1 leaks 3.4 pA. With this fix, ptat_vr gives V_R/T at 70 C of +0.046 % at tt, +0.013 % at ss_cold and +0.085 % at ff_hot, against +0.083 %, +0.046 % and +0.134 % before, and I_PTAT/T of +0.075 % at tt.
