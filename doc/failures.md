@@ -113,3 +113,7 @@ loop_step at tt overshoots by 48.7 % against the 25 % row: a 40 mV step of VREF 
 ## jt_ptat: lone junction strips leaked into r and unbalanced the pair's drains
 
 Every finger of the pair and of the I_PTAT copy was first given two whole end strips (ad = as = 5.8 um^2 at W 20). At 70 C such a strip leaks 2.16 pA with the kit's js and jsw, 76 times its 30 C value, so the leakage stayed out of the trim and showed up at 70 C. The eleven sources on r leaked 17.0 pA, 0.058 % of C2 f_ref V_R at tt and 0.067 % at ff_hot. d2 carried eleven drains against d1's three, 17.5 pA more, and the pfet mirror supplies both, so m2 ran below m1 and V_R rose. The copy's three strips on f1 added 6.4 pA to I_PTAT (leakage bench, schematic). ptat_vr at tt then gave I_PTAT/T at 70 C of +0.212 % against 30 C, while V_R/T gave +0.083 %. The fix counts the strips as the common-centroid row draws them. The 5x units form one block with d2 at both ends, so r holds five shared strips. Dummy fingers on d1 give d1 the same strips as d2, and the two copy units share their drain strip. r then leaks 5.2 pA, d1 and d2 are within 0.18 pA of each other, and f1 leaks 3.4 pA. With this fix, ptat_vr gives V_R/T at 70 C of +0.046 % at tt, +0.013 % at ss_cold and +0.085 % at ff_hot, against +0.083 %, +0.046 % and +0.134 % before, and I_PTAT/T of +0.075 % at tt.
+
+## leakage bench: r held by a source, and gmin in the junction currents
+
+The first cut of the leakage bench held jt_ptat's r at V_R with a voltage source. In weak inversion the pair's gate-source difference does not fix the current, so the operating point came out at 2.8 uA, with d2 at 97 mV and f1 at 46 mV, and d1 then read 0.8 pA above d2 although their junctions were drawn equal. r is now loaded by a resistor of 1/(C2 f_ref), taken from C2 measured in the same run, and the core settles at its own V_R (56.4 mV at tt and 70 C) and drain voltages. The junction currents that ngspice reports for BSIM4 (ibd, ibs) also hold gmin times the junction voltage, 1.3 pA at the default 1e-12 S on a pfet drain near 0.5 V against 0.07 pA of leakage. The bench therefore sets gmin to 1e-18 S, and its figures agree within 0.3 % with the kit's js and jsw by hand.
