@@ -21,7 +21,8 @@ bpreload c1top 0 i = 0.6e-15 * (v(c1size) + 6.4) / period * v(preload)
 ibias ibias 0 28n
 vammeter iout load 0
 xload load load 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdut vdda 0 vref phi1f phi2f c1top ibias iout jt_converter
+vcontrol vctrl 0 0.5
+xdut vdda 0 vref phi1f phi2f c1top ibias iout vctrl jt_converter
 .ends
 
 vreference vrefsource 0 0.6

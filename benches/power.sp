@@ -17,7 +17,7 @@ xptat s2 0 phi1r phi2r iptat ibias c1top jt_ptat
 xintegrator s3 0 iptat iout vctrl jt_integrator
 xvco s4 0 vctrl fptat jt_vco
 xfeedback s5 0 fptat phi1f phi2f jt_phases
-xconverter s6 0 vref phi1f phi2f c1top ibias iout jt_converter
+xconverter s6 0 vref phi1f phi2f c1top ibias iout vctrl jt_converter
 
 * wire loads as in jewel_therm
 cw1 phi1r 0 4f

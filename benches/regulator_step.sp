@@ -31,7 +31,8 @@ vc1size c1size 0 125
 ibias ibias 0 28n
 vammeter iout load 0
 xload load load 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdut vdda 0 vref phi1f phi2f c1top ibias iout jt_converter
+vcontrol vctrl 0 0.5
+xdut vdda 0 vref phi1f phi2f c1top ibias iout vctrl jt_converter
 
 * X is sampled 2 ns before each PHI1F pulse ends, where the packet is taken. With x_final the
 * mean of the last ten samples and x_min the lowest sample after the step, overshoot_pct is the

@@ -4,7 +4,7 @@ xptat VDDA VSSA PHI1R PHI2R IPTAT IBIAS C1TOP jt_ptat
 xintegrator VDDA VSSA IPTAT IOUT VCTRL jt_integrator
 xvco VDDA VSSA VCTRL FPTAT jt_vco
 xfeedback VDDA VSSA FPTAT PHI1F PHI2F jt_phases
-xconverter VDDA VSSA VREF PHI1F PHI2F C1TOP IBIAS IOUT jt_converter
+xconverter VDDA VSSA VREF PHI1F PHI2F C1TOP IBIAS IOUT VCTRL jt_converter
 
 * wire loads between blocks
 cw1 PHI1R VSSA 4f

@@ -1,4 +1,4 @@
-.subckt jt_converter VDDA VSSA VREF PHI1F PHI2F C1TOP IBIAS IOUT
+.subckt jt_converter VDDA VSSA VREF PHI1F PHI2F C1TOP IBIAS IOUT VCTRL
 
 * C1 switches
 * minimum size for the least channel charge; a few kohm on ss at 1.62 V still settles C1 in nanoseconds
@@ -55,6 +55,14 @@ xq2 NCOPY G VDDA VDDA sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 
 * the units keep 0.57 V and the cascode 0.45 V on ss_cold, and the cascode 0.37 V on ff_hot.
 xpc X VSSA NPASS VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xqc IOUT VSSA NCOPY VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* feedforward of the hold capacitor's charge into VCTRL
+* The output copy carries the pass device's whole current, so every move of X (a step of VREF, the
+* start-up) also sends (C_X + C_miller) dX/dt into IOUT, and the integrator took it as packets: a
+* 40 mV step of VREF put three times the new lock's change of charge into VCTRL. This unit, an
+* eighth of C_X and the Miller capacitor, returns that charge to VCTRL, so the loop sees the packets
+* alone. Per packet it adds a dip of C1 X / 8 to VCTRL, which the copy then takes back.
+xfeed X VCTRL sky130_fd_pr__cap_mim_m3_1 w=16.2 l=16.2
 
 * wire loads
 cx X VSSA 5f

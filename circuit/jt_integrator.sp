@@ -59,7 +59,11 @@ xbn3 pcb nbr VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1
 xbp3 pcb pcb VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ narrow and long: Vsg well above the cascode's
 
 * loop capacitor
-xcint VCTRL VSSA sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5 $ 1.2 pF: with copies at one eighth the loop's slow modes sit near 12 and 24 us (linear model of VCTRL, X and the Miller node, by hand)
+* With the converter's feedforward unit on VCTRL the loop sees each C1 packet as a step of C1 X / 8
+* over the 0.6 pF here and the 0.53 pF unit, about 0.2 of f_PTAT through the ring's gain (a in the
+* per-period model), so the error falls to 0.72 of itself each period with no overshoot while a
+* stays below 0.25. 1.2 pF settled in 30 us, and 0.3 pF overshot loop_step by 5 % (tt, schematic).
+xcint VCTRL VSSA sky130_fd_pr__cap_mim_m3_1 w=17.3 l=17.3
 
 * wire loads
 cw1 IPTAT VSSA 3f

@@ -16,7 +16,7 @@ from .waveform import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
 SUPPLY_ENDS = (1.62, 1.98)
-STEP_US, STEP_STOP_US = 40, 100
+STEP_US, STEP_STOP_US = 40, 160
 BLOCKS = ("reference", "ptat", "integrator", "vco", "feedback", "converter")
 
 

@@ -111,7 +111,7 @@ xintegrator vdda 0 iptat ioutm vctrl jt_integrator
 xvco vdda 0 vctrl fptat jt_vco
 cpin fptat 0 14f
 xfeedback vdda 0 fptat phi1f phi2f jt_phases
-xconverter vdda 0 vref phi1f phi2f c1top ibias iout jt_converter
+xconverter vdda 0 vref phi1f phi2f c1top ibias iout vctrl jt_converter
 vmiout iout ioutm 0
 vhold vctrl 0 {vhold}
 .ic v(xvco.r1)=0"""

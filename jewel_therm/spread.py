@@ -28,7 +28,7 @@ def deck(header, netlist, supply, temperatures):
              f"vhold vctrl 0 {VCTRL}",
              "vfeedback ffeedback 0 pulse(0 {vdd} 0.1u 1n 1n {0.5/fclk-1n} {1/fclk})", "rfeedback ffeedback fptat 200",
              "xfeedback vdda 0 fptat phi1f phi2f jt_phases",
-             "xconverter vdda 0 vref phi1f phi2f c1top ibias iout jt_converter",
+             "xconverter vdda 0 vref phi1f phi2f c1top ibias iout vctrl jt_converter",
              "vreference vref 0 0.6",
              ".save i(vhold)", ".control"]
     for celsius in temperatures:
