@@ -51,6 +51,7 @@ def main(argv):
     for point in points:
         figures = point_figures(measured, point, f_trim)
         print(f"* {point[0]:g} C, {point[1]:g} V: VCTRL preset {presets[point].vctrl:.4f} V, formula {presets[point].f_lock / 1e6:.6f} MHz")
+        print(f"ring_gain_per_v = {presets[point].slope:.3f}")
         for name, value in figures.items():
             print(f"{name} = {value:.6f}")
     print(f"halves_c = {halves_trim:.4f}")

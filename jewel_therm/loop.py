@@ -36,14 +36,25 @@ OPTIONS = ".option method=gear reltol=1e-3"
 MAX_STEP_NS = 100
 
 
+# Nodes that the operating point can't place, preset from the end of the open loop. The core's
+# nodes are read 5 ns before the end, on the same phase of f_ref as the loop's start, because the
+# core settles with a time constant of tens of us: preset from averages over the switching ripple,
+# I_PTAT crept by 0.8 % over the first 100 us of the loop (tt, 27 C). A measure at the end itself
+# falls out of ngspice's interval. The converter's nodes follow the ring's phase, so they are averaged.
+CORE_NODES = {"a": "xptat.a", "b": "xptat.b", "r": "xptat.r", "c2": "xptat.c2top", "vcn": "xptat.vcn", "vcp": "xptat.vcp"}
+CONVERTER_NODES = {"g": "xconverter.g", "x": "xconverter.x"}
+PRESET_NODES = {**CORE_NODES, **CONVERTER_NODES}
+
+
 @dataclass(frozen=True)
 class Preset:
     vctrl: float
-    a: float
-    r: float
-    g: float
-    x: float
+    nodes: tuple
     f_lock: float
+    slope: float
+
+    def voltages(self):
+        return {"vctrl": self.vctrl, **dict(self.nodes)}
 
 
 def tag(celsius, volts):
@@ -115,7 +126,7 @@ xconverter vdda 0 vref phi1f phi2f c1top ibias iout vctrl jt_converter
 vmiout iout ioutm 0
 vhold vctrl 0 {vhold}
 .ic v(xvco.r1)=0"""
-OPEN_FIGURES = {"a": "v(xptat.a)", "r": "v(xptat.r)", "g": "v(xconverter.g)", "x": "v(xconverter.x)", "iout": "i(vmiout)"}
+OPEN_FIGURES = {**{name: f"v({node})" for name, node in PRESET_NODES.items()}, "iout": "i(vmiout)"}
 
 
 def curve_slope(curve, vctrl):
@@ -134,7 +145,8 @@ def open_deck(header, netlist, conditions, holds):
     for n, ((celsius, volts), hold) in enumerate(zip(conditions, holds)):
         lines += [f"alterparam vdd={volts}", f"alterparam vhold={hold:.5f}", "reset", f"option temp={celsius}",
                   f"tran 10n {OPEN_US}u 0 {MAX_STEP_NS}n", f"wrdata open{tag(celsius, volts)}.data v(fptat)"]
-        lines += [f"meas tran {name}_{n} avg {vector} from={start:.6g} to={stop:.6g}" for name, vector in OPEN_FIGURES.items()]
+        lines += [f"meas tran {name}_{n} find v({node}) at={stop - 5e-9:.9g}" for name, node in CORE_NODES.items()]
+        lines += [f"meas tran {name}_{n} avg {vector} from={start:.6g} to={stop:.6g}" for name, vector in OPEN_FIGURES.items() if name not in CORE_NODES]
     return "\n".join(lines + [".endc", ".end", ""])
 
 
@@ -157,8 +169,9 @@ def presets(header, netlist, folder, conditions):
             raise MeasureError(f"the converter drew no current in the open-loop probe at {celsius} C, {volts} V")
         clock = waveform.read(Path(folder) / f"open{tag(celsius, volts)}.data", ["fptat"])["fptat"]
         f_probe = waveform.mean_frequency(waveform.rising_edges(*clock, volts / 2), start, stop)
-        vctrl = holds[n] + np.log(f_lock / f_probe) / curve_slope(curve, holds[n])
-        result[(celsius, volts)] = Preset(vctrl, state["a"], state["r"], state["g"], state["x"], f_lock)
+        slope = curve_slope(curve, holds[n])
+        vctrl = holds[n] + np.log(f_lock / f_probe) / slope
+        result[(celsius, volts)] = Preset(vctrl, tuple((name, state[name]) for name in PRESET_NODES), f_lock, slope)
     return result
 
 
@@ -188,17 +201,16 @@ def loop_deck(header, netlist, runs, fixture=FIXTURE, prefix="xdut."):
     """One launch for all runs; the fixture holds the circuit, .ic presets come from each run's Preset."""
     body = Path(fixture).read_text().split("\n", 1)[1].replace("$ROOT", str(ROOT))
     first = runs[0]
-    names = ("vctrl", "a", "r", "g", "x")
-    params = " ".join(f"{name}0={getattr(first.preset, name):.5f}" for name in names)
+    nodes = {"vctrl": "vctrl", **PRESET_NODES}
+    params = " ".join(f"{name}0={value:.5f}" for name, value in first.preset.voltages().items())
     extra = " ".join(f"{key}={value}" for key, value in first.settings().items())
-    nodes = {"vctrl": "vctrl", "a": "xptat.a", "r": "xptat.r", "g": "xconverter.g", "x": "xconverter.x"}
     lines = ["* whole loop", f".include {header}", f".include {netlist}", OPTIONS,
              f".param vdd={first.volts} {params} {extra}", SOURCES, body,
              ".ic " + " ".join(f"v({prefix}{node})={{{name}0}}" for name, node in nodes.items()) + f" v({prefix}xvco.r1)=0",
              ".save " + " ".join(sorted({vector for run in runs for vector in run.vectors})), ".control", "set num_threads=1"]
     for run in runs:
         lines += [f"alterparam vdd={run.volts}"]
-        lines += [f"alterparam {name}0={getattr(run.preset, name):.5f}" for name in names]
+        lines += [f"alterparam {name}0={value:.5f}" for name, value in run.preset.voltages().items()]
         lines += [f"alterparam {key}={value}" for key, value in run.settings().items()]
         lines += ["reset", f"option temp={run.celsius}", f"tran {run.step_ns:g}n {run.stop_us:g}u 0 {min(run.step_ns * 10, MAX_STEP_NS):g}n", f"wrdata {run.name}.data {' '.join(run.vectors)}"]
     return "\n".join(lines + [".endc", ".end", ""])
