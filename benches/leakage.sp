@@ -38,7 +38,7 @@ vphi1f phi1f 0 0
 vphi2f phi2f 0 {vdd}
 xc1 c1f 0 sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
 ibias ibiasf 0 28n
-xconverter vdda 0 vref phi1f phi2f c1f ibiasf ioutf jt_converter
+xconverter vdda 0 vref phi1f phi2f c1f ibiasf ioutf vctrl jt_converter
 xoutload ioutf ioutf 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vx xconverter.x 0 0.6
 
