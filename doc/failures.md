@@ -117,3 +117,26 @@ Every finger of the pair and of the I_PTAT copy was first given two whole end st
 ## leakage bench: r held by a source, and gmin in the junction currents
 
 The first cut of the leakage bench held jt_ptat's r at V_R with a voltage source. In weak inversion the pair's gate-source difference does not fix the current, so the operating point came out at 2.8 uA, with d2 at 97 mV and f1 at 46 mV, and d1 then read 0.8 pA above d2 although their junctions were drawn equal. r is now loaded by a resistor of 1/(C2 f_ref), taken from C2 measured in the same run, and the core settles at its own V_R (56.4 mV at tt and 70 C) and drain voltages. The junction currents that ngspice reports for BSIM4 (ibd, ibs) also hold gmin times the junction voltage, 1.3 pA at the default 1e-12 S on a pfet drain near 0.5 V against 0.07 pA of leakage. The bench therefore sets gmin to 1e-18 S, and its figures agree within 0.3 % with the kit's js and jsw by hand.
+
+## Whole-loop benches: the open-loop probe balanced 4.5 % above the closed loop
+
+At tt and 30 C the open loop's two currents on VCTRL balanced at 0.374 MHz, while the closed loop
+locked at 0.358 MHz. The probe wires the cells without the top level's wire loads, and the 6 fF on
+C1TOP is charged to X and emptied with C1 on every packet, so the probe's converter drew about
+4.3 % less charge per period than the loop's. With every wire load but that one the balance stayed
+at 0.3743 MHz; with all of them it fell to 0.3582 MHz, 0.03 % from the closed loop (open and
+closed loop at tt, 30 C, schematic). A fixed 10 us average of the probe's currents, 3.6 FPTAT
+periods taken before the converter's X has settled from the ramp, added -1.6 to +0.8 % at the
+corners tried. The probe to take is set out in the loop findings, under Predicting the lock
+frequency from the open loop; the probe's code is not changed yet.
+
+## ripple: an FPTAT period without a PHI1F pulse at ff_hot
+
+The ripple bench at ff_hot counted one FPTAT period without a PHI1F pulse (ripple_runts). Every
+FPTAT edge had exactly one PHI1F pulse (53 of each after 20 us, at 0.5, 0.99 and 1.5 V). FPTAT rises
+in about 55 ns and jt_phases trips below mid-supply, so PHI1F's edge can lead FPTAT's mid-supply
+crossing by up to 4.6 ns under ripple; the pulse of the window's first FPTAT edge led it by 1.1 ns
+and fell outside the span that the count matches against. The count should give each pulse to
+the nearest FPTAT edge, counting the PHI1F edges from half a mean period before the first FPTAT
+edge to half a mean period before the last, which reads 0 at ff_hot. The counting code is not
+changed yet.

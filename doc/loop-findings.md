@@ -1,0 +1,136 @@
+# Loop findings
+
+Findings on the closed loop and on the probes that the whole-loop benches start from. Every
+figure comes from the schematic (the cells' netlists with the top level's estimated wire loads).
+The figures of the ripple section come from the ripple bench. The others come from experiment
+decks on the same cells, with the benches' options and 100 ns ceiling on the time step: the
+closed loop is the benches' fixture with 0 V ammeters added on I_PTAT, I_OUT, the integrator's two
+copies and the boost switch; the open loop is the same circuit with VCTRL held by a source; the
+clock-driven open loop has a pulse source in place of the ring on FPTAT.
+
+## Predicting the lock frequency from the open loop
+
+### The probe that predicts the lock
+
+The open loop predicts the closed loop's lock frequency to within 0.1 % at every corner and
+temperature tried, provided that it has the top level's wire loads, that it starts from a settled
+state, and that it averages over whole periods:
+
+1. The open loop is the top level as drawn, wire loads included, with VCTRL held by a source at
+   the present preset's VCTRL (where the ring's curve and the first probe put the formula's lock
+   frequency), and the ring driving FPTAT. Driving FPTAT from the ring keeps its duty cycle.
+2. The present 160 us run from the supply ramp gives the node voltages a, r, g and x. A second
+   open-loop run of 100 us then starts from them, at the same held VCTRL.
+3. The current that the circuit pushes into the holding source, I_hold, the converter's output
+   current I_OUT and f_probe are averaged over the whole FPTAT periods between 60 and 100 us. The
+   lock frequency is then
+
+       f_lock = f_probe (1 + I_hold / (I_OUT/8))
+
+   because the nfet copy's current I_OUT/8 grows in proportion to the packet rate, and the pfet
+   copy's I_PTAT/7 does not depend on it. The charge per packet moves by 0.027 % over 0.34 to
+   0.42 MHz (converter_charge at tt), and the held VCTRL's distance from the closed loop's mean
+   (up to 2 mV) moves the copies by far less than that, so one point is enough.
+4. The loop's VCTRL preset then follows from the ring's curve slope, as now, with f_lock in place
+   of the formula's frequency. The ripple on VCTRL in the closed loop raises the ring's mean
+   frequency by about 0.1 % over its frequency at the same VCTRL held (see below), which is small
+   against the preset's other errors.
+
+The table compares the prediction with the closed loop. The closed loop ran 250 us from the
+present preset, with the benches' supply source and time-step ceiling, and was averaged over the
+whole periods between 150 and 250 us. The open loop's second run started from the present probe's
+state, once with the benches' supply source (a 1 ns-edged pulse of zero amplitude, which holds
+the time steps near a nanosecond) and once from a plain DC source.
+
+| Corner, temperature, supply | Closed loop | Second run, benches' source, 60 to 100 us | Second run, DC source, 60 to 100 us | Leakage of the boost switch |
+|---|---|---|---|---|
+| tt, 30 C, 1.8 V | 0.35830 MHz | +0.030 % | +0.027 % | 1.32 pA |
+| tt, 0 C, 1.8 V | 0.32287 MHz | +0.062 % | -0.021 % | 1.28 pA |
+| tt, 70 C, 1.8 V | 0.40671 MHz | +0.019 % | +0.128 % | 1.40 pA |
+| ss_cold, 0 C, 1.62 V | 0.32617 MHz | -0.027 % | +0.003 % | 1.03 pA |
+| ss_cold, 30 C, 1.8 V | 0.36213 MHz | -0.015 % | +0.050 % | 1.32 pA |
+| ff_hot, 70 C, 1.98 V | 0.40243 MHz | +0.043 % | +0.063 % | 1.56 pA |
+| ff_hot, 30 C, 1.8 V | 0.35399 MHz | +0.052 % | +0.048 % | 1.30 pA |
+
+The second run with the DC source took 30 to 38 CPU s for its 100 us; with the benches' source,
+150 us took 91 to 109 s. The DC source is therefore the cheap probe, at up to 0.13 % of error
+against 0.06 %. Its larger time steps leave FPTAT's edges and the held source's current less
+well resolved, which is where the extra scatter comes from.
+
+With ammeters on the two copies in place of I_hold, f_probe times the pfet copy's current (with
+the boost switch's leakage) over the nfet copy's agrees with the closed loop within 0.04 % at the
+same seven points (benches' source, 100 to 150 us).
+
+Neither a shorter average nor the probe from the ramp alone is enough. Averaged over 10 to 40 us
+of the second run (benches' source), the prediction falls 0.4 to 1.0 % low, because the
+converter's X is still settling. The run from the ramp with the wire loads, averaged over its last whole periods, gave
+-1.6 to +0.8 % over 150 to 160 us, -0.6 to +3.3 % over 120 to 160 us, and up to +0.25 % over 200
+to 260 us (ss_cold, 0 C), since X comes down from about 0.93 V after the ramp and reaches VREF only
+near 120 us at ff_hot, 70 C.
+
+### Cause of the open loop's 4.5 % offset
+
+The design review found that, at tt and 30 C, the open loop's two currents on VCTRL balanced at
+0.374 MHz, while the closed loop locked at 0.358 MHz. The open-loop probe leaves out the top
+level's wire loads, and one of them, 6 fF on C1TOP, is charged to X and emptied on every packet,
+as C1 itself is. The probe's converter therefore draws about 4.3 % less charge per period than
+the one in the loop, and the balance lies 4.5 % higher. At tt, 30 C:
+
+| Run, 150 us from the probe's state, VCTRL held at 0.5156 V | Balance | Against the closed loop |
+|---|---|---|
+| open loop without the top level's wire loads (as the probe is built) | 0.37437 MHz | +4.48 % |
+| open loop with every wire load except the 6 fF on C1TOP | 0.37434 MHz | +4.47 % |
+| open loop with all the wire loads | 0.35820 MHz | -0.03 % |
+
+The other candidates each move the lock by 0.3 % or less:
+
+| Candidate | Run at tt, 30 C | Effect on the lock |
+|---|---|---|
+| duty cycle of FPTAT | clock-driven open loop with all wire loads, 1 ns edges, 50 % duty against the ring's 42.7 % | -0.27 % at 50 %, +0.00 % at 42.7 % |
+| edge shape of FPTAT | the same at 42.7 % duty with 60 ns edges | -0.12 % (the slow edges move the duty at mid-supply to 44.8 %) |
+| ripple on VCTRL within a period | open loop held at the closed loop's mean VCTRL, 0.51381 V | balance -0.04 %; the ring runs at 0.35794 MHz, 0.10 % below the closed loop's mean frequency |
+| integrator copies against VCTRL | the same run against the one held at 0.5156 V | -0.04 % against -0.03 % |
+| leakage of the boost switch xsbs | closed loop with xsbs taken out | -0.04 % (1.3 pA against 3.74 nA in each copy) |
+| averaging over a fixed 10 us | the probe from the ramp, 150 to 160 us | -1.6 to +0.8 % at the seven points |
+
+A longer FPTAT pulse leaves C1 on X for longer while the pass device refills X, so each packet
+carries a little more charge: about 0.04 % more for each percent of duty. A clock of 50 % duty
+therefore balances 0.27 % low against the ring. The mismatch spread bench's open loop has such
+a clock and no wire loads, so its lock at the nominal draw should sit about 4.2 % above the
+closed loop (+4.5 % for the wire load, -0.27 % for the duty); that bench was not run here.
+
+### The formula against the closed loop
+
+The formula with the measured V_R and charge per period gives 0.3614 MHz at 30 C, 0.86 % above the
+closed loop at tt. In the closed loop at tt and 30 C, I_PTAT is 26.21 nA, which is V_R (49.95 mV)
+times f_ref times an effective C2 of 524.7 fF, and each packet carries 83.61 fC. The effective
+ratio C2 Vref/q is therefore 3.766, where the formula takes 4/1.053 = 3.799: the formula's lock
+sits high by the difference, 0.88 %. Capacitances that the two figures do not count are C2's
+wire load (5 fF) and switch junctions, and the 3 fF wire load on C1TOP inside jt_ptat, which the
+converter_charge bench does not have; runs have not separated them. The formula is a check, not a
+preset.
+
+## Periods without a PHI1F pulse under ripple
+
+Under 100 mVpp of supply ripple at 12.5 MHz, the ripple bench at ff_hot (70 C, 1.98 V) counted
+one FPTAT period without a PHI1F pulse (ripple_runts, extra_edges = 1). The waveforms show that
+the circuit made no runt and swallowed no pulse; the count is an artefact of matching pulses to
+periods at the window's edges.
+
+- After 20 us the ripple run has 53 rising edges of FPTAT and 53 of PHI1F, at thresholds of 0.5,
+  0.99 and 1.5 V alike. PHI1F's pulses are 0.94 to 1.05 us wide, and the shortest FPTAT period in
+  the window is 0.9957 of the mean. The quiet run also has 53 of each.
+- FPTAT rises slowly (10 to 90 % in 55 to 57 ns), and the input stage of jt_phases trips below
+  mid-supply, so PHI1F's rising edge sits from -4.6 to +2.5 ns around FPTAT's crossing of VDDA/2
+  under ripple (-2.0 to +0.4 ns in the quiet run).
+- The count takes the FPTAT periods between the first and last edges inside 100 to 150 us
+  (19 periods) less the PHI1F edges inside the same span. The first FPTAT edge, at 102.0187 us,
+  had its PHI1F edge 1.1 ns earlier, at 102.0175 us, so that pulse fell outside the span, while the
+  last FPTAT edge's pulse came 0.9 ns after it and fell outside as well. The count was therefore
+  19 - 18 = 1. Inside the window, four periods read no pulse and three read two, for the same reason.
+
+The count should give each PHI1F pulse to the FPTAT edge nearest to it, which is the same as
+counting the PHI1F rising edges from half a mean period before the first FPTAT edge to half a mean
+period before the last. That count gives 0 for both the ripple run and the quiet run at ff_hot.
+Any offset between the two edges that stays well inside half a period (1.2 us) then reads
+correctly.
