@@ -12,7 +12,7 @@ from . import spice, trim
 from .waveform import MeasureError
 
 FREQUENCIES = (0.34e6, 0.40e6)
-VCTRL = 0.9
+VCTRL = 0.52
 SETTLE_US = 40
 AVERAGE_US = 40
 
@@ -33,7 +33,7 @@ def deck(header, netlist, supply, temperatures):
              ".save i(vhold)", ".control"]
     for celsius in temperatures:
         for n, hertz in enumerate(FREQUENCIES):
-            lines += [f"option temp={celsius}", f"alterparam fclk={hertz:.6g}", "reset", f"tran 20n {stop}u",
+            lines += [f"alterparam fclk={hertz:.6g}", "reset", f"option temp={celsius}", f"tran 20n {stop}u",
                       f"meas tran inet_{int(celsius)}_{n} avg i(vhold) from={SETTLE_US}u to={stop}u",
                       f"print inet_{int(celsius)}_{n}"]
     return "\n".join(lines + [".endc", ".end", ""])
