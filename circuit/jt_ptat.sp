@@ -20,6 +20,8 @@
 * xd1b's end strip, which xd1b counts whole, less the 3.9 um that faces xm1x's gate. d1 and d2
 * then carry 35.93 um^2 each, with 44.06 and 47.96 um of field edge. The pfet mirror feeds both
 * drains, so a difference in their leakage would move the pair's current ratio and V_R.
+* Drawn this way, the trimmed error at 70 C fell from +1.00, +0.83 and +1.23 C to +0.50, +0.30 and
+* +0.62 C at tt, ss_cold and ff_hot (conversion, schematic).
 xm1a d1 a vssa vssa sky130_fd_pr__nfet_01v8 w=20 l=9.5 ad=2.9 as=5.8 pd=20.29 ps=40.58
 xd1a d1 vssa d1 vssa sky130_fd_pr__nfet_01v8 w=20 l=9.5 ad=2.9 as=2.9 pd=20.29 ps=20.29
 xd1b d1 vssa d1 vssa sky130_fd_pr__nfet_01v8 w=20 l=9.5 ad=5.8 as=2.9 pd=36.68 ps=20.29
