@@ -13,11 +13,17 @@ def _edges(folder, name, names, supply):
 
 
 def unmatched_edges(clock, pulses, start, stop):
-    """FPTAT periods in the window less the PHI1F pulses that start inside them: a runt adds a period and no packet."""
+    """FPTAT periods in the window less the PHI1F pulses that belong to them: a runt adds a period and no packet.
+
+    Each pulse belongs to the FPTAT edge nearest to it, so the pulses are counted from half a mean
+    period before the window's first edge to half a mean period before its last. A pulse a few
+    nanoseconds ahead of its edge, as under supply ripple, then still counts.
+    """
     inside = [edge for edge in clock if start <= edge <= stop]
     if len(inside) < 3:
         raise MeasureError("too few FPTAT edges to match against PHI1F")
-    return (len(inside) - 1) - sum(inside[0] <= edge < inside[-1] for edge in pulses)
+    half = (inside[-1] - inside[0]) / (len(inside) - 1) / 2
+    return (len(inside) - 1) - sum(inside[0] - half <= edge < inside[-1] - half for edge in pulses)
 
 
 def shortest_period(edges, start, stop):

@@ -32,6 +32,14 @@ def test_runt_is_an_unmatched_edge():
     assert post.shortest_period(runt, 30e-6, 80e-6) < 0.5
 
 
+@pytest.mark.parametrize("lead", [-2e-9, 2e-9])
+def test_pulse_either_side_of_its_edge_counts(lead):
+    clock = list(np.arange(0, 80e-6, 2.7e-6))
+    pulses = [edge - lead for edge in clock]
+    assert post.unmatched_edges(clock, pulses, 30e-6, 80e-6) == 0
+    assert post.unmatched_edges(clock, pulses[:-3] + pulses[-2:], 30e-6, 80e-6) == 1
+
+
 def test_startup_settling(tmp_path):
     periods = [1 / 0.2e6] * 40 + [1 / 0.37e6] * 120
     edges = 20e-6 + np.cumsum(periods)
