@@ -124,18 +124,22 @@ At tt and 30 C the open loop's two currents on VCTRL balanced at 0.374 MHz, whil
 locked at 0.358 MHz. The probe wires the cells without the top level's wire loads, and the 6 fF on
 C1TOP is charged to X and emptied with C1 on every packet, so the probe's converter drew about
 4.3 % less charge per period than the loop's. With every wire load but that one the balance stayed
-at 0.3743 MHz; with all of them it fell to 0.3582 MHz, 0.03 % from the closed loop (open and
-closed loop at tt, 30 C, schematic). A fixed 10 us average of the probe's currents, 3.6 FPTAT
+at 0.3744 MHz; with all of them it fell to 0.3583 MHz, on the closed loop's lock (open and closed
+loop at tt, 30 C, schematic, before the converter's feedforward unit; with it, 0.3742 and
+0.3582 MHz against 0.3581 MHz). A fixed 10 us average of the probe's currents, 3.6 FPTAT
 periods taken before the converter's X has settled from the ramp, added -1.6 to +0.8 % at the
-corners tried. The probe to take is set out in the loop findings, under Predicting the lock
-frequency from the open loop; the probe's code is not changed yet.
+corners tried. With the feedforward unit on VCTRL, the held source also takes that unit's
+packet-rate current, whose average the simulator's samples left 9 to 13 % of the copy current
+off zero at tt and 30 C, so the converter's VCTRL port needs a source of its own in the probe. The probe to take
+is set out in the loop findings, under Predicting the lock frequency from the open loop; the
+probe's code is not changed yet.
 
 ## ripple: an FPTAT period without a PHI1F pulse at ff_hot
 
 The ripple bench at ff_hot counted one FPTAT period without a PHI1F pulse (ripple_runts). Every
-FPTAT edge had exactly one PHI1F pulse (53 of each after 20 us, at 0.5, 0.99 and 1.5 V). FPTAT rises
-in about 55 ns and jt_phases trips below mid-supply, so PHI1F's edge can lead FPTAT's mid-supply
-crossing by up to 4.6 ns under ripple; the pulse of the window's first FPTAT edge led it by 1.1 ns
+FPTAT edge had exactly one PHI1F pulse within half a period of it, at 0.5, 0.99 and 1.5 V, before
+and after the converter's feedforward unit. FPTAT rises in 43 to 91 ns and jt_phases trips below
+mid-supply, so PHI1F's edge can lead FPTAT's mid-supply crossing by up to 4.6 ns under ripple; the pulse of the window's first FPTAT edge led it by 1.1 ns
 and fell outside the span that the count matches against. The count should give each pulse to
 the nearest FPTAT edge, counting the PHI1F edges from half a mean period before the first FPTAT
 edge to half a mean period before the last, which reads 0 at ff_hot. The counting code is not

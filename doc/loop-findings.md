@@ -6,21 +6,25 @@ The figures of the ripple section come from the ripple bench. The others come fr
 decks on the same cells, with the benches' options and 100 ns ceiling on the time step: the
 closed loop is the benches' fixture with 0 V ammeters added on I_PTAT, I_OUT, the integrator's two
 copies and the boost switch; the open loop is the same circuit with VCTRL held by a source; the
-clock-driven open loop has a pulse source in place of the ring on FPTAT.
+clock-driven open loop has a pulse source in place of the ring on FPTAT. Unless a figure says
+otherwise, it comes from the circuit with the converter's feedforward unit on VCTRL and the 0.6 pF
+loop capacitor.
 
 ## Predicting the lock frequency from the open loop
 
 ### The probe that predicts the lock
 
-The open loop predicts the closed loop's lock frequency to within 0.1 % at every corner and
+The open loop predicts the closed loop's lock frequency to within 0.2 % at every corner and
 temperature tried, provided that it has the top level's wire loads, that it starts from a settled
-state, and that it averages over whole periods:
+state, that it keeps the converter's feedforward current out of the measured current, and that it
+averages over whole periods:
 
 1. The open loop is the top level as drawn, wire loads included, with VCTRL held by a source at
    the present preset's VCTRL (where the ring's curve and the first probe put the formula's lock
-   frequency), and the ring driving FPTAT. Driving FPTAT from the ring keeps its duty cycle.
-2. The present 160 us run from the supply ramp gives the node voltages a, r, g and x. A second
-   open-loop run of 100 us then starts from them, at the same held VCTRL.
+   frequency), and the ring driving FPTAT, which keeps its duty cycle. The converter's
+   feedforward pin (its VCTRL port) goes to a second source at the same voltage.
+2. The present 160 us run from the supply ramp gives the preset's node voltages. A second
+   open-loop run of 100 us then starts from them, at the same held VCTRL, from a DC supply.
 3. The current that the circuit pushes into the holding source, I_hold, the converter's output
    current I_OUT and f_probe are averaged over the whole FPTAT periods between 60 and 100 us. The
    lock frequency is then
@@ -32,41 +36,46 @@ state, and that it averages over whole periods:
    0.42 MHz (converter_charge at tt), and the held VCTRL's distance from the closed loop's mean
    (up to 2 mV) moves the copies by far less than that, so one point is enough.
 4. The loop's VCTRL preset then follows from the ring's curve slope, as now, with f_lock in place
-   of the formula's frequency. The ripple on VCTRL in the closed loop raises the ring's mean
-   frequency by about 0.1 % over its frequency at the same VCTRL held (see below), which is small
-   against the preset's other errors.
+   of the formula's frequency.
+
+The feedforward unit moves about an eighth of each packet's charge through VCTRL in a few
+nanoseconds and takes it back over the period. On the holding source, the average of that
+current over whole periods came out 0.34 and 0.49 nA off zero from the simulator's samples at tt
+and 30 C (over 60 to 100 and 100 to 150 us), 9 and 13 % of the nfet copy's current, and at the
+seven points the prediction from I_hold read 8 to 20 % high. On a source of its own it leaves
+I_hold alone.
 
 The table compares the prediction with the closed loop. The closed loop ran 250 us from the
-present preset, with the benches' supply source and time-step ceiling, and was averaged over the
-whole periods between 150 and 250 us. The open loop's second run started from the present probe's
-state, once with the benches' supply source (a 1 ns-edged pulse of zero amplitude, which holds
-the time steps near a nanosecond) and once from a plain DC source.
+present preset, with the benches' supply source (a 1 ns-edged pulse of zero amplitude, which
+holds the time steps near a nanosecond) and time-step ceiling, and was averaged over the whole
+periods between 150 and 250 us. Over the benches' own window, 100 to 150 us, it read within
+0.014 % of that. The last column takes the two copies' currents from 0 V ammeters instead of
+I_hold, f_probe times the pfet copy's current (with the boost switch's leakage) over the nfet
+copy's, in a second run from the benches' supply source with the feedforward pin on VCTRL itself.
 
-| Corner, temperature, supply | Closed loop | Second run, benches' source, 60 to 100 us | Second run, DC source, 60 to 100 us | Leakage of the boost switch |
-|---|---|---|---|---|
-| tt, 30 C, 1.8 V | 0.35830 MHz | +0.030 % | +0.027 % | 1.32 pA |
-| tt, 0 C, 1.8 V | 0.32287 MHz | +0.062 % | -0.021 % | 1.28 pA |
-| tt, 70 C, 1.8 V | 0.40671 MHz | +0.019 % | +0.128 % | 1.40 pA |
-| ss_cold, 0 C, 1.62 V | 0.32617 MHz | -0.027 % | +0.003 % | 1.03 pA |
-| ss_cold, 30 C, 1.8 V | 0.36213 MHz | -0.015 % | +0.050 % | 1.32 pA |
-| ff_hot, 70 C, 1.98 V | 0.40243 MHz | +0.043 % | +0.063 % | 1.56 pA |
-| ff_hot, 30 C, 1.8 V | 0.35399 MHz | +0.052 % | +0.048 % | 1.30 pA |
+| Corner, temperature, supply | Closed loop | Probe as above, 60 to 100 us | Copies' ammeters, benches' source, 60 to 100 us |
+|---|---|---|---|
+| tt, 30 C, 1.8 V | 0.35809 MHz | +0.033 % | +0.037 % |
+| tt, 0 C, 1.8 V | 0.32272 MHz | +0.004 % | +0.050 % |
+| tt, 70 C, 1.8 V | 0.40591 MHz | -0.007 % | +0.033 % |
+| ss_cold, 0 C, 1.62 V | 0.32608 MHz | -0.152 % | +0.019 % |
+| ss_cold, 30 C, 1.8 V | 0.36191 MHz | -0.066 % | +0.063 % |
+| ff_hot, 70 C, 1.98 V | 0.40151 MHz | +0.070 % | +0.028 % |
+| ff_hot, 30 C, 1.8 V | 0.35380 MHz | -0.070 % | +0.009 % |
 
-The second run with the DC source took 30 to 38 CPU s for its 100 us; with the benches' source,
-150 us took 91 to 109 s. The DC source is therefore the cheap probe, at up to 0.13 % of error
-against 0.06 %. Its larger time steps leave FPTAT's edges and the held source's current less
-well resolved, which is where the extra scatter comes from.
-
-With ammeters on the two copies in place of I_hold, f_probe times the pfet copy's current (with
-the boost switch's leakage) over the nfet copy's agrees with the closed loop within 0.04 % at the
-same seven points (benches' source, 100 to 150 us).
+The probe's second run took 31 to 37 CPU s for its 100 us. With the benches' supply source, 150 us
+took about 100 s, for a scatter of 0.06 % instead of 0.15 %: the DC source's larger time steps
+most likely resolve FPTAT's edges and the held source's current less finely. Holding VCTRL through 10 Mohm
+instead of a source, so that it ripples within the period as in the closed loop, did no better
+(-0.33 to +0.11 %).
 
 Neither a shorter average nor the probe from the ramp alone is enough. Averaged over 10 to 40 us
-of the second run (benches' source), the prediction falls 0.4 to 1.0 % low, because the
-converter's X is still settling. The run from the ramp with the wire loads, averaged over its last whole periods, gave
+of the second run, the prediction fell 0.4 to 1.0 % low, because the converter's X was still
+settling. The run from the ramp with the wire loads, averaged over its last whole periods, gave
 -1.6 to +0.8 % over 150 to 160 us, -0.6 to +3.3 % over 120 to 160 us, and up to +0.25 % over 200
 to 260 us (ss_cold, 0 C), since X comes down from about 0.93 V after the ramp and reaches VREF only
-near 120 us at ff_hot, 70 C.
+near 120 us at ff_hot, 70 C. These two figures come from the circuit before the feedforward unit,
+with the loop capacitor at 1.2 pF.
 
 ### Cause of the open loop's 4.5 % offset
 
@@ -76,13 +85,16 @@ level's wire loads, and one of them, 6 fF on C1TOP, is charged to X and emptied 
 as C1 itself is. The probe's converter therefore draws about 4.3 % less charge per period than
 the one in the loop, and the balance lies 4.5 % higher. At tt, 30 C:
 
-| Run, 150 us from the probe's state, VCTRL held at 0.5156 V | Balance | Against the closed loop |
+| Run, 150 us from the probe's state, VCTRL held at 0.5156 V, balance from the copies' ammeters | Balance | Against the closed loop |
 |---|---|---|
-| open loop without the top level's wire loads (as the probe is built) | 0.37437 MHz | +4.48 % |
-| open loop with every wire load except the 6 fF on C1TOP | 0.37434 MHz | +4.47 % |
-| open loop with all the wire loads | 0.35820 MHz | -0.03 % |
+| open loop without the top level's wire loads (as the probe is built) | 0.37418 MHz | +4.49 % |
+| open loop with all the wire loads | 0.35818 MHz | +0.03 % |
+| the same two before the feedforward unit (loop capacitor 1.2 pF), against a lock of 0.35830 MHz | 0.37441, 0.35830 MHz | +4.50, +0.00 % |
+| open loop before the feedforward unit with every wire load except the 6 fF on C1TOP | 0.37443 MHz | +4.50 % |
 
-The other candidates each move the lock by 0.3 % or less:
+The other candidates each move the lock by 0.3 % or less. These runs come from the circuit before
+the feedforward unit, with the loop capacitor at 1.2 pF, where the closed loop locked at
+0.35830 MHz at tt and 30 C:
 
 | Candidate | Run at tt, 30 C | Effect on the lock |
 |---|---|---|
@@ -95,15 +107,20 @@ The other candidates each move the lock by 0.3 % or less:
 
 A longer FPTAT pulse leaves C1 on X for longer while the pass device refills X, so each packet
 carries a little more charge: about 0.04 % more for each percent of duty. A clock of 50 % duty
-therefore balances 0.27 % low against the ring. The mismatch spread bench's open loop has such
-a clock and no wire loads, so its lock at the nominal draw should sit about 4.2 % above the
-closed loop (+4.5 % for the wire load, -0.27 % for the duty); that bench was not run here.
+therefore balances 0.27 % low against the ring. The mismatch spread bench's open loop has such a
+clock and no wire loads, so its lock at the nominal draw should sit about 4.2 % above the closed
+loop (+4.5 % for the wire load, -0.27 % for the duty); that bench was not run here.
+
+With the feedforward unit, VCTRL ripples more within the period, and the closed loop's duty at tt
+and 30 C is 43.3 % against the held open loop's 42.7 %. By the figure above that is worth about
++0.03 %, the size of the copies' column in the first table.
 
 ### The formula against the closed loop
 
 The formula with the measured V_R and charge per period gives 0.3614 MHz at 30 C, 0.86 % above the
-closed loop at tt. In the closed loop at tt and 30 C, I_PTAT is 26.21 nA, which is V_R (49.95 mV)
-times f_ref times an effective C2 of 524.7 fF, and each packet carries 83.61 fC. The effective
+closed loop at tt before the feedforward unit (0.3583 MHz), and 0.93 % above it after (0.3581 MHz).
+In the closed loop at tt and 30 C before the feedforward unit, I_PTAT is 26.21 nA, which is V_R
+(49.95 mV) times f_ref times an effective C2 of 524.7 fF, and each packet carries 83.61 fC. The effective
 ratio C2 Vref/q is therefore 3.766, where the formula takes 4/1.053 = 3.799: the formula's lock
 sits high by the difference, 0.88 %. Capacitances that the two figures do not count are C2's
 wire load (5 fF) and switch junctions, and the 3 fF wire load on C1TOP inside jt_ptat, which the
@@ -113,24 +130,27 @@ preset.
 ## Periods without a PHI1F pulse under ripple
 
 Under 100 mVpp of supply ripple at 12.5 MHz, the ripple bench at ff_hot (70 C, 1.98 V) counted
-one FPTAT period without a PHI1F pulse (ripple_runts, extra_edges = 1). The waveforms show that
-the circuit made no runt and swallowed no pulse; the count is an artefact of matching pulses to
-periods at the window's edges.
+one FPTAT period without a PHI1F pulse (ripple_runts, extra_edges = 1), both before the converter's
+feedforward unit and after it; after it, the quiet run beside it counted one as well. The waveforms
+show that the circuit made no runt and swallowed no pulse; the count is an artefact of matching
+pulses to periods at the window's edges.
 
-- After 20 us the ripple run has 53 rising edges of FPTAT and 53 of PHI1F, at thresholds of 0.5,
-  0.99 and 1.5 V alike. PHI1F's pulses are 0.94 to 1.05 us wide, and the shortest FPTAT period in
-  the window is 0.9957 of the mean. The quiet run also has 53 of each.
-- FPTAT rises slowly (10 to 90 % in 55 to 57 ns), and the input stage of jt_phases trips below
+- In all four runs (quiet and ripple, before and after the feedforward unit), each FPTAT rising
+  edge between 20 and 148.5 us has exactly one PHI1F rising edge within half a period of it, with
+  both taken at 0.5, 0.99 or 1.5 V. PHI1F's pulses are 0.94 to 1.10 us wide, and the shortest FPTAT
+  period in the window is 0.996 of the mean.
+- FPTAT rises slowly (10 to 90 % in 43 to 91 ns), and the input stage of jt_phases trips below
   mid-supply, so PHI1F's rising edge sits from -4.6 to +2.5 ns around FPTAT's crossing of VDDA/2
-  under ripple (-2.0 to +0.4 ns in the quiet run).
+  under ripple (-2.0 to +0.9 ns in the quiet runs).
 - The count takes the FPTAT periods between the first and last edges inside 100 to 150 us
-  (19 periods) less the PHI1F edges inside the same span. The first FPTAT edge, at 102.0187 us,
-  had its PHI1F edge 1.1 ns earlier, at 102.0175 us, so that pulse fell outside the span, while the
-  last FPTAT edge's pulse came 0.9 ns after it and fell outside as well. The count was therefore
-  19 - 18 = 1. Inside the window, four periods read no pulse and three read two, for the same reason.
+  (19 periods) less the PHI1F edges inside the same span. In the ripple run before the
+  feedforward unit, the first FPTAT edge, at 102.0187 us, had its PHI1F edge 1.1 ns earlier, at
+  102.0175 us, so that pulse fell outside the span, while the last FPTAT edge's pulse came 0.9 ns
+  after it and fell outside as well. The count was therefore 19 - 18 = 1. Inside the window, four
+  periods read no pulse and three read two, for the same reason. The runs after the feedforward
+  unit fail the same way: their first PHI1F edges lead by 0.3 and 0.4 ns, their last ones lag.
 
 The count should give each PHI1F pulse to the FPTAT edge nearest to it, which is the same as
 counting the PHI1F rising edges from half a mean period before the first FPTAT edge to half a mean
-period before the last. That count gives 0 for both the ripple run and the quiet run at ff_hot.
-Any offset between the two edges that stays well inside half a period (1.2 us) then reads
-correctly.
+period before the last. That count gives 0 in all four runs. Any offset between the two edges that
+stays well inside half a period (1.2 us) then reads correctly.
