@@ -77,6 +77,18 @@ to 260 us (ss_cold, 0 C), since X comes down from about 0.93 V after the ramp an
 near 120 us at ff_hot, 70 C. These two figures come from the circuit before the feedforward unit,
 with the loop capacitor at 1.2 pF.
 
+### What the prediction does not change
+
+A preset from the predicted lock did not shorten the closed loop's settling. At the seven points,
+closed loops of 150 us started from the present preset and from one with VCTRL moved to the
+predicted lock and a, r, g and x taken from the end of the probe's second run. Between the halves
+of 50 to 100 us, f_PTAT rose by +0.13 to +0.26 C from the present preset and by +0.16 to +0.30 C
+from the new one; over the benches' window, 100 to 150 us, the halves were -0.064 to +0.038 C and
++0.019 to +0.085 C. The slow part after the start is the converter's X: at ff_hot and 70 C it
+stood 0.5 mV above its final 0.6004 V over 10 to 50 us and returned by 70 to 90 us, while VCTRL
+stayed within 0.2 mV of its final value from 10 us on. A preset within 0.2 % therefore saves no
+settling time on this circuit; it keeps the loop's first periods near the lock.
+
 ### Cause of the open loop's 4.5 % offset
 
 The design review found that, at tt and 30 C, the open loop's two currents on VCTRL balanced at
