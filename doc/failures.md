@@ -142,5 +142,5 @@ and after the converter's feedforward unit. FPTAT rises in 43 to 91 ns and jt_ph
 mid-supply, so PHI1F's edge can lead FPTAT's mid-supply crossing by up to 4.6 ns under ripple; the pulse of the window's first FPTAT edge led it by 1.1 ns
 and fell outside the span that the count matches against. The count should give each pulse to
 the nearest FPTAT edge, counting the PHI1F edges from half a mean period before the first FPTAT
-edge to half a mean period before the last, which reads 0 at ff_hot. The counting code is not
-changed yet.
+edge to half a mean period before the last, which reads 0 at ff_hot. The ripple bench now
+counts this way.

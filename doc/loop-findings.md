@@ -164,5 +164,5 @@ pulses to periods at the window's edges.
 
 The count should give each PHI1F pulse to the FPTAT edge nearest to it, which is the same as
 counting the PHI1F rising edges from half a mean period before the first FPTAT edge to half a mean
-period before the last. That count gives 0 in all four runs. Any offset between the two edges that
+period before the last, as the ripple bench now does. That count gives 0 in all four runs. Any offset between the two edges that
 stays well inside half a period (1.2 us) then reads correctly.
