@@ -120,13 +120,26 @@ xreference vdda 0 fref phi1r phi2r jt_phases
 xptat vdda 0 phi1r phi2r iptat ibias c1top jt_ptat
 xintegrator vdda 0 iptat ioutm vctrl jt_integrator
 xvco vdda 0 vctrl fptat jt_vco
-cpin fptat 0 14f
+cpin fptat 0 10f
 xfeedback vdda 0 fptat phi1f phi2f jt_phases
 xconverter vdda 0 vref phi1f phi2f c1top ibias iout vctrl jt_converter
 vmiout iout ioutm 0
 vhold vctrl 0 {vhold}
 .ic v(xvco.r1)=0"""
 OPEN_FIGURES = {**{name: f"v({node})" for name, node in PRESET_NODES.items()}, "iout": "i(vmiout)"}
+
+
+def wire_loads():
+    """The top level's wire loads, for the open loop that takes its blocks apart.
+
+    Without them the open loop balanced 4.5 % above the closed loop's lock at tt and 30 C, because
+    the 6 fF on C1TOP is charged to X and emptied with every packet, as C1 is.
+    """
+    lines = (ROOT / "circuit" / "jewel_therm.sp").read_text().lower().splitlines()
+    loads = [line.replace(" vssa ", " 0 ") for line in lines if line.startswith("cw")]
+    if not loads:
+        raise MeasureError("circuit/jewel_therm.sp holds no wire loads (cw lines)")
+    return "\n".join(loads)
 
 
 def curve_slope(curve, vctrl):
@@ -139,7 +152,7 @@ def curve_slope(curve, vctrl):
 def open_deck(header, netlist, conditions, holds):
     """The loop cut at VCTRL, which holds the ring and the integrator's output at the formula's lock."""
     lines = ["* open loop probe", f".include {header}", f".include {netlist}", OPTIONS,
-             f".param vdd={conditions[0][1]} vhold={holds[0]:.5f}", OPEN_CIRCUIT,
+             f".param vdd={conditions[0][1]} vhold={holds[0]:.5f}", OPEN_CIRCUIT, wire_loads(),
              ".save v(fptat) " + " ".join(OPEN_FIGURES.values()), ".control", "set num_threads=1"]
     start, stop = (OPEN_US - OPEN_AVERAGE_US) * 1e-6, OPEN_US * 1e-6
     for n, ((celsius, volts), hold) in enumerate(zip(conditions, holds)):
