@@ -1,20 +1,21 @@
 Design review
 =============
 
-This table holds the nineteen cases that the design review found in the plan, with the fix
-taken in this project and the test or run that covers each. Cases 1 to 11 were found before any
-circuit existed, by reviewers who had only the requirements and the plan. Cases 12 to 14 were
-found on a second reading of the budgets after the first blocks landed, and cases 15 to 19 on one
-further review of the revised budgets. No requirement was eased for any case.
+This table holds the thirty-two cases that design reviews found, with the fix taken in this
+project and the test or run that covers each. Cases 1 to 11 were found before any circuit existed,
+by reviewers who had only the requirements and the plan. Cases 12 to 14 were found on a second
+reading of the budgets after the first blocks landed, and cases 15 to 19 on one further review of
+the revised budgets. Cases 20 to 27 were found once the loop locked at tt, from the netlists and
+from runs of the whole-loop benches at ss_cold and ff_hot, and cases 28 to 32 on a reading of the
+landed netlists against the budgets. No requirement was eased for any case.
 
 A row named plainly is run by the sign-off and gates it. A row marked pending is run and printed
 where its bench is in the configuration, but its key stands in the sign-off's pending list with
-the reason, so a miss does not fail the sign-off. The whole-loop benches (conversion, supply,
-ripple, power, loop_step and startup) are in the configuration and run at the typical corner
-alone so far; every row that they carry at ss_cold and ff_hot stays pending, with its tt
-figure. The spread bench is built but held out of the configuration. A part that is not built yet is named by its key in the pending list.
-Figures are from the block benches on the schematic, with estimated wire loads, at the corner
-named.
+the reason, so a miss does not fail the sign-off. Every whole-loop bench (conversion,
+conversion_supply, supply, ripple, power, loop_step and startup) runs at tt, ss_cold and ff_hot.
+The spread bench is built but held out of the configuration. A part that is not built yet is
+named by its key in the pending list. Figures are from the schematic, with estimated wire loads,
+at the corner named; the fixes of cases 20 to 32 name the run of `signoff sim` that gave them.
 
 .. list-table::
    :header-rows: 1
@@ -215,6 +216,114 @@ named.
        jt_ptat meets both at tt (+0.083 % and +0.075 %) but reads +0.134 % at 70 C on ff_hot
        and +0.120 % at 0 C on ss_cold. Both misses stand in the pending list.
      - ptat_flat_70 and ptat_flat_0 (ptat_vr; pending)
+   * - 20
+     - A 40 mV step of VREF overshot by 48.8 % at tt, 45.2 % at ss_cold and 36.2 % at ff_hot,
+       against 25 %. The per-period loop model left out the converter's pass pole and X
+       integrator, which sit near the loop's crossover.
+     - blocker
+     - The bench took its final value 35 to 60 us after the step, while f_PTAT still rang.
+       With the final value taken 95 to 120 us after the step, the old loop overshot by 159 %
+       at tt. The cause is the charge that moves X. The output copy carries the pass device's
+       whole current, so a step of X sends (C_X + C_miller) times the step into IOUT, about
+       three times the charge by which VCTRL must move. A unit of an eighth of C_X and the Miller capacitor (0.53 pF) now feeds X's
+       charge back into VCTRL, so the loop sees the packets alone, and the loop capacitor is
+       0.6 pF. loop_step runs to 160 us. The loop's model is in the README.
+     - loop_overshoot at every corner (loop_step)
+   * - 21
+     - The loop started about 3 % from lock, rang with a period near 40 us and was still
+       0.1 % off when the window opened, so the halves reached -0.157 C at ff_hot, 70 C.
+       The presets took V_R and the charge per period from tt constants.
+     - major
+     - With the feedforward unit the loop settles without ringing. Every node that the
+       operating point can't place comes from the corner's own open loop: the core's nodes at
+       the last instant, on the same phase of f_ref as the loop's start, and X and G averaged.
+       The open loop has the top level's wire loads. The settle stays 100 us. A wander of
+       about 0.03 % of f_PTAT over tens of microseconds remains at some points, which the README
+       describes.
+     - conversion_settled, supply_settled, supply_settled_high and ripple_settled at every
+       corner
+   * - 22
+     - The trimmed error at 70 C was +0.98 C at tt, +0.89 C at ss_cold and +1.27 C at ff_hot,
+       where the V_R/T bow explains about 0.3 C.
+     - major
+     - Traced to junction leakage in jt_ptat (case 30). With the junctions drawn as the
+       common-centroid row shares them the error is +0.50 C at tt, +0.30 C at ss_cold and
+       +0.62 C at ff_hot. The README holds the 70 C error table from block figures.
+     - trimmed_error and trimmed_error_supply at ff_hot; leakage_r, leakage_vctrl and
+       leakage_x (leakage)
+   * - 23
+     - The open loop's currents on VCTRL balanced at 0.374 MHz at tt and 30 C, while the
+       closed loop locked at 0.358 MHz.
+     - major
+     - The open-loop probe left out the top level's wire loads, and the 6 fF on C1TOP is
+       charged to X and emptied with every packet. With the wire loads the open loop balances
+       0.03 % from the closed loop. The probe now reads them from the top level. The spread
+       bench's open loop still lacks them and has a 50 % clock, so its lock would sit about
+       4.2 % high; it is held out of the configuration.
+     - the open-loop probe of every whole-loop bench; untrimmed_spread (pending)
+   * - 24
+     - Under the 12.5 MHz ripple at ff_hot one FPTAT period in the window had no PHI1F pulse.
+     - major
+     - No runt: every FPTAT edge had one PHI1F pulse. Under ripple a pulse can lead its edge by
+       a few nanoseconds, and the count lost the window's first pulse. Each pulse is now given
+       to its nearest FPTAT edge.
+     - ripple_runts at every corner (ripple)
+   * - 25
+     - The integrator's copies and the converter's pass device and copy are single small
+       units, near 1.5 C sigma at 70 C after the trim for the converter alone.
+     - blocker
+     - Not taken yet. It belongs to the mismatch work with the spread bench in CI.
+     - untrimmed_spread and mismatch_trimmed_error (pending)
+   * - 26
+     - The whole-loop benches carried a tt-only guard, so every whole-loop row errored at
+       ss_cold and ff_hot.
+     - minor
+     - Removed.
+     - every whole-loop row at every corner
+   * - 27
+     - With the whole loop at tt alone the sign-off took 79 to 88 CPU minutes, and at three
+       corners it would pass 180.
+     - major
+     - The trimmed_error_supply points share one launch (conversion_supply). The README gives
+       each bench's CPU time at every corner and the sign-off's total.
+     - the sign-off's CPU time in the README
+   * - 28
+     - jt_ptat's own pfet mirror (80 um^2 a side) and its I_PTAT copy add about 0.46 C sigma at
+       70 C after the trim, against 0.3 C at 3 sigma for every mirror.
+     - blocker
+     - Not taken yet. It belongs to the mismatch work, before the core is drawn.
+     - mismatch_trimmed_error (pending)
+   * - 29
+     - The spread bench set its temperature before reset, which restores the header's, and held
+       VCTRL at 0.9 V against about 0.52 V in lock.
+     - major
+     - The temperature is set after each reset and VCTRL is held at 0.52 V. The bench stays out
+       of the configuration until the mismatch work.
+     - untrimmed_spread (pending)
+   * - 30
+     - The ten source diffusions of the 5x units sit on r, and d2 carried about four times the
+       drain junction of d1: about 54 pA at 70 C, +0.63 C on tt.
+     - major
+     - The pair is drawn as one block of ten 5x fingers with d2 at both ends, so r holds five
+       shared source strips, and dummy fingers on d1 give it the same drain strips as d2. The
+       I_PTAT copy's two units share their drain strip. At 70 C r leaks 0.018 % of C2 f_ref V_R
+       at tt and 0.020 % at ff_hot, d1 and d2 differ by 0.18 pA, and VCTRL and X leak below
+       0.005 % (leakage).
+     - leakage_r, leakage_vctrl and leakage_x at every corner; trimmed_error at ff_hot
+   * - 31
+     - A zero in series with C_int leaves a slow pole near the zero, a faster X integrator
+       leaves the pass pole, and a row with several points is launched once a point.
+     - major
+     - Neither was used. The feedforward unit removes the converter's modes from the loop
+       without a zero. trimmed_error_supply has its own bench, conversion_supply, which runs
+       the trim and its four points in one launch.
+     - loop_overshoot; trimmed_error_supply (conversion_supply)
+   * - 32
+     - A counter read after a fixed delay can sample a count that is still moving, and a stalled
+       ring leaves no acknowledgement.
+     - major
+     - Not taken yet. It belongs to the window counter, which is not built.
+     - counter_bench_failures (pending)
 
 Second review of the plan
 -------------------------

@@ -131,8 +131,8 @@ periods taken before the converter's X has settled from the ramp, added -1.6 to 
 corners tried. With the feedforward unit on VCTRL, the held source also takes that unit's
 packet-rate current, whose average the simulator's samples left 9 to 13 % of the copy current
 off zero at tt and 30 C, so the converter's VCTRL port needs a source of its own in the probe. The probe to take
-is set out in the loop findings, under Predicting the lock frequency from the open loop; the
-probe's code is not changed yet.
+is set out in the loop findings, under Predicting the lock frequency from the open loop. The
+probe now has the top level's wire loads, but it still presets VCTRL from the formula.
 
 ## ripple: an FPTAT period without a PHI1F pulse at ff_hot
 
@@ -144,3 +144,37 @@ and fell outside the span that the count matches against. The count should give 
 the nearest FPTAT edge, counting the PHI1F edges from half a mean period before the first FPTAT
 edge to half a mean period before the last, which reads 0 at ff_hot. The ripple bench now
 counts this way.
+
+## Whole loop: smaller hold capacitor and larger loop capacitor on a step of VREF
+
+Run to 160 us with the final value taken over its last 25 us, loop_step at tt gave 159 % overshoot
+for the loop as it stood (C_int 1.2 pF, C_X 3.2 pF), not 48.8 %. A step of X sends the charge
+(C_X + C_miller) times the step through the pass device and its copy into IOUT, and the loop took
+it for packets. Two cuts that kept the circuit's structure were tried on the loop_step deck at tt
+(schematic). C_X at 1.6 pF with C_int at 2.0 pF, which by the charge on C_X alone would move VCTRL
+by just its final step, still undershot by 24 %, because the 1.0 pF Miller capacitor is charged
+through X as well. C_int at 3.84 pF cut the undershoot but gave the loop a time constant near
+60 us. The fix is a feedforward unit of (C_X + C_miller)/8 from X to VCTRL, which returns that
+charge to VCTRL, with C_int at 0.6 pF: 1.1 % overshoot at tt, and 0.3 pF gave 5 %.
+
+## Whole-loop benches: the core crept after the preset
+
+With the converter's feedforward unit the loop took up its VCTRL error within about 20 us, but
+f_PTAT then fell by 1.1 % more over the next 100 us (conversion at tt and 30 C). The core's nodes
+a and r were preset from averages over the open loop's last 10 us, and its mirror gate and
+cascode biases came from the operating point, so the core started off its state and settled with
+its own time constant of tens of microseconds, taking I_PTAT down by 0.8 %. The core's nodes,
+with the top of C2, are now read at the open loop's last instant, on the same phase of f_ref as
+the loop's start, and the halves at tt and 30 C fell from -0.089 C to +0.017 C.
+
+## Whole-loop benches: a wander of f_PTAT at ss_cold and 70 C
+
+At ss_cold and 70 C the conversion's window halves read -0.205 C against 0.1 C, while the loop
+had settled within 20 us. f_PTAT, period by period, wanders by about 0.03 % over tens of
+microseconds, with an excursion near 100 us. Three reruns of that point from the same preset
+were tried: a charge tolerance of 1e-16 C (1.65 times the CPU), a 25 ns ceiling on the time step,
+and no supply resistance. Each showed the same excursion at the same time, so the wander comes
+from the circuit. A run at reltol 1e-4 showed no excursion but drifted by 0.2 % from the preset,
+which the probe had found at reltol 1e-3. The source is not found; conversion_settled stands in
+signoff/pending.
+
