@@ -35,7 +35,7 @@ at the corner named; the fixes of cases 20 to 32 name the run of `signoff sim` t
        I_PTAT and IBIAS copies, every unit of the integrator and the converter's output mirror.
        The pair's two cascodes share one gate, so both drains sit at the same voltage.
      - ptat_supply_low and ptat_supply_high (ptat_vr); integrator_k_low and integrator_k_high
-       (integrator); supply_shift (supply; pending)
+       (integrator); supply_shift (supply)
    * - 2
      - The kit's slope and body-effect terms do not cancel in a common-substrate pair, so V_R is
        1.10 to 1.17 times U_T ln 5. A fixed k of 4/3 then puts f_PTAT at 0.41 to 0.44 MHz, above
@@ -45,7 +45,7 @@ at the corner named; the fixes of cases 20 to 32 name the run of `signoff sim` t
        separate wells gave V_R = 2.25 U_T ln 5 and a steeper slope. ptat_vr gives
        V_R = 1.188 U_T ln 5 (49.9 mV) at 30 C at tt. k was first set to 9/8 from that V_R, and
        is now 8/7, set from the closed loop at tt, in which 9/8 locked at 0.353 MHz at 30 C.
-     - ptat_vr; f_ptat_typical (conversion, met at tt) and trimmed_error (conversion; pending)
+     - ptat_vr; f_ptat_typical and trimmed_error (conversion)
    * - 3
      - An inversion coefficient as high as 0.1 at 70 C bends V_R/T, because V_R/U_T grows with
        the inversion coefficient, which itself grows with temperature. On ss with high
@@ -55,8 +55,8 @@ at the corner named; the fixes of cases 20 to 32 name the run of `signoff sim` t
        The plain pair still left V_R/T about 0.4 % low at 70 C at every unit size tried, so a
        short device (W 3.9 L 2) beside the 5x units lifts V_R/T with temperature. A bow of about
        0.16 % remains, which the process corners tilt (row 19).
-     - ptat_flat_0 and ptat_flat_70 (ptat_vr; pending, row 19); trimmed_error at ss_cold, 0 C
-       (conversion; pending)
+     - ptat_flat_0 (pending) and ptat_flat_70 (ptat_vr, row 19); trimmed_error at ss_cold, 0 C
+       (conversion)
    * - 4
      - Each C1 packet dips the converter's hold capacitor by a fixed voltage (54.5 mV at
        10 C1), and the subthreshold follower recovers at a speed that depends on temperature.
@@ -79,7 +79,7 @@ at the corner named; the fixes of cases 20 to 32 name the run of `signoff sim` t
        units, so its two thresholds lie apart. CLKOUT is the one squared clock, and it drives
        both the feedback jt_phases and the FPTAT pin.
      - vco_hysteresis (vco_curve), 898, 636 and 1164 mV at tt, ss_cold and ff_hot against
-       100 mV; ripple_runts and ripple_shift (ripple; pending)
+       100 mV; ripple_runts and ripple_shift (ripple; ripple_shift pending at ff_hot)
    * - 6
      - A plain inverter on the ring's 0.5 us edges draws about 1.4 uW of crowbar current, more
        than the whole power limit. The budget also carried the integrator's 80 nA as 80 nW and
@@ -129,15 +129,14 @@ at the corner named; the fixes of cases 20 to 32 name the run of `signoff sim` t
        settles for 30 us before its 50 us average. The startup bench, which starts from the
        supply ramp, ends at 450 us. The spread bench must still be cut to fit 30 samples in the
        CI time.
-     - the first timed sign-off run with the locked loop, with each bench's CPU time in the
-       README (not made yet; the README holds no CPU times)
+     - the timed sign-off run, with each bench's CPU time at every corner in the README
    * - 11
      - With full-scale copies the integrating capacitor needs 17 to 19 pF of MIM, and lock
        within 200 us is missed on ss at 0 C (about 265 us).
      - minor
-     - The integrator's copies run near one eighth scale, and C_int is 1.2 pF of MIM. No
-       start-up boost is built, so the startup row decides whether one is needed.
-     - startup_time at ss_cold, 0 C (startup; pending); loop_overshoot (loop_step; pending)
+     - The integrator's copies run near one eighth scale, and C_int is 0.6 pF of MIM beside the
+       converter's 0.53 pF feedforward unit (case 20). jt_vco has a start-up boost into VCTRL.
+     - startup_time at ss_cold, 0 C (startup); loop_overshoot (loop_step)
    * - 12
      - A pair offset of 1.8 mV, one sigma of the 4 % spread row, hardly changes with
        temperature. After the trim the part reads 1.5 C low at 70 C, and no gating row ran
@@ -152,19 +151,20 @@ at the corner named; the fixes of cases 20 to 32 name the run of `signoff sim` t
        settle then leaves a third of the starting error, which pulls the 50 us average toward
        the ideal line.
      - major
-     - C_int is 1.2 pF (row 18), with the copy of I_OUT into C_int at I_OUT/8. The conversion,
-       supply and ripple benches print the difference of their window's two halves in C. The
-       loop starts from the node voltages of an open-loop probe and settles for 100 us, because
-       30 and 50 us left the halves 1.3 and 0.5 C apart at 30 C on tt.
-     - conversion_settled, supply_settled, supply_settled_high and ripple_settled (all pending)
+     - C_int is 0.6 pF beside the feedforward unit (case 20), with the copy of I_OUT into C_int
+       at I_OUT/8, and the loop's time constant is 16 to 26 us. The conversion, supply and
+       ripple benches print the difference of their window's two halves in C. The loop starts
+       from an open-loop probe's state (case 21) and settles for 100 us.
+     - conversion_settled (pending at ss_cold, 70 C), supply_settled, supply_settled_high and
+       ripple_settled
    * - 14
      - Accuracy at 1.62 and 1.98 V away from 30 C was neither budgeted nor simulated, and the
        budget did not add up once the supply ends and the counts were counted in.
      - major
      - The architecture, Budgets, adds the terms at 1.8 V, the supply ends, mismatch and counts
        to 1.90 C against 2.0 C. A project row runs the conversion at 0 and 70 C at both supply
-       ends, trimmed at 30 C and 1.8 V.
-     - trimmed_error_supply (conversion; pending)
+       ends, trimmed at 30 C and 1.8 V, in one launch.
+     - trimmed_error_supply (conversion_supply)
    * - 15
      - A mirror's threshold offset is not a pure gain error. With a PTAT bias, gm/I at 70 C is
        0.86 to 0.88 of its 30 C value, so about 13 % of each ratio error survives the trim, and
@@ -188,7 +188,7 @@ at the corner named; the fixes of cases 20 to 32 name the run of `signoff sim` t
        shift between the ends, but no row gates it yet, and the charge per packet has no supply
        row.
      - ptat_supply_low, ptat_supply_high, integrator_k_low and integrator_k_high;
-       trimmed_error_supply (conversion; pending)
+       trimmed_error_supply (conversion_supply)
    * - 17
      - Under the 12.5 MHz ripple each FPTAT edge moves by up to 7 ns, so the halves of a locked
        50 us window differ by up to 0.34 C, and a 0.1 C halves row fails at random on the
@@ -197,7 +197,7 @@ at the corner named; the fixes of cases 20 to 32 name the run of `signoff sim` t
      - The ripple bench runs a quiet run and a ripple run from the same start in one launch.
        It takes halves_c, which ripple_settled reads, from the quiet run, and prints the ripple
        run's halves beside it as halves_ripple_c.
-     - ripple_settled (ripple; pending)
+     - ripple_settled (ripple)
    * - 18
      - With C_int of 1.3 pF the loop gain a per period is 0.43 at 0 C (crossover near
        f_PTAT/15, 16 % overshoot), where the plan claimed less than 10 % by design.
@@ -206,16 +206,18 @@ at the corner named; the fixes of cases 20 to 32 name the run of `signoff sim` t
        ff_hot). With quarter-scale copies 1.2 pF gave a = 0.23 at tt and 0.31 at ff_hot, so
        C_int is 1.2 pF rather than the plan's 1.8 pF. The copies were then cut to near one
        eighth, because at a quarter the loop's crossover sat on the converter regulator's and
-       the loop rang for more than 100 us.
-     - loop_overshoot at ss_cold, 0 C (loop_step; pending)
+       the loop rang for more than 100 us. With the feedforward unit (case 20) C_int is now
+       0.6 pF, and a stays between 0.09 and 0.19 at the three corners.
+     - loop_overshoot at ss_cold (loop_step)
    * - 19
      - A flatness aim of 0.15 % for V_R/T allows 0.51 C at 70 C, more than its own line of the
        budget.
      - minor
      - The limits follow the budget line, relative to 30 C: 0.09 % at 70 C and 0.11 % at 0 C.
-       jt_ptat meets both at tt (+0.083 % and +0.075 %) but reads +0.134 % at 70 C on ff_hot
-       and +0.120 % at 0 C on ss_cold. Both misses stand in the pending list.
-     - ptat_flat_70 and ptat_flat_0 (ptat_vr; pending)
+       With the junctions of case 30, jt_ptat meets both at tt (+0.046 % and +0.071 %) and
+       ptat_flat_70 at every corner (+0.085 % at ff_hot), but reads +0.120 % at 0 C on
+       ss_cold, which stands in the pending list.
+     - ptat_flat_70 and ptat_flat_0 (ptat_vr; ptat_flat_0 pending)
    * - 20
      - A 40 mV step of VREF overshot by 48.8 % at tt, 45.2 % at ss_cold and 36.2 % at ff_hot,
        against 25 %. The per-period loop model left out the converter's pass pole and X
@@ -342,11 +344,10 @@ A second reading of the plan raised three cases, which are rows 12, 13 and 14 in
        is held out of the configuration until 30 samples of the closed loop fit the CI time.
    * - A loop capacitor that leaves part of the starting guess in the average
      - Row 13. The rows conversion_settled, supply_settled, supply_settled_high and
-       ripple_settled hold the two halves of each window within 0.1 C. Their benches run at tt,
-       after a settle of 100 us, and hold there (within 0.092 C); one earlier run gave 0.134 C
-       at 0 C, so the figure sits near its limit.
+       ripple_settled hold the two halves of each window within 0.1 C. Their benches run at
+       every corner after a settle of 100 us. All hold except conversion_settled at ss_cold and
+       70 C, where a wander of f_PTAT puts the halves 0.217 C apart.
    * - Accuracy at 1.62 and 1.98 V away from 30 C
      - Row 14. The row trimmed_error_supply holds the error at 0 and 70 C at both supply ends
-       within 2.0 C. The conversion bench runs it at tt in the sign-off; the row is pending
-       because ss_cold and ff_hot are not run yet. The block rows on V_R and k at the supply
-       ends gate now.
+       within 2.0 C. conversion_supply runs it at every corner, within +0.86 C. The block rows
+       on V_R and k at the supply ends gate as well.

@@ -18,7 +18,8 @@ kit's nfet_01v8, pfet_01v8 and cap_mim_m3_1.
                      +---------------+  IOUT  +--------------+  PHI1F  +-----------+
                      | jt_integrator |<-------| jt_converter |<--------| jt_phases |
                      +---------------+        +--------------+  PHI2F  +-----------+
-                             | VCTRL              ^ VREF                   ^
+                             |                  |        ^ VREF            ^
+                             | VCTRL <----------+                          |
                              v                                             |
                         +--------+  CLKOUT                                 |
                         | jt_vco |-----------------------------------------+---> FPTAT
@@ -28,62 +29,128 @@ kit's nfet_01v8, pfet_01v8 and cap_mim_m3_1.
 ## Results
 
 Every figure below comes from the schematic (hand-written netlists with junction areas and
-estimated wire loads), from the bench and corner named beside it, in the sign-off run of .ci/run
-on a clean clone. The halves of the window moved by up to 0.09 C between two runs of the same
-circuit whose probes differed by one 0 V ammeter, so they sit near their 0.1 C limit. The whole-loop benches run at
-tt alone so far; their rows at ss_cold and ff_hot stand in signoff/pending.
+estimated wire loads), from the bench named beside it, in runs of `signoff sim` of that bench at
+each corner on the code of the closing sign-off run. The sign-off run of .ci/run on a clean clone
+judges the same rows. Rows that miss stand in signoff/pending with their figures.
 
-| Figure | Value | Bench | Corner | Limit |
-|---|---|---|---|---|
-| f_PTAT at 30 C, 1.8 V | 0.3584 MHz | conversion | tt | 0.31 to 0.41 MHz |
-| f_PTAT at 0 and 70 C | 0.3230, 0.4069 MHz | conversion | tt | 0.25 to 0.50 MHz |
-| trimmed error at 0 and 70 C (trim at 30 C, 1.8 V) | +0.00, +0.98 C | conversion | tt | ±2.0 C |
-| trimmed error at 0 C, 1.62 and 1.98 V | -0.32, +0.35 C | conversion | tt | ±2.0 C |
-| trimmed error at 70 C, 1.62 and 1.98 V | +0.85, +1.21 C | conversion | tt | ±2.0 C |
-| halves of the 50 us window at 0, 30 and 70 C | +0.048, -0.092, +0.019 C | conversion | tt | ±0.1 C |
-| supply shift, 1.62 to 1.98 V at 30 C | +0.51 C | supply | tt | ±1.0 C |
-| shift from 1.8 V to 1.62 V and to 1.98 V | -0.27, +0.24 C | supply | tt | |
-| ripple shift, 100 mVpp at 12.5 MHz | +0.005 C | ripple | tt | ±0.5 C |
-| FPTAT periods without a PHI1F pulse under ripple | 0 | ripple | tt | 0 |
-| halves of the quiet run's window | -0.039 C | ripple | tt | ±0.1 C |
-| start-up from the supply ramp, 0 and 70 C | 160, 234 us | startup | tt | 400 us |
-| loop overshoot on a 40 mV step of VREF | 48.8 % (missed) | loop_step | tt | 25 % |
-| analog core power, 27 C, 1.8 V | 0.882 uW | power | tt | 1.1 uW |
-| regulator overshoot | 0.9 to 2.5 % | regulator_step | tt, ss_cold, ff_hot | 25 % |
-| PTAT start-up, 0 and 70 C, the later | 69 us | ptat_startup | tt | 100 us |
-| V_R/(U_T ln 5) at 30 C | 1.188 | ptat_vr | tt | |
-| V_R/T at 0 and 70 C against 30 C | +0.075, +0.083 % | ptat_vr | tt | ±0.11, ±0.09 % |
-| ratio k (8/7 drawn) | 1.1418 | integrator | tt | |
-| charge per period over C1 Vref, drift over 0.34 to 0.42 MHz and 0 to 70 C | 0.027 % | converter_charge | tt | 0.1 % |
-| non-overlap gap | 4.9 ns | phases | tt | 3 ns or more |
-| ring top frequency, restoring hysteresis | 1.18 MHz, 905 mV | vco_curve | tt | 0.6 to 2.0 MHz, 100 mV |
+| Figure | tt | ss_cold | ff_hot | Bench | Limit |
+|---|---|---|---|---|---|
+| f_PTAT at 30 C, 1.8 V (MHz) | 0.3581 | 0.3619 | 0.3538 | conversion | 0.31 to 0.41 at tt |
+| f_PTAT at 0 and 70 C (MHz) | 0.3227, 0.4059 | 0.3264, 0.4100 | 0.3186, 0.4013 | conversion | 0.25 to 0.50 |
+| trimmed error at 0 and 70 C, 1.8 V (trim at 30 C, 1.8 V) | +0.05, +0.45 C | +0.23, +0.33 C | -0.17, +0.64 C | conversion | ±2.0 C |
+| trimmed error at 0 C, 1.62 and 1.98 V | -0.22, +0.39 C | +0.00, +0.45 C | -0.46, +0.18 C | conversion_supply | ±2.0 C |
+| trimmed error at 70 C, 1.62 and 1.98 V | +0.35, +0.69 C | +0.22, +0.55 C | +0.32, +0.86 C | conversion_supply | ±2.0 C |
+| halves of the window at 0, 30 and 70 C | -0.048, -0.019, +0.030 C | -0.011, -0.017, +0.217 C (missed) | +0.055, +0.012, -0.068 C | conversion | ±0.1 C |
+| supply shift, 1.62 to 1.98 V at 30 C | +0.50 C | +0.46 C | +0.53 C | supply | ±1.0 C |
+| shift from 1.8 V to 1.62 V and to 1.98 V | -0.24, +0.26 C | -0.18, +0.28 C | -0.35, +0.18 C | supply | |
+| halves at 1.62 and 1.98 V | -0.008, +0.023 C | +0.011, -0.018 C | +0.032, +0.037 C | supply | ±0.1 C |
+| ripple shift, 100 mVpp at 12.5 MHz | -0.29 C | -0.25 C | -0.85 C (missed) | ripple | ±0.5 C |
+| FPTAT periods without a PHI1F pulse under ripple | 0 | 0 | 0 | ripple | 0 |
+| halves of the quiet run's window | +0.011 C | -0.052 C | -0.027 C | ripple | ±0.1 C |
+| start-up from the supply ramp, 0 and 70 C | 118, 244 us | 159, 197 us | 143, 145 us | startup | 400 us |
+| loop overshoot on a 40 mV step of VREF | 2.0 % | 2.9 % | 0.9 % | loop_step | 25 % |
+| analog core power, 27 C, 1.8 V | 0.879 uW | | | power | 1.1 uW at tt |
+| regulator overshoot | 3.1 % | 2.0 % | 4.1 % | regulator_step | 25 % |
+| PTAT start-up, 0 and 70 C | 69, 69 us | 61, 62 us | 80, 83 us | ptat_startup | 100 us |
+| V_R/(U_T ln 5) at 30 C | 1.188 | 1.192 | 1.183 | ptat_vr | |
+| V_R/T at 0 and 70 C against 30 C | +0.071, +0.046 % | +0.120 (missed), +0.013 % | +0.018, +0.085 % | ptat_vr | ±0.11, ±0.09 % |
+| ratio k (8/7 drawn) | 1.1418 | 1.1418 | 1.1417 | integrator | |
+| charge per period over C1 Vref, drift over 0.34 to 0.42 MHz and 0 to 70 C | 0.024 % | 0.023 % | 0.036 % | converter_charge | 0.1 % |
+| junction leakage at 70 C on r, VCTRL and X, of each node's current | 0.018, -0.004, -0.000 % | 0.016, -0.004, -0.000 % | 0.020, -0.005, -0.000 % | leakage | ±0.05 % |
+| non-overlap gap | 4.9 ns | 8.5 ns | 3.2 ns | phases | 3 to 50 ns |
+| ring top frequency at 0 C | 1.18 MHz | 1.10 MHz | 1.27 MHz | vco_curve | 0.6 to 2.0 MHz |
 
 Block currents in lock at tt, 27 C and 1.8 V (power): the FREF phase generator 124 nA, jt_ptat
-66 nA, jt_integrator 41 nA, jt_vco 114 nA, the FPTAT phase generator 49 nA and jt_converter 96 nA
-with the 28 nA of bias that it takes from jt_ptat. At ss_cold and ff_hot the block benches give
-the figures in their rows (the sign-off's report); the misses there, ptat_flat_0 at ss_cold and
-ptat_flat_70 at ff_hot, stand in signoff/pending with the rest.
+66 nA, jt_integrator 41 nA, jt_vco 113 nA, the FPTAT phase generator 49 nA and jt_converter 96 nA
+with the 28 nA of bias that it takes from jt_ptat.
 
 ## Design
 
 A weak-inversion beta multiplier (jt_ptat) sets a PTAT current with a resistor made of the
 capacitor C2 switched at f_ref. A switched-capacitor converter (jt_converter) draws the charge
-C1 Vref from a node held at Vref once each period of f_PTAT. The integrator (jt_integrator)
+C1 Vref from a node X held at Vref once each period of f_PTAT. The integrator (jt_integrator)
 compares k I_PTAT with the converter's current and tunes the current-starved ring (jt_vco) until
 they match, so that
 
     f_PTAT = k (C2/C1) (f_ref/Vref) n U_T ln 5,   C2/C1 = 4, f_ref = 1 MHz, Vref = 0.6 V
 
-
 | Cell | Function |
 |---|---|
-| jt_ptat | beta multiplier with the 1:5 pair as 2:10 units, cascoded mirror and copies, start-up, C2 switches and the MIM array of C2, C1 and dummies |
+| jt_ptat | beta multiplier with the 1:5 pair as 2:10 units in one block with dummy fingers, cascoded mirror and copies, start-up, C2 switches and the MIM array of C2, C1 and dummies |
 | jt_phases | input buffer and non-overlapping two-phase clock, used on FREF and on FPTAT |
-| jt_integrator | current subtractor with the ratio k = 8/7 at one-eighth scale, and the 1.2 pF loop capacitor |
+| jt_integrator | current subtractor with the ratio k = 8/7 at one-eighth scale, and the 0.6 pF loop capacitor |
 | jt_vco | three-stage current-starved ring with its own reference, current-limited Schmitt restoring stage, and a start-up boost into VCTRL |
-| jt_converter | C1 switches, node X held at Vref by an amplifier and a pfet pass device, hold capacitor, cascoded output mirror |
+| jt_converter | C1 switches, node X held at Vref by an amplifier and a pfet pass device, 3.2 pF hold capacitor, cascoded output mirror, and a 0.53 pF feedforward unit from X to VCTRL |
 
 The top level, circuit/jewel_therm.sp, wires the blocks with estimated wire loads.
+
+### Loop dynamics
+
+The loop is one system of three nodes: VCTRL, the converter's X and the amplifier's Miller node
+G. The pass device carries the packets and whatever moves X, i_pass = i_pk + C_X dX/dt +
+C_m d(X - G)/dt, with i_pk = f C1 X, and the output copy mirrors all of it into IOUT. The
+regulator's own poles are the roots of s^2 + w_p s + w_p w_a, with the pass pole w_p = g_p/C_X
+and the amplifier's integrator w_a = g_a/C_m. At tt (30 nA in the pass device at 22 /V, C_X near
+3.6 pF with C1 and the feedforward path, 59 nS over C_m = 1.0 pF) they are a pair at 16.5 kHz
+with a damping of 0.88.
+
+The ring's gain kappa = d ln f / d VCTRL is printed by the conversion benches at every point as
+ring_gain_per_v. Each packet q = C1 X (83.6 fC at tt, 30 C) moves VCTRL by q/(8 C_tot), with
+C_tot = C_int + C_ff = 1.13 pF, which is 9.2 mV, so the per-period loop gain a = kappa q/(8 C_tot)
+and the frequency error falls to (1 - a) of itself each period. The loop's time constant in
+continuous time is tau_L = 8 C_tot/(kappa q f).
+
+Without the feedforward unit (C_int 1.2 pF, C_ff 0), the response of f_PTAT to a move xi of X
+over Vref was phi = -xi (1 + s T_c)/(1 + s tau_L), with T_c = (C_X + C_m)/(C1 f) = 84 us against
+tau_L = 20 us at tt. The zero lies four times beyond the pole, so a step of VREF threw VCTRL by
+about three times its final move. loop_step at tt, run to 160 us, gave 159 % overshoot (the
+bench's 48.8 % had taken its final value while f_PTAT still rang). The feedforward unit
+C_ff = (C_X + C_m)/8 returns that charge to VCTRL, so VCTRL sees i_pk/8 - (C_m/8) dG/dt and
+phi = -xi/(1 + s tau_L). f_PTAT then follows X through one real pole, and a step of VREF
+overshoots only as far as X does. The table gives kappa, a and tau_L at the conversion points of the sign-off
+(schematic).
+
+| Corner, temperature | kappa (/V) | f_PTAT (MHz) | a | tau_L (us) |
+|---|---|---|---|---|
+| tt, 0 / 30 / 70 C | 17.7 / 16.2 / 10.2 | 0.323 / 0.358 / 0.406 | 0.16 / 0.15 / 0.09 | 19 / 19 / 26 |
+| ss_cold, 0 / 30 / 70 C | 20.5 / 15.1 / 12.3 | 0.326 / 0.362 / 0.410 | 0.19 / 0.14 / 0.11 | 16 / 20 / 22 |
+| ff_hot, 0 / 30 / 70 C | 19.0 / 17.1 / 11.4 | 0.319 / 0.354 / 0.401 | 0.17 / 0.16 / 0.11 | 18 / 18 / 24 |
+
+a and tau_L take q at its tt value; the cap corners move C1, and so q, by about 10 % either way.
+a stays below 0.25 at every point, the value above which the per-period model with one period of
+delay starts to ring.
+
+The model predicts no overshoot beyond X's own, about 0.3 % for the regulator's damping of 0.88.
+loop_step gives 2.0 % at tt, 2.9 % at ss_cold and 0.9 % at ff_hot, the rest coming from the
+Miller term that the unit leaves. doc/loop_step.png shows f_PTAT period by period on loop_step at
+tt and 27 C (schematic, the loop_step deck run for 240 us) before and after the feedforward unit,
+with the loop capacitor at 1.2 and 0.6 pF. doc/plot_loop_step.py draws it from the two runs' data.
+
+![loop_step before and after the feedforward unit](doc/loop_step.png)
+
+### Trimmed error at 70 C
+
+The one-point trim removes a gain, so every term that drifts between 30 and 70 C stays in the
+reading. The table adds up the block figures at 70 C against 30 C (schematic, `signoff sim` of
+each block bench), in C at 70 C (0.29 % of f_PTAT is 1 C). A term that raises f_PTAT reads high.
+
+| Term | Bench | tt | ff_hot |
+|---|---|---|---|
+| V_R/T | ptat_vr | +0.16 C (+0.046 %) | +0.29 C (+0.085 %) |
+| ratio k | integrator | +0.04 C (+0.012 %) | +0.05 C (+0.014 %) |
+| charge per period | converter_charge | -0.03 C (+0.01 %) | -0.07 C (+0.02 %) |
+| junctions on r, into I_PTAT | leakage | +0.06 C (0.018 %) | +0.07 C (0.020 %) |
+| junctions on the I_PTAT copy and the IPTAT node | leakage | +0.02 C (0.005 %) | +0.02 C (0.006 %) |
+| junctions on VCTRL and X | leakage | -0.01 C | -0.02 C |
+| sum of the block terms | | +0.24 C | +0.34 C |
+| whole loop | conversion | +0.45 C | +0.64 C |
+| not traced | | +0.21 C | +0.30 C |
+
+The part that is not traced is 0.06 % of f_PTAT at tt and 0.09 % at ff_hot. The loop's own charge per
+packet differs from converter_charge's by the C1TOP wire load and by FPTAT's duty cycle, which
+moves the charge by about 0.04 % for each percent of duty, and neither has been run against
+temperature. The simulator's gmin puts about 2 pA on VCTRL in the loop decks, nearly constant with
+temperature, which the trim removes to within about 0.02 C.
 
 ## Ports
 
@@ -109,44 +176,54 @@ Rows and parts that are not met or not built yet stand in signoff/pending with t
 
 ## Whole-loop benches
 
-Each whole-loop bench except startup begins with two probes at each of its conditions: the
-ring's curve from short runs of jt_vco alone, and a 160 us run of the open loop with VCTRL held.
-The loop then starts from the open loop's node voltages, with VCTRL at the formula's lock
-frequency, settles for 100 us and averages f_PTAT over the whole periods of the next 50 us. The
-conversion bench runs the trim at 30 C and 1.8 V and the point in one ngspice launch. These
-benches run at tt alone for now; at ss_cold and ff_hot they stop with an error, and their rows
-stand in signoff/pending.
+Each whole-loop bench except startup begins with two probes at each of its conditions, at the
+corner that the sign-off gives: the ring's curve from short runs of jt_vco alone, and a 160 us run
+of the open loop from the supply ramp, with VCTRL held and the top level's wire loads. The loop
+then starts from the open loop's state. The core's nodes (a, b, r, the top of C2 and the cascode
+biases) are taken at the open loop's last instant, on the same phase of f_ref as the loop's start,
+and X and G are averaged over its last 10 us. VCTRL is set from the ring's curve to the formula's
+lock frequency, which sits about 1 % above the loop's lock at tt; the loop takes that up within
+about 20 us. Each run settles for 100 us and averages f_PTAT over the whole periods of the next
+50 us, and prints the difference between the window's two halves.
+
+The conversion bench runs the trim at 30 C and 1.8 V and the point in one ngspice launch, and
+conversion_supply runs the trim and the four supply-end points of trimmed_error_supply in one
+launch. loop_step steps VREF from 0.60 to 0.64 V at 40 us and takes the final value over the
+last 25 us of a 160 us run.
+
+At some points f_PTAT wanders by about 0.03 % over tens of microseconds after it has settled. At
+ss_cold and 70 C the wander puts the window's halves 0.2 C apart. Runs of that point with a
+tighter charge tolerance (chgtol 1e-16), a 25 ns ceiling on the time step, and no supply
+resistance show the same excursion at the same time, so it comes from the circuit rather than
+the solver; a run at reltol 1e-4 instead drifted slowly from the preset that the looser probe had
+given. The wander is not traced yet, and conversion_settled stands in signoff/pending.
 
 ## Simulation time
 
-CPU time of each bench at tt on this machine, one thread a run (ngspice with gear, reltol 1e-3
-and a 100 ns ceiling on the time step in the whole-loop runs), as GNU time gave it for one run
-of `signoff sim` (block benches) or of the bench's command (whole loop) at tt.
+CPU time of each bench at each corner on this machine, one thread an ngspice run (gear, reltol
+1e-3, and a 100 ns ceiling on the time step in the whole-loop runs), as GNU time gave it for one
+run of `signoff sim` of that bench at that corner. Several runs shared the machine's 8 cores, so
+these times may stand a little above those of a quiet machine.
 
-| Bench | CPU time at tt | Runs at tt |
-|---|---|---|
-| ptat_vr | 223 s | one deck, 0, 30 and 70 C and both supply ends |
-| ptat_startup | 28 s | 0 and 70 C |
-| phases | 22 s | |
-| vco_curve | 43 s | |
-| integrator | 3 s | |
-| converter_charge | 35 s | |
-| regulator_step | 11 s | |
-| conversion at 30 C | 179 s | the trim alone |
-| conversion at 0 C | 396 s | the trim and the point |
-| conversion at 70 C | 424 s | the trim and the point |
-| supply | 604 s | 1.8, 1.62 and 1.98 V |
-| ripple | 328 s | quiet, and under ripple at a 2 ns step |
-| power | 237 s | |
-| loop_step | 143 s | |
-| startup | 167 s | one run of 450 us from the ramp |
+| Bench | tt | ss_cold | ff_hot | Runs a corner |
+|---|---|---|---|---|
+| ptat_vr | 182 s | 185 s | 185 s | one deck, 0, 30 and 70 C and both supply ends |
+| ptat_startup | 21 s | 20 s | 18 s | 0 and 70 C |
+| phases | 16 s | 17 s | 15 s | |
+| vco_curve | 39 s | 37 s | 42 s | |
+| integrator | 3 s | 3 s | 2 s | |
+| converter_charge | 31 s | 30 s | 32 s | |
+| regulator_step | 11 s | 9 s | 10 s | |
+| leakage | 2 s | 3 s | 2 s | |
+| conversion | 819 s | 824 s | 858 s | 0, 30 and 70 C, each with the trim |
+| conversion_supply | 834 s | 800 s | 845 s | the trim and four points in one launch |
+| supply | 505 s | 486 s | 504 s | 1.8, 1.62 and 1.98 V |
+| ripple | 273 s | 258 s | 292 s | quiet, and under ripple at a 2 ns step |
+| loop_step | 176 s | 156 s | 178 s | |
+| startup | 372 s | 310 s | 379 s | 0 and 70 C, 450 us each from the ramp |
+| power | 174 s | | | |
 
-The whole loop runs at about 1.3 CPU minutes per 100 us simulated (80 us of loop took 61 s at tt
-and 30 C), against the architecture's estimate of 1. Against the architecture's run table, each
-loop run is 150 us rather than 80 us, because 30 and 50 us of settling left the halves of the
-window 1.3 and 0.5 C apart at 30 C, and each condition adds about 70 s of probes. The whole
-sign-off, with the whole-loop benches at tt alone, took 12.2 minutes of wall time on this
-machine's 8 cores and 88 CPU minutes, about 44 minutes on 2 cores. At three corners the whole-loop
-benches would take about three times their tt time, which would pass 120 minutes on 2 cores; the
-probes, shared between the trim and its points, and a faster converter mode that allows a shorter
-settle are the first cuts.
+The benches add up to about 166 CPU minutes for the three corners, of which the whole-loop
+benches take 150. Each loop run is 150 us, 100 us to settle and 50 us to average, and runs at
+about 1 CPU minute for each 100 us simulated. Each condition adds about 70 s of probes, the ring's
+curve and the 160 us open loop.
