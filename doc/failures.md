@@ -178,3 +178,15 @@ from the circuit. A run at reltol 1e-4 showed no excursion but drifted by 0.2 % 
 which the probe had found at reltol 1e-3. The source is not found; conversion_settled stands in
 signoff/pending.
 
+## ripple: the loop with the feedforward unit shifts under ripple at ff_hot
+
+With the feedforward unit and the 0.6 pF loop capacitor, the ripple bench at ff_hot reads a
+shift of -0.85 C against 0.5 C, where the loop before it read +0.013 C (ripple at ff_hot,
+schematic; -0.29 C at tt and -0.25 C at ss_cold now). Under ripple f_PTAT also wanders, and the
+ripple run's halves reach 0.36 to 0.72 C in every variant, but the shift kept its sign in all of
+them. Four variants were run at ff_hot: the unit tied to VSSA in place of VCTRL (-0.52 C), the
+loop capacitor at 1.2 pF (-0.77 C) and at 0.9 pF (-0.78 C), and jt_ptat as it was before its
+junctions were balanced (-0.70 C). None of them brings the shift back, so neither the unit nor
+the loop capacitor alone is the cause, and the earlier loop's probe, which preset the core from
+averages, has not been run against the present circuit. The row stands in signoff/pending.
+
