@@ -146,11 +146,11 @@ each block bench), in C at 70 C (0.29 % of f_PTAT is 1 C). A term that raises f_
 | whole loop | conversion | +0.45 C | +0.64 C |
 | not traced | | +0.21 C | +0.30 C |
 
-The part that is not traced is 0.06 % of f_PTAT at tt and 0.09 % at ff_hot. The loop's own charge per
-packet differs from converter_charge's by the C1TOP wire load and by FPTAT's duty cycle, which
-moves the charge by about 0.04 % for each percent of duty, and neither has been run against
-temperature. The simulator's gmin puts about 2 pA on VCTRL in the loop decks, nearly constant with
-temperature, which the trim removes to within about 0.02 C.
+The part that is not traced is 0.06 % of f_PTAT at tt and 0.09 % at ff_hot. The loop's own
+charge per packet differs from converter_charge's by the C1TOP wire load and by FPTAT's duty
+cycle, which moves the charge by about 0.04 % for each percent of duty, and neither has been run
+against temperature. The simulator's gmin puts about 2 pA on VCTRL in the loop decks, nearly
+constant with temperature, which the trim removes to within about 0.02 C.
 
 ## Ports
 
@@ -185,6 +185,11 @@ and X and G are averaged over its last 10 us. VCTRL is set from the ring's curve
 lock frequency, which sits about 1 % above the loop's lock at tt; the loop takes that up within
 about 20 us. Each run settles for 100 us and averages f_PTAT over the whole periods of the next
 50 us, and prints the difference between the window's two halves.
+
+The document Loop findings sets out, under Predicting the lock frequency from the open loop, how
+a second open-loop run predicts the lock within 0.2 %, and why the probe's first cut balanced
+4.5 % high. The benches do not use that prediction yet, because a preset that close did not
+shorten the settle.
 
 The conversion bench runs the trim at 30 C and 1.8 V and the point in one ngspice launch, and
 conversion_supply runs the trim and the four supply-end points of trimmed_error_supply in one
