@@ -232,3 +232,10 @@ The benches add up to about 166 CPU minutes for the three corners, of which the 
 benches take 150. Each loop run is 150 us, 100 us to settle and 50 us to average, and runs at
 about 1 CPU minute for each 100 us simulated. Each condition adds about 70 s of probes, the ring's
 curve and the 160 us open loop.
+
+The closing sign-off, .ci/run on a clean clone with CI=true and an empty HOME, took 30.7 minutes
+of wall time on this machine's 8 cores and 186 CPU minutes (GNU time over .ci/run, which adds the
+package install, the tests and the .lib call of every launch to the benches' own time), about 93
+minutes on 2 cores. That is above the 170 CPU minutes aimed at for three corners; a shorter
+settle, cheaper probes and one probe shared by the conversion's trim and its points are the cuts
+still open.
