@@ -3,15 +3,16 @@
 Each condition (temperature, supply) gets two probes before the loop runs. The ring's curve comes
 from short runs of jt_vco alone at fixed VCTRL. In the open loop, VCTRL is held where the curve
 puts the formula's lock frequency, and the ring, converter, core and integrator run for 160 us
-from a supply ramp. The open loop gives the settled voltages of the nodes that the operating point
-can't find: the core's resistor node r and gate a (the core's current level is free while the C2
-switches are open), and the converter's X and pass gate G (no packets flow at DC). It also gives
-the ring's frequency at the held VCTRL in the loop's own surroundings, from which the curve's
-slope moves VCTRL to the formula's lock frequency.
+from a supply ramp, with the top level's wire loads. The open loop gives the settled voltages of
+the nodes that the operating point can't find: the core's gate a, mirror gate b, resistor node r,
+the top of C2 and the cascode biases (the core's current level is free while the C2 switches are
+open), and the converter's X and pass gate G (no packets flow at DC). It also gives the ring's
+frequency at the held VCTRL in the loop's own surroundings, from which the curve's slope moves
+VCTRL to the formula's lock frequency.
 
-The open loop's two currents on VCTRL are not used for the lock frequency: at tt and 30 C they
-balanced at 0.374 MHz while the closed loop locked at 0.358 MHz, and the formula with the measured
-V_R and charge per period gives 0.362 MHz.
+The open loop's two currents on VCTRL are not used for the lock frequency. Averaged at the end of
+the probe from the ramp they miss the lock by up to 1.6 %, because X is still settling, and the
+loop takes up the formula's error of about 1 % within 20 us.
 """
 from dataclasses import dataclass
 from pathlib import Path
