@@ -166,3 +166,57 @@ The count should give each PHI1F pulse to the FPTAT edge nearest to it, which is
 counting the PHI1F rising edges from half a mean period before the first FPTAT edge to half a mean
 period before the last, as the ripple bench now does. That count gives 0 in all four runs. Any offset between the two edges that
 stays well inside half a period (1.2 us) then reads correctly.
+
+## Ripple shift against the ratio 2/5 of f_ref
+
+The ripple bench at ff_hot (1.98 V) was run at six temperatures that put the quiet loop from
+3 % below to 3 % above 2/5 of f_ref (`signoff sim signoff/jewel_therm.toml ripple --corner ff_hot
+--at temp=T`, schematic, on the circuit with the converter's feedforward unit and the 0.6 pF loop
+capacitor). The 70 C point is the bench's own; a 400 us run of the same pair from the same
+preset gave the same figures over the bench's window.
+
+| Temperature | f_quiet against 2/5 f_ref | f_quiet (MHz) | f_ripple (MHz) | shift | halves, quiet | halves, ripple |
+|---|---|---|---|---|---|---|
+| 58.5 C | -3.07 % | 0.38774 | 0.38749 | -0.21 C | +0.010 C | +0.386 C |
+| 65.3 C | -1.04 % | 0.39585 | 0.39537 | -0.42 C | +0.037 C | +0.543 C |
+| 68.7 C | -0.03 % | 0.39990 | 0.39947 | -0.37 C | +0.137 C | +0.666 C |
+| 70.0 C | +0.37 % | 0.40150 | 0.40051 | -0.85 C | -0.027 C | +0.359 C |
+| 72.1 C | +1.00 % | 0.40401 | 0.40320 | -0.69 C | +0.002 C | +0.371 C |
+| 79.0 C | +3.10 % | 0.41240 | 0.41130 | -0.94 C | +0.016 C | +0.835 C |
+
+The shift does not follow the distance to the ratio. It is smallest 3 % below it and largest 3 %
+above it, it rises with temperature, and the point on the ratio reads less than its neighbours
+above. The ripple run's halves stand at 0.36 to 0.84 C at every point, so no point had settled.
+The shift is therefore not a pull between the FREF and FPTAT domains, and no cut of the f_ref
+content in the FPTAT domain was made on this evidence. The one sign of the ratio is the quiet run
+on it, whose halves read 0.137 C against 0.1 C, as the conversion at tt does within 0.03 % of the
+same ratio.
+
+The bench starts its ripple run from the quiet run's preset, so the ripple is switched on at
+t = 0, and the shift is what is left at 100 to 150 us of the loop's answer to that switch.
+Averaged over four periods, f_PTAT under ripple runs 6.6 to 7.2 % above the quiet run over the
+first 20 us, falls to 2.1 to 2.6 % below it at 40 to 60 us, and recovers from there with the
+loop's time constant (about 24 us at ff_hot and 70 C) at every temperature of the table. The
+400 us run at 70 C, with the nodes saved, gives the parts of that answer (ripple run less quiet
+run, averages over 10 us):
+
+| Window | f_PTAT | VCTRL | X | G | IPTAT line | IBIAS line | r |
+|---|---|---|---|---|---|---|---|
+| 10 to 20 us | +7.2 % | +2.4 mV | +4.9 mV | +15.4 mV | +5.9 mV | +6.3 mV | -1.9 mV |
+| 40 to 50 us | -2.4 % | -5.2 mV | +2.7 mV | +18.0 mV | +1.5 mV | +1.3 mV | -0.5 mV |
+| 100 to 110 us | -0.5 % | -3.8 mV | -0.3 mV | +16.3 mV | +0.1 mV | +0.7 mV | 0.0 mV |
+| 200 to 400 us | | -3.5 mV | +0.1 mV | +16.2 mV | +0.05 mV | +0.7 mV | 0.0 mV |
+
+- The ring runs about 4 % faster under ripple at a held VCTRL, which the loop takes up with 3.5 mV
+  less VCTRL, and which sets the first 20 us.
+- The converter's pass device rectifies the ripple between its source on VDDA and its gate G,
+  which C_m holds to X. The amplifier lowers its gate drive by 16 mV, and until it has, the
+  surplus current lifts X by up to 6.7 mV, which lowers f_PTAT through the feedforward unit.
+- The PTAT core is knocked at the switch: r falls by up to 1.9 mV (3 % of V_R) and the IPTAT line
+  rises by up to 5.9 mV, and both recover over about 60 us.
+- Settled, over 150 to 400 us, the shift is -0.09 C (-0.065 C over 200 to 400 us), with the
+  ripple run's halves at +0.06 C.
+
+The bench's figure is thus the tail of a transient whose size is set by the core's knock and X's
+rise, not a steady shift. Before the feedforward unit the output copy's C_X dX/dt returned the
+charge that X's rise had held back, which is why the old loop read +0.013 C.
