@@ -46,8 +46,8 @@ def ripple(header, netlist, folder, celsius, volts):
     condition = (celsius, volts)
     preset = loop.presets(header, netlist, folder, [condition])[condition]
     vectors = ("v(fptat)", "v(xdut.phi1f)")
-    runs = [loop.Run("quiet", *condition, preset, vectors=vectors),
-            loop.Run("ripple", *condition, preset, step_ns=2, params=(("ripple", 0.1),), vectors=vectors)]
+    runs = [loop.Run("quiet", *condition, preset, vectors=vectors, pulsed=True),
+            loop.Run("ripple", *condition, preset, step_ns=2, params=(("ripple", 0.1),), vectors=vectors, pulsed=True)]
     spice.run(loop.loop_deck(header, netlist, runs), folder, "loop")
     window = loop.window()
     quiet, noisy = (loop.edges(folder, run, ("fptat", "phi1f")) for run in runs)

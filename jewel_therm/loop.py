@@ -33,8 +33,12 @@ SETTLE_US = 100
 AVERAGE_US = 50
 OPTIONS = ".option method=gear reltol=1e-3"
 # A 100 ns ceiling on the time step, in place of the print step's 10 ns, runs the loop 1.7 times
-# faster and moves 10 us averages of f_PTAT by 0.02 % at most (conversion at tt, 30 C).
+# faster and moves 10 us averages of f_PTAT by 0.02 % at most (conversion at tt, 30 C), where the
+# supply's pulse holds the steps near a nanosecond.
 MAX_STEP_NS = 100
+# On a DC supply the steps grow until the solver rejects them: at 100 ns, f_PTAT scattered by 1 %
+# from period to period and the run cost as much as at 10 ns, where it scatters by 0.014 %.
+DC_MAX_STEP_NS = 10
 
 
 # Nodes that the operating point can't place, preset from the end of the open loop. The core's
@@ -200,15 +204,31 @@ class Run:
     step_ns: float = 10
     params: tuple = ()
     vectors: tuple = ("v(fptat)",)
+    pulsed: bool = False
 
     def settings(self):
         return {**DECK_DEFAULTS, **dict(self.params)}
 
+    def max_step_ns(self):
+        return min(self.step_ns * 10, MAX_STEP_NS) if self.pulsed else min(self.step_ns, DC_MAX_STEP_NS)
+
 
 # supply ripple in volts peak to peak, VREF step in volts and its time in us
 DECK_DEFAULTS = {"ripple": 0, "dref": 0, "tstep": 40}
-SOURCES = """vsupply vsup 0 pulse({vdd-ripple/2} {vdd+ripple/2} 0 1n 1n 39n 80n)
-vrefstep refstep 0 pwl(0 0 {tstep*1u} 0 {tstep*1u+1u} {dref})"""
+# A pulse's edges put a breakpoint every 40 ns even at zero amplitude, and the loop ran at about
+# twice the cost of a DC supply, so only the ripple bench's launch carries it.
+SUPPLIES = {False: "vsupply vsup 0 {vdd}", True: "vsupply vsup 0 pulse({vdd-ripple/2} {vdd+ripple/2} 0 1n 1n 39n 80n)"}
+REFERENCE_STEP = "vrefstep refstep 0 pwl(0 0 {tstep*1u} 0 {tstep*1u+1u} {dref})"
+
+
+def sources(runs):
+    """The supply and VREF step of one launch, whose runs share one netlist and so one kind of supply."""
+    kinds = {run.pulsed for run in runs}
+    if any(run.settings()["ripple"] and not run.pulsed for run in runs):
+        raise MeasureError("a run with supply ripple must be on the pulsed supply")
+    if len(kinds) != 1:
+        raise MeasureError("a launch mixes runs on a DC supply with runs on the pulsed one")
+    return SUPPLIES[kinds.pop()] + "\n" + REFERENCE_STEP
 
 
 def loop_deck(header, netlist, runs, fixture=FIXTURE, prefix="xdut."):
@@ -219,14 +239,14 @@ def loop_deck(header, netlist, runs, fixture=FIXTURE, prefix="xdut."):
     params = " ".join(f"{name}0={value:.5f}" for name, value in first.preset.voltages().items())
     extra = " ".join(f"{key}={value}" for key, value in first.settings().items())
     lines = ["* whole loop", f".include {header}", f".include {netlist}", OPTIONS,
-             f".param vdd={first.volts} {params} {extra}", SOURCES, body,
+             f".param vdd={first.volts} {params} {extra}", sources(runs), body,
              ".ic " + " ".join(f"v({prefix}{node})={{{name}0}}" for name, node in nodes.items()) + f" v({prefix}xvco.r1)=0",
              ".save " + " ".join(sorted({vector for run in runs for vector in run.vectors})), ".control", "set num_threads=1"]
     for run in runs:
         lines += [f"alterparam vdd={run.volts}"]
         lines += [f"alterparam {name}0={value:.5f}" for name, value in run.preset.voltages().items()]
         lines += [f"alterparam {key}={value}" for key, value in run.settings().items()]
-        lines += ["reset", f"option temp={run.celsius}", f"tran {run.step_ns:g}n {run.stop_us:g}u 0 {min(run.step_ns * 10, MAX_STEP_NS):g}n", f"wrdata {run.name}.data {' '.join(run.vectors)}"]
+        lines += ["reset", f"option temp={run.celsius}", f"tran {run.step_ns:g}n {run.stop_us:g}u 0 {run.max_step_ns():g}n", f"wrdata {run.name}.data {' '.join(run.vectors)}"]
     return "\n".join(lines + [".endc", ".end", ""])
 
 

@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from jewel_therm import design, loop, spread
+from jewel_therm import design, loop
 from jewel_therm.waveform import MeasureError
 
 
@@ -44,18 +44,33 @@ def test_a_ring_that_never_ran_fails():
         loop.starting_vctrl([(0.6, 0.4e6)], 0.35e6)
 
 
-@pytest.mark.parametrize("lock", [0.35e6, 0.39e6])
-def test_lock_from_two_net_currents(lock):
-    per_hertz = 0.125e-12 * 0.6 / 4
-    currents = [per_hertz * (lock - hertz) for hertz in spread.FREQUENCIES]
-    assert spread.lock_frequency(currents) == pytest.approx(lock, rel=1e-9)
-
-
-def test_net_current_that_rises_with_frequency_fails():
-    with pytest.raises(MeasureError):
-        spread.lock_frequency([1e-9, 2e-9])
-
-
 def test_lock_formula():
     ideal = design.K_RATIO * 4 * 1e6 / 0.6 * 8.617333262e-5 * 303.15 * math.log(5)
     assert design.lock_frequency(30.0, vr_over_ideal=1.0, q_over_ideal=1.0) == pytest.approx(ideal, rel=1e-12)
+
+
+def _run(**fields):
+    preset = loop.Preset(0.5, (("x", 0.6),), 0.36e6, 16.0)
+    return loop.Run("trim", 30.0, 1.8, preset, **fields)
+
+
+def test_runs_without_ripple_get_a_dc_supply_and_a_fine_step():
+    deck = loop.sources([_run()])
+    assert "vsupply vsup 0 {vdd}\n" in deck and "pulse" not in deck.split("\n")[0]
+    assert _run().max_step_ns() == loop.DC_MAX_STEP_NS
+
+
+def test_the_ripple_bench_keeps_its_pulse_on_both_runs():
+    runs = [_run(pulsed=True), _run(pulsed=True, step_ns=2, params=(("ripple", 0.1),))]
+    assert loop.sources(runs).startswith("vsupply vsup 0 pulse(")
+    assert [run.max_step_ns() for run in runs] == [loop.MAX_STEP_NS, 20]
+
+
+def test_ripple_on_a_dc_supply_fails():
+    with pytest.raises(MeasureError):
+        loop.sources([_run(params=(("ripple", 0.1),))])
+
+
+def test_a_launch_that_mixes_supplies_fails():
+    with pytest.raises(MeasureError):
+        loop.sources([_run(), _run(pulsed=True)])

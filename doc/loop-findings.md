@@ -220,3 +220,51 @@ run, averages over 10 us):
 The bench's figure is thus the tail of a transient whose size is set by the core's knock and X's
 rise, not a steady shift. Before the feedforward unit the output copy's C_X dX/dt returned the
 charge that X's rise had held back, which is why the old loop read +0.013 C.
+
+## Run cost
+
+### DC supply against the zero-amplitude pulse
+
+Every whole-loop run without ripple had a 12.5 MHz pulse of zero amplitude on its supply, whose
+1 ns edges put a breakpoint every 40 ns and hold the time steps near a nanosecond. The runs
+without ripple now have a DC supply behind the same 10 ohm; the ripple bench keeps the pulse on
+both its runs, so that its quiet run and its ripple run share the same time steps.
+
+On a DC supply the time steps grow until the solver rejects them, and the 100 ns ceiling that
+suited the pulsed supply no longer holds f_PTAT. Single runs of the conversion's trim (tt, 30 C,
+1.8 V, 150 us from the same preset, by hand on the deck that the conversion bench writes) gave:
+
+| Supply, ceiling on the time step | f_PTAT over 100 to 150 us | Halves | Scatter of one period's frequency | CPU |
+|---|---|---|---|---|
+| pulse, 100 ns (the benches before) | 0.358092 MHz | -0.019 C | 0.022 % | 107 s |
+| DC, 100 ns | 0.357733 MHz | -0.117 C | 1.03 % | 61 s |
+| DC, 100 ns, trtol 1 | 0.357773 MHz | +0.599 C | 0.34 % | 107 s |
+| DC, 100 ns, chgtol 1e-16 | 0.357764 MHz | +0.083 C | 0.17 % | 122 s |
+| DC, 100 ns, trapezoidal rule | 0.357759 MHz | -0.655 C | 0.82 % | 31 s |
+| DC, 10 ns | 0.357707 MHz | +0.047 C | 0.014 % | 71 s |
+
+The loop runs on the DC supply therefore take a 10 ns ceiling, which costs about 0.7 times the
+pulsed run and scatters less. The conversion at tt (`signoff sim` at 0 and 70 C, 1.8 V,
+schematic) then gave, against the pulsed code's figures of the closing sign-off:
+
+| Figure | pulsed supply | DC supply, 10 ns | change |
+|---|---|---|---|
+| trimmed error at 0 C | +0.05 C | +0.007 C | -0.04 C |
+| trimmed error at 70 C | +0.45 C | +0.524 C | +0.07 C |
+| halves at 0 C | -0.048 C | +0.028 C | +0.08 C |
+| halves at 70 C | +0.030 C | -0.004 C | -0.03 C |
+| halves of the trim, 30 C | -0.019 C | +0.047 C | +0.07 C |
+| f_PTAT of the trim | 0.3581 MHz | 0.35771 MHz | -0.11 % |
+| CPU of the launch (GNU time, user and system) | 273 s (a third of 819 s) | 301 s at 0 C, 301 s at 70 C | |
+
+The change misses the 0.02 C asked of the trimmed error, because neither run is settled in its
+time step. The same two-run deck at 70 C (trim and point, by hand) gave f_PTAT 0.358095 and
+0.405907 MHz on the pulsed supply (trimmed error +0.48 C), 0.358076 and 0.405899 MHz on the
+pulsed supply with a 10 ns ceiling (+0.49 C), 0.357707 and 0.405524 MHz on DC at 10 ns (+0.52 C)
+and 0.358730 and 0.406551 MHz on DC at 2 ns (+0.41 C, 274 s for the two runs). The loop's
+f_PTAT moves by 0.3 % between the 10 and 2 ns ceilings, and the trimmed error at 70 C by about
+0.1 C over the four settings, so the benches' figures carry a numerical part of that size.
+The two conversion launches above ran beside other sims on the shared machine, which is why they
+cost more than the pulsed launches of the closing sign-off; the single runs of the first table ran
+two at a time under the same load.
+
