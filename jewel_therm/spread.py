@@ -1,72 +1,344 @@
-"""Mismatch spread of the lock frequency, from jt_ptat, jt_integrator and jt_converter without the ring.
+"""Mismatch spread of f_PTAT and of the trimmed error, from block operating points combined by the loop's equation.
 
-The converter is clocked at two fixed frequencies while VCTRL is held. The net current into VCTRL
-falls linearly with the frequency, and the lock frequency is where it crosses zero. The sample's
-mismatch stays the same across the runs of one launch.
+    python3 -m jewel_therm.spread --points 0,70
+
+The loop locks where the integrator's two copies carry equal currents on VCTRL:
+
+    a_p c_p I_r = a_n a_c f q,   I_r = I_r(R),   R = 1/(C2 f_ref),   q = C1 X_e
+
+with I_r the core's current with its resistor node r loaded by the switched C2's resistance, c_p
+jt_ptat's I_PTAT copy over I_r, a_p and a_n the integrator's pfet and nfet copy ratios (1/7 and
+1/8 drawn), a_c the converter's output copy over its pass device, and q the charge that each
+packet draws from X. Every threshold offset sits in a_p, a_n, a_c, c_p, or in I_r through V_R; the
+capacitors sit in R and q.
+
+One operating point holds all of it: jt_ptat with r loaded by R, the integrator on IPTAT and IOUT
+with VCTRL held by a source near lock, and the converter with its C1 switches open and X regulated
+by its own amplifier against a sink I_s = f_s C1 X_s. The converter's VCTRL port (the feedforward
+unit) has a source of its own. The nfet copy then carries I_n = a_n a_c I_s, and with I_h the
+current that the circuit pushes into the VCTRL source, I_h + I_n = a_p c_p I_r, so
+
+    f = f_s (I_h + I_n) / I_n * X_s / X
+
+where X is the operating point's X, which carries the amplifier's offset into the packet. The
+operating point runs twice at each temperature, the second time with f_s and X_s from the first,
+so that the mirrors carry the lock's currents.
+
+C2 and C1 are the sample's own instances, measured by ramps with everything that switches with
+them: on C2TOP, C2's four units, its wire and its switches' junctions, ramped to V_R; on C1TOP, C1,
+jt_ptat's and the top level's wire loads and both converter switches, ramped to VREF, so that the
+6 fF at the top level is in q. The packet's charge is C1 times X at the end of PHI1F, which lies
+below X's mean by the packet's dip on X times one half less FPTAT's duty, about 0.04 % of q for
+each percent of duty:
+
+    X_e = X + X_DIP (DUTY - 1/2)
+
+The blocks are instantiated in the top level's order, with the ring and both phase generators
+idle beside them, so that a seed gives each device the draw that it has in the whole-loop
+benches' deck.
+
+Each element's share of the 70 C trimmed error is its sensitivity times the kit's sigma. The
+threshold of each of its devices is moved by DELTA_V in turn (delvto, the parameter that the kit's
+mismatch draws) at 30 and 70 C, and
+
+    share = (273.15 + 70) sqrt(sum over devices of ((d ln f_70 - d ln f_30) / DELTA_V * sigma_i)^2)
+
+with sigma_i the kit's vth0 sigma for that device's W and L. C2/C1 has a share of the same form,
+from a step of R and the sigma of the MIM ratio. The shares are in C at one sigma.
 """
 import argparse
+import math
 import os
+import re
 import sys
 
-from . import spice, trim
+from . import design, loop, spice, trim, waveform
 from .waveform import MeasureError
 
-FREQUENCIES = (0.34e6, 0.40e6)
-VCTRL = 0.52
-SETTLE_US = 40
-AVERAGE_US = 40
+SHARE_C = 70.0
+DELTA_V = 1e-3
+DELTA_C2 = 1e-3
+# FPTAT's duty and the packet's dip on X in the closed loop at tt, 30 C (see the README's Mismatch section)
+DUTY = 0.43
+X_DIP = 0.023
+# VCTRL near lock at tt; the cascoded copies move by about 0.02 % for 10 mV
+VCTRL = {0.0: 0.50, 30.0: 0.52, 70.0: 0.55}
+# the kit's vth0 mismatch in V um and the MIM's in um, each over the square root of the area
+NFET_SIGMA = 3.356e-3
+PFET_SIGMA = 5.856e-3
+MIM_SIGMA = 4.7e-3
+MIM_GROWTH_UM = 0.15
+C1_UNITS, C2_UNITS, MIM_UNIT_UM = 1, 4, 7.9
+
+BLOCKS = {"xptat": "jt_ptat", "xintegrator": "jt_integrator", "xconverter": "jt_converter"}
+ELEMENTS = {
+    "pair": ["xptat." + name for name in ("xm1a", "xm1b", *(f"xm2{c}" for c in "abcdefghij"))],
+    "m2x": ["xptat.xm2x"],
+    "ptat_mirror": ["xptat.xp1a", "xptat.xp1b", "xptat.xp2a", "xptat.xp2b"],
+    "iptat_copy": ["xptat.xc1a", "xptat.xc1b"],
+    "integrator_pfet": [f"xintegrator.xpd{n}" for n in range(1, 8)] + ["xintegrator.xpo"],
+    "integrator_nfet": [f"xintegrator.xnd{n}" for n in range(1, 9)] + ["xintegrator.xno1"],
+    "converter": ["xconverter.xp1", "xconverter.xp2", "xconverter.xq1", "xconverter.xq2"],
+    "amplifier": ["xconverter.xi1", "xconverter.xi2", "xconverter.xl1", "xconverter.xl2"],
+}
+MIRRORS = ("ptat_mirror", "iptat_copy", "integrator_pfet", "integrator_nfet", "converter")
+
+# The top level's blocks in its order; the ring and the phase generators run idle.
+CIRCUIT = """vsupply vdda 0 {vdd}
+vreference vref 0 0.6
+vfref fref 0 0
+xreference vdda 0 fref idle1r idle2r jt_phases
+xptat vdda 0 phi1r phi2r iptat ibias c1top jt_ptat
+xintegrator vdda 0 iptat iout vctrl jt_integrator
+xvco vdda 0 vctrl fptat jt_vco
+xfeedback vdda 0 fptat idle1f idle2f jt_phases
+xconverter vdda 0 vref phi1f phi2f c1top ibias iout vfeed jt_converter
+cpin fptat 0 10f
+vphi1r phi1r 0 0
+vphi2r phi2r 0 0
+vphi1f phi1f 0 0
+vphi2f phi2f 0 0
+rr xptat.r 0 2e6
+vc2 xptat.c2top 0 pwl(0 0 0.2u 0 1.2u {vr_ramp})
+vc1 c1top 0 pwl(0 0 0.2u 0 1.2u 0.6)
+isink xconverter.x 0 30n
+vctrl vctrl 0 {vlock}
+vfeed vfeed 0 {vlock}
+vselect spread_select 0 -1
+vconductance spread_gc2 0 0
+bc2 xptat.r 0 i = v(xptat.r)*v(spread_gc2)*(abs(v(spread_select) - {c2_point}) < 0.5)
+.nodeset v(xptat.a)=0.33 v(xptat.vcn)=0.55 v(xptat.vcp)={vdd - 0.95} v(xptat.b)={vdd - 1.0} v(xptat.x)=0
+.ic v(xvco.r1)=0"""
+# Shares are differences of 1e-4 of f_PTAT, so the operating points converge far inside them. The
+# ramps run at looser tolerances: at 1e-6 the 70 C ramp stopped on a time step too small.
+OPTIONS = ".option gmin=1e-15"
+TIGHT = "option reltol=1e-5 abstol=1e-15 vntol=1e-8"
+LOOSE = "option reltol=1e-4 abstol=1e-14 vntol=1e-7"
+NFET_COPY = "@m.xintegrator.xnoc1.msky130_fd_pr__nfet_01v8[id]"
+SWEPT = ("i(vctrl)", NFET_COPY, "v(xconverter.x)")
 
 
-def deck(header, netlist, supply, temperatures):
-    stop = SETTLE_US + AVERAGE_US
-    lines = ["* mismatch spread", f".include {header}", f".include {netlist}", f".param vdd={supply} fclk={FREQUENCIES[0]}",
-             "vsupply vdda 0 {vdd}",
-             "vclock fclock 0 pulse(0 {vdd} 0.25u 1n 1n 499n 1u)", "rclock fclock fref 200",
-             "xreference vdda 0 fref phi1r phi2r jt_phases",
-             "xptat vdda 0 phi1r phi2r iptat ibias c1top jt_ptat",
-             "xintegrator vdda 0 iptat iout vctrl jt_integrator",
-             f"vhold vctrl 0 {VCTRL}",
-             "vfeedback ffeedback 0 pulse(0 {vdd} 0.1u 1n 1n {0.5/fclk-1n} {1/fclk})", "rfeedback ffeedback fptat 200",
-             "xfeedback vdda 0 fptat phi1f phi2f jt_phases",
-             "xconverter vdda 0 vref phi1f phi2f c1top ibias iout vctrl jt_converter",
-             "vreference vref 0 0.6",
-             ".save i(vhold)", ".control"]
+def devices():
+    return [path for paths in ELEMENTS.values() for path in paths]
+
+
+def kind(path):
+    name = path.split(".")[1]
+    return "pfet" if name[:2] in ("xp", "xq", "xl") else "nfet"
+
+
+def tag(celsius):
+    return f"{celsius:g}".replace("-", "m")
+
+
+def offset_netlist(netlist_text):
+    """The cells' netlists with a gate offset on each device of the elements, DELTA_V while spread_select is its number.
+
+    The offsets are voltage sources, which draw no mismatch, so the kit's devices keep their draws.
+    """
+    wanted = {f"{BLOCKS[path.split('.')[0]]}.{path.split('.')[1]}": n for n, path in enumerate(devices())}
+    lines, block, done = [], None, set()
+    for line in netlist_text.splitlines():
+        words = line.split()
+        key = f"{block}.{words[0].lower()}" if block and words else None
+        if words and words[0].lower() == ".subckt":
+            block = words[1].lower()
+        elif words and words[0].lower() == ".ends":
+            block = None
+        if key in wanted and len(words) > 5:
+            n, gate = wanted[key], words[2]
+            words[2] = f"{gate}_offset{n}"
+            lines += [" ".join(words), f"boffset{n} {gate}_offset{n} {gate} v = {DELTA_V:g}*(abs(v(spread_select) - {n}) < 0.5)"]
+            done.add(key)
+        else:
+            lines.append(line)
+    missing = sorted(set(wanted) - done)
+    if missing:
+        raise MeasureError(f"not in the netlist: {', '.join(missing)}")
+    return "\n".join(lines) + "\n"
+
+
+def keep(name, expression):
+    """A value kept as a variable, because each analysis starts a plot of its own."""
+    return [f"let {name} = {expression}", f'set {name} = "$&{name}"', f"print {name}"]
+
+
+def operating_point(prefix):
+    """One op at the sink's f_s, keeping I_h, I_n and X."""
+    return ["op", *keep(f"{prefix}_h", "i(vctrl)"), *keep(f"{prefix}_n", NFET_COPY), *keep(f"{prefix}_x", "v(xconverter.x)")]
+
+
+def sink(t):
+    """The sink on X at f_s, with the packet taken at the end of PHI1F."""
+    return [*keep("isink", f"$fs_{t}*$c1_{t}*($xs_{t} + {X_DIP}*({DUTY} - 0.5))"), "alter @isink[dc] = $isink"]
+
+
+def deck(header, netlist, temperatures, supply, shares=(trim.TRIM_C, SHARE_C)):
+    """One launch: at each temperature the ramps and two ops, and at the shares' temperatures a sweep of the offsets.
+
+    The sweep moves one device's gate (or C2) a point, each point starting from the last one's solution.
+    """
+    c2_point = len(devices())
+    lines = ["* mismatch spread, block operating points", ".global spread_select", f".include {header}", f".include {netlist}", OPTIONS,
+             f".param vdd={supply} vr_ramp=0.05 vlock=0.52 c2_point={c2_point}", CIRCUIT, loop.wire_loads(),
+             ".save i(vc1) i(vc2) v(xptat.r) " + " ".join(SWEPT), ".control", "set num_threads=1", "set numdgt=8"]
     for celsius in temperatures:
-        for n, hertz in enumerate(FREQUENCIES):
-            lines += [f"alterparam fclk={hertz:.6g}", "reset", f"option temp={celsius}", f"tran 20n {stop}u",
-                      f"meas tran inet_{int(celsius)}_{n} avg i(vhold) from={SETTLE_US}u to={stop}u",
-                      f"print inet_{int(celsius)}_{n}"]
+        t = tag(celsius)
+        vr = design.VR_OVER_IDEAL * design.thermal_voltage(celsius) * math.log(5)
+        lines += [f"alterparam vr_ramp={vr:.5f}", f"alterparam vlock={VCTRL[celsius]}", "reset", f"option temp={celsius:g}",
+                  # the two ramps
+                  LOOSE, "tran 10n 1.4u", "meas tran q2 integ i(vc2) from=0 to=1.4u", "meas tran q1 integ i(vc1) from=0 to=1.4u",
+                  *keep(f"c2_{t}", f"-q2/{vr:.5f}"), *keep(f"c1_{t}", "-q1/0.6"),
+                  *keep(f"rload_{t}", f"1/($c2_{t}*{design.F_REF:g})"), f"alter rr = $rload_{t}", TIGHT,
+                  # the first op at the formula's lock, the second at the first one's
+                  *keep(f"fs_{t}", f"{design.lock_frequency(celsius):.6g}"), *keep(f"xs_{t}", "0.6"), *sink(t),
+                  *operating_point(f"a_{t}"),
+                  *keep(f"fs_{t}", f"$fs_{t}*($a_{t}_h + $a_{t}_n)/$a_{t}_n*$xs_{t}/$a_{t}_x"), *keep(f"xs_{t}", f"$a_{t}_x"), *sink(t),
+                  *operating_point(f"b_{t}"), *keep(f"vr_mv_{t}", "1e3*v(xptat.r)")]
+        if celsius in shares:
+            lines += [*keep("conductance", f"{DELTA_C2:g}/$rload_{t}"), "alter @vconductance[dc] = $conductance",
+                      f"dc vselect 0 {c2_point} 1", f"wrdata sweep_{t}.data {' '.join(SWEPT)}"]
     return "\n".join(lines + [".endc", ".end", ""])
 
 
-def lock_frequency(net_currents):
-    """Zero of the net current into VCTRL, from its values at the two clock frequencies."""
-    (fa, fb), (ia, ib) = FREQUENCIES, net_currents
-    slope = (ib - ia) / (fb - fa)
-    if not slope < 0:
-        raise MeasureError(f"the net current into VCTRL does not fall with frequency: {ia:.4g} A, {ib:.4g} A")
-    return fa - ia / slope
+def lock(f_sink, x_sink, hold, copy, x):
+    """Lock frequency from one operating point at the sink's f_s: the loop's equation."""
+    for name, value in (("f_s", f_sink), ("X_s", x_sink), ("I_n", copy), ("X", x)):
+        if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+            raise MeasureError(f"no lock from {name} = {value!r}")
+    if not (isinstance(hold, (int, float)) and math.isfinite(hold)):
+        raise MeasureError(f"no lock from I_h = {hold!r}")
+    f = f_sink * (hold + copy) / copy * x_sink / x
+    if not f > 0:
+        raise MeasureError(f"the copies give no lock: I_h = {hold:.4g} A against I_n = {copy:.4g} A")
+    return f
+
+
+def figure(found, name):
+    if name not in found:
+        raise MeasureError(f"the spread run printed no {name}")
+    return found[name]
+
+
+def point(found, celsius):
+    """(f_s, X_s, I_h, I_n, X) of the second op at celsius."""
+    t = tag(celsius)
+    return tuple(figure(found, name) for name in (f"fs_{t}", f"xs_{t}", f"b_{t}_h", f"b_{t}_n", f"b_{t}_x"))
+
+
+def sweep(path, count):
+    """[(I_h, I_n, X)] of each point of one offset sweep, as wrdata wrote them."""
+    waves = waveform.read(path, ["h", "n", "x"])
+    rows = list(zip(*(waves[name][1] for name in ("h", "n", "x"))))
+    if len(rows) != count:
+        raise MeasureError(f"{path} holds {len(rows)} points, not {count}")
+    return [tuple(float(value) for value in row) for row in rows]
+
+
+def sizes(netlist_text):
+    """{block.instance: (w, l)} of the transistors in the cells' netlists."""
+    found, block = {}, None
+    for line in netlist_text.lower().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0] == ".subckt":
+            block = words[1]
+        elif words[0] == ".ends":
+            block = None
+        elif block and words[0].startswith("x") and len(words) > 5 and words[5].startswith("sky130_fd_pr__") and "fet" in words[5]:
+            values = dict(re.findall(r"\b(w|l)\s*=\s*([0-9.eE+-]+)", line))
+            if set(values) != {"w", "l"}:
+                raise MeasureError(f"no W and L on {block} {words[0]}")
+            found[f"{block}.{words[0]}"] = (float(values["w"]), float(values["l"]))
+    return found
+
+
+def vth_sigma(kind_name, w, l):
+    """The kit's vth0 sigma in V: the nfet's carries the card's geometry factor on delvto, the pfet's does not."""
+    if not (w > 0 and l > 0):
+        raise MeasureError(f"no sigma for W {w}, L {l}")
+    if kind_name == "nfet":
+        return NFET_SIGMA / math.sqrt(w * l) * (0.008 * 8 / l + 0.992) * (0.035 * 7 / w + 0.965) * (0.001 * 56 / (w * l) + 0.999)
+    if kind_name == "pfet":
+        return PFET_SIGMA / math.sqrt(w * l)
+    raise MeasureError(f"no sigma for a {kind_name}")
+
+
+def ratio_sigma():
+    """Sigma of C2/C1 from the MIM units' own draws."""
+    unit = MIM_SIGMA / (MIM_UNIT_UM + MIM_GROWTH_UM)
+    return unit * math.sqrt(1 / C2_UNITS + 1 / C1_UNITS)
+
+
+def slope_error_c(f_trim, f_point, f_trim_moved, f_point_moved, celsius=SHARE_C):
+    """Change of the trimmed error at celsius when both locks move."""
+    return (celsius + 273.15) * (math.log(f_point_moved / f_point) - math.log(f_trim_moved / f_trim))
+
+
+def share(sensitivities):
+    """Root sum of squares of (C per V) times (V of sigma) over the devices of one element."""
+    terms = list(sensitivities)
+    if not terms:
+        raise MeasureError("an element with no devices")
+    return math.sqrt(sum((slope * sigma) ** 2 for slope, sigma in terms))
+
+
+def shares(points, sweeps, netlist_text):
+    """{element: C at one sigma} of the 70 C trimmed error.
+
+    points[celsius] is the second op's (f_s, X_s, I_h, I_n, X), sweeps[celsius] the offset sweep's
+    (I_h, I_n, X), one device a point in the order of devices() and C2 last, at the same f_s and X_s.
+    """
+    drawn = sizes(netlist_text)
+    ends = (trim.TRIM_C, SHARE_C)
+    base = [lock(*points[celsius]) for celsius in ends]
+    moved = [[lock(*points[celsius][:2], *row) for row in sweeps[celsius]] for celsius in ends]
+    if any(len(column) != len(devices()) + 1 for column in moved):
+        raise MeasureError("an offset sweep with the wrong number of points")
+    slopes = [slope_error_c(*base, f_trim, f_point) for f_trim, f_point in zip(*moved)]
+    result, n = {}, 0
+    for element, paths in ELEMENTS.items():
+        terms = []
+        for path in paths:
+            key = f"{BLOCKS[path.split('.')[0]]}.{path.split('.')[1]}"
+            if key not in drawn:
+                raise MeasureError(f"{key} is not in the netlist")
+            terms.append((slopes[n] / DELTA_V, vth_sigma(kind(path), *drawn[key])))
+            n += 1
+        result[element] = share(terms)
+    result["c2_c1"] = share([(slopes[n] / DELTA_C2, ratio_sigma())])
+    return result
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m jewel_therm.spread")
-    parser.add_argument("--temperatures", default="30", help="comma-separated, in C; 30 C is always run")
+    parser.add_argument("--points", default="0,70", help="temperatures of the trimmed error, comma-separated, in C")
     arguments = parser.parse_args(argv)
-    temperatures = sorted({trim.TRIM_C, *(float(word) for word in arguments.temperatures.split(","))})
+    points = [float(word) for word in arguments.points.split(",")]
+    temperatures = sorted({trim.TRIM_C, SHARE_C, *points})
+    if any(celsius not in VCTRL for celsius in temperatures):
+        raise MeasureError(f"no VCTRL near lock for {temperatures}")
     header, netlist, folder = spice.signoff_paths()
     supply = float(os.environ["SIGNOFF_VDD"])
-    log = spice.run(deck(header, netlist, supply, temperatures), folder, "spread")
-    found = spice.values(log)
-    locks = {}
-    for celsius in temperatures:
-        names = [f"inet_{int(celsius)}_{n}" for n in range(len(FREQUENCIES))]
-        if any(name not in found for name in names):
-            raise MeasureError(f"the spread run printed no net current at {celsius:g} C")
-        locks[celsius] = lock_frequency([found[name] for name in names])
+    cells = netlist.read_text()
+    offsets = folder / "cells_offset.spice"
+    offsets.write_text(offset_netlist(cells))
+    found = spice.values(spice.run(deck(header, offsets, temperatures, supply), folder, "spread"))
+    conditions = {celsius: point(found, celsius) for celsius in temperatures}
+    locks = {celsius: lock(*conditions[celsius]) for celsius in temperatures}
+
     print(f"f_ptat_mhz = {locks[trim.TRIM_C] / 1e6:.6f}")
-    for celsius in temperatures:
-        if celsius != trim.TRIM_C:
-            print(f"trimmed_error_c = {trim.trimmed_error_c(locks[celsius], celsius, locks[trim.TRIM_C]):.4f}")
+    for celsius in points:
+        print(f"* {celsius:g} C: f_PTAT {locks[celsius] / 1e6:.6f} MHz, V_R {figure(found, f'vr_mv_{tag(celsius)}'):.4f} mV")
+        print(f"trimmed_error_c = {trim.trimmed_error_c(locks[celsius], celsius, locks[trim.TRIM_C]):.4f}")
+    ends = (trim.TRIM_C, SHARE_C)
+    sweeps = {celsius: sweep(folder / f"sweep_{tag(celsius)}.data", len(devices()) + 1) for celsius in ends}
+    found_shares = shares(conditions, sweeps, cells)
+    for element, value in found_shares.items():
+        print(f"share_{element}_c = {value:.4f}")
+    print(f"share_mirrors_c = {math.sqrt(sum(found_shares[name] ** 2 for name in MIRRORS)):.4f}")
+    print(f"share_total_c = {math.sqrt(sum(value ** 2 for value in found_shares.values())):.4f}")
 
 
 if __name__ == "__main__":
