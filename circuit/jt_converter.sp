@@ -44,13 +44,45 @@ xmiller G X sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 * A pfet pass device is used because an nfet follower under a pfet diode has no drain voltage left:
 * these units take 0.83 V on ss_cold (regulator_step), so a diode of them would hold the follower's
 * drain 0.19 V above X, too little for the cascode that the diode side of the copy needs.
-* two units a side of 12 um^2 for matching, short and wide for the highest gm/I (22 /V against
-* 17 /V at L 6, regulator_step at tt); the cascodes hold both drains level, so the short channel's
-* DIBL does not set the ratio
-xp1 NPASS G VDDA VDDA sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xp2 NPASS G VDDA VDDA sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xq1 NCOPY G VDDA VDDA sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xq2 NCOPY G VDDA VDDA sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* Four units of 12 um^2, short and wide for the highest gm/I (22 /V against 17 /V at L 6,
+* regulator_step at tt), so the pass pole stays where the loop's damping needs it. Two units pass
+* and two copy, and the pairs exchange roles on every PHI2F. IOUT then averages both pairs over two
+* periods, and their threshold mismatch, which gave the copy ratio a sigma of 3.4 % (converter_charge
+* at tt, six samples), falls to 0.4 %. G is too slow to follow the exchange, so both pairs keep one
+* gate voltage.
+xua UA G VDDA VDDA sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xub UB G VDDA VDDA sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xuc UC G VDDA VDDA sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xud UD G VDDA VDDA sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+
+* exchange switches, minimum pfets under the cascodes, whose sources sit near VDDA - 0.57 V on
+* ss_cold, so an on switch drops millivolts and an off one sees its gate 0.57 V above its source
+xsap NPASS SELA UA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsaq NCOPY SELB UA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsbp NPASS SELA UB VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsbq NCOPY SELB UB VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xscp NPASS SELB UC VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xscq NCOPY SELA UC VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsdp NPASS SELB UD VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsdq NCOPY SELA UD VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* exchange toggle, a two-phase master-slave stage on the FPTAT phases, fed back inverted
+* Its nodes are dynamic for at most half a period, which leaks millivolts at 70 C on ff.
+xi1n P1B PHI1F VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xi1p P1B PHI1F VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xi2n P2B PHI2F VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xi2p P2B PHI2F VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1n SELA PHI1F MS VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm1p SELA P1B MS VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm2n MSB MS VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm2p MSB MS VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs1n MSB PHI2F SL VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs1p MSB P2B SL VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs2n SELB SL VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs2p SELB SL VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs3n SELA SELB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs3p SELA SELB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * Cascode gates sit on VSSA and need no bias. At the operating point of regulator_step (schematic)
 * the units keep 0.57 V and the cascode 0.45 V on ss_cold, and the cascode 0.37 V on ff_hot.
 xpc X VSSA NPASS VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -70,6 +102,14 @@ cg G VSSA 3f
 cd D VSSA 2f
 ctail TAIL VSSA 2f
 cbias NBIAS VSSA 2f
-cpass NPASS VSSA 1f
-ccopy NCOPY VSSA 1f
+cpass NPASS VSSA 2f
+ccopy NCOPY VSSA 2f
+cunits UA VSSA 1f
+cunitb UB VSSA 1f
+cunitc UC VSSA 1f
+cunitd UD VSSA 1f
+csel SELA VSSA 2f
+cselb SELB VSSA 2f
+cms MS VSSA 0.5f
+csl SL VSSA 0.5f
 .ends

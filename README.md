@@ -80,7 +80,7 @@ they match, so that
 | jt_phases | input buffer and non-overlapping two-phase clock, used on FREF and on FPTAT |
 | jt_integrator | current subtractor with the ratio k = 8/7 at one-eighth scale, and the 0.6 pF loop capacitor |
 | jt_vco | three-stage current-starved ring with its own reference, current-limited Schmitt restoring stage, and a start-up boost into VCTRL |
-| jt_converter | C1 switches, node X held at Vref by an amplifier and a pfet pass device, 3.2 pF hold capacitor, cascoded output mirror, and a 0.53 pF feedforward unit from X to VCTRL |
+| jt_converter | C1 switches, node X held at Vref by an amplifier and a pfet pass device, 3.2 pF hold capacitor, cascoded output mirror whose pass and copy pairs exchange roles every FPTAT period, and a 0.53 pF feedforward unit from X to VCTRL |
 
 The top level, circuit/jewel_therm.sp, wires the blocks with estimated wire loads.
 
