@@ -4,15 +4,18 @@ Each condition (temperature, supply) gets two probes before the loop runs. The r
 from short runs of jt_vco alone at fixed VCTRL. In the open loop, VCTRL is held where the curve
 puts the formula's lock frequency, and the ring, converter, core and integrator run for 160 us
 from a supply ramp, with the top level's wire loads. The open loop gives the settled voltages of
-the nodes that the operating point can't find: the core's gate a, mirror gate b, resistor node r,
-the top of C2 and the cascode biases (the core's current level is free while the C2 switches are
-open), and the converter's X and pass gate G (no packets flow at DC). It also gives the ring's
-frequency at the held VCTRL in the loop's own surroundings, from which the curve's slope moves
-VCTRL to the formula's lock frequency.
+the nodes that the operating point can't find: every node inside jt_ptat (the core's current
+level is free while the C2 switches are open), and the converter's X and pass gate G (no packets
+flow at DC). The loop starts with VCTRL at the held value.
 
-The open loop's two currents on VCTRL are not used for the lock frequency. Averaged at the end of
-the probe from the ramp they miss the lock by up to 1.6 %, because X is still settling, and the
-loop takes up the formula's error of about 1 % within 20 us.
+The settle after the start is the loop's own pole on VCTRL, so its length follows the start's
+distance from the lock. The held value sat 1.0 and 0.0 mV above the loop's mean VCTRL at tt, 30
+and 70 C. The open loop's ring frequency is not used to move VCTRL to the formula's lock along
+the curve's slope: on the probe's 100 ns ceiling the ring's frequency follows the time step, and
+that move put VCTRL 1.8 mV above the lock at 30 C; on a 10 ns ceiling, which costs 1.3 times as
+much, it put it 0.6 and 0.7 mV above at 30 and 70 C. The open loop's two currents on VCTRL are not
+used for the lock frequency either: averaged at the end of the probe from the ramp they miss the
+lock by up to 1.6 %, because X is still settling.
 """
 from dataclasses import dataclass
 from pathlib import Path
@@ -24,12 +27,14 @@ from .waveform import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
 FIXTURE = ROOT / "benches" / "loop_fixture.sp"
-PROBE_VCTRL = tuple(round(0.40 + 0.025 * n, 3) for n in range(15))
+# The locks lie near 0.50 to 0.53 V at tt. Points above 0.65 V fall on the ring's flat top, where
+# they cost the most.
+PROBE_VCTRL = tuple(round(0.425 + 0.025 * n, 3) for n in range(10))
 PROBE_START_US = 4
 PROBE_US = 20
 OPEN_US = 160
 OPEN_AVERAGE_US = 10
-SETTLE_US = 100
+SETTLE_US = 70
 AVERAGE_US = 50
 OPTIONS = ".option method=gear reltol=1e-3"
 # A 100 ns ceiling on the time step, in place of the print step's 10 ns, runs the loop 1.7 times
@@ -41,12 +46,38 @@ MAX_STEP_NS = 100
 DC_MAX_STEP_NS = 10
 
 
-# Nodes that the operating point can't place, preset from the end of the open loop. The core's
-# nodes are read 5 ns before the end, on the same phase of f_ref as the loop's start, because the
-# core settles with a time constant of tens of us: preset from averages over the switching ripple,
-# I_PTAT crept by 0.8 % over the first 100 us of the loop (tt, 27 C). A measure at the end itself
-# falls out of ngspice's interval. The converter's nodes follow the ring's phase, so they are averaged.
-CORE_NODES = {"a": "xptat.a", "b": "xptat.b", "r": "xptat.r", "c2": "xptat.c2top", "vcn": "xptat.vcn", "vcp": "xptat.vcp"}
+def internal_nodes(path, cell):
+    """The nodes of a subcircuit that are not its ports, from its netlist's device lines."""
+    ports, nodes = None, set()
+    for line in Path(path).read_text().lower().splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0] == ".subckt" and words[1:2] == [cell]:
+            ports = set(words[2:])
+        elif words[0] == ".ends" and ports is not None:
+            break
+        elif ports is not None and words[0].startswith("x"):
+            model = next((n for n, word in enumerate(words) if word.startswith("sky130_fd_pr__")), None)
+            if model is None:
+                raise MeasureError(f"{path}: no kit device on the line {line!r}")
+            nodes.update(words[1:model])
+    if ports is None:
+        raise MeasureError(f"{path} holds no subcircuit {cell}")
+    inside = sorted(nodes - ports)
+    if not inside:
+        raise MeasureError(f"{path}: {cell} has no internal nodes")
+    return inside
+
+
+# Nodes that the operating point can't place, preset from the end of the open loop. Every node
+# inside jt_ptat is read 5 ns before the end, on the same phase of f_ref as the loop's start: preset
+# from averages over the switching ripple, I_PTAT crept by 0.8 % over the first 100 us of the loop
+# (tt, 27 C), and with only a, b, r, the top of C2 and the cascode biases preset, the operating
+# point placed the rest and I_PTAT started 0.5 % low, which threw VCTRL for 80 us. A measure at the
+# end itself falls out of ngspice's interval. The converter's nodes follow the ring's phase, so they
+# are averaged.
+CORE_NODES = {f"ptat_{node}": f"xptat.{node}" for node in internal_nodes(ROOT / "circuit" / "jt_ptat.sp", "jt_ptat")}
 CONVERTER_NODES = {"g": "xconverter.g", "x": "xconverter.x"}
 PRESET_NODES = {**CORE_NODES, **CONVERTER_NODES}
 
@@ -158,11 +189,11 @@ def open_deck(header, netlist, conditions, holds):
     """The loop cut at VCTRL, which holds the ring and the integrator's output at the formula's lock."""
     lines = ["* open loop probe", f".include {header}", f".include {netlist}", OPTIONS,
              f".param vdd={conditions[0][1]} vhold={holds[0]:.5f}", OPEN_CIRCUIT, wire_loads(),
-             ".save v(fptat) " + " ".join(OPEN_FIGURES.values()), ".control", "set num_threads=1"]
+             ".save " + " ".join(OPEN_FIGURES.values()), ".control", "set num_threads=1"]
     start, stop = (OPEN_US - OPEN_AVERAGE_US) * 1e-6, OPEN_US * 1e-6
     for n, ((celsius, volts), hold) in enumerate(zip(conditions, holds)):
         lines += [f"alterparam vdd={volts}", f"alterparam vhold={hold:.5f}", "reset", f"option temp={celsius}",
-                  f"tran 10n {OPEN_US}u 0 {MAX_STEP_NS}n", f"wrdata open{tag(celsius, volts)}.data v(fptat)"]
+                  f"tran 10n {OPEN_US}u 0 {MAX_STEP_NS}n"]
         lines += [f"meas tran {name}_{n} find v({node}) at={stop - 5e-9:.9g}" for name, node in CORE_NODES.items()]
         lines += [f"meas tran {name}_{n} avg {vector} from={start:.6g} to={stop:.6g}" for name, vector in OPEN_FIGURES.items() if name not in CORE_NODES]
     return "\n".join(lines + [".endc", ".end", ""])
@@ -177,7 +208,6 @@ def presets(header, netlist, folder, conditions):
     holds = [starting_vctrl(curve, lock) for curve, lock in zip(curves, locks)]
     found = spice.values(spice.run(open_deck(header, netlist, conditions, holds), folder, "open"))
     result = {}
-    start, stop = (OPEN_US - 4 * OPEN_AVERAGE_US) * 1e-6, OPEN_US * 1e-6
     for n, ((celsius, volts), curve, f_lock) in enumerate(zip(conditions, curves, locks)):
         try:
             state = {name: found[f"{name}_{n}"] for name in OPEN_FIGURES}
@@ -185,11 +215,7 @@ def presets(header, netlist, folder, conditions):
             raise MeasureError(f"the open-loop probe printed no {missing} at {celsius} C, {volts} V") from None
         if not state["iout"] > 0:
             raise MeasureError(f"the converter drew no current in the open-loop probe at {celsius} C, {volts} V")
-        clock = waveform.read(Path(folder) / f"open{tag(celsius, volts)}.data", ["fptat"])["fptat"]
-        f_probe = waveform.mean_frequency(waveform.rising_edges(*clock, volts / 2), start, stop)
-        slope = curve_slope(curve, holds[n])
-        vctrl = holds[n] + np.log(f_lock / f_probe) / slope
-        result[(celsius, volts)] = Preset(vctrl, tuple((name, state[name]) for name in PRESET_NODES), f_lock, slope)
+        result[(celsius, volts)] = Preset(holds[n], tuple((name, state[name]) for name in PRESET_NODES), f_lock, curve_slope(curve, holds[n]))
     return result
 
 
@@ -236,7 +262,7 @@ def loop_deck(header, netlist, runs, fixture=FIXTURE, prefix="xdut."):
     body = Path(fixture).read_text().split("\n", 1)[1].replace("$ROOT", str(ROOT))
     first = runs[0]
     nodes = {"vctrl": "vctrl", **PRESET_NODES}
-    params = " ".join(f"{name}0={value:.5f}" for name, value in first.preset.voltages().items())
+    params = " ".join(f"{name}0={value:.7f}" for name, value in first.preset.voltages().items())
     extra = " ".join(f"{key}={value}" for key, value in first.settings().items())
     lines = ["* whole loop", f".include {header}", f".include {netlist}", OPTIONS,
              f".param vdd={first.volts} {params} {extra}", sources(runs), body,
@@ -244,7 +270,7 @@ def loop_deck(header, netlist, runs, fixture=FIXTURE, prefix="xdut."):
              ".save " + " ".join(sorted({vector for run in runs for vector in run.vectors})), ".control", "set num_threads=1"]
     for run in runs:
         lines += [f"alterparam vdd={run.volts}"]
-        lines += [f"alterparam {name}0={value:.5f}" for name, value in run.preset.voltages().items()]
+        lines += [f"alterparam {name}0={value:.7f}" for name, value in run.preset.voltages().items()]
         lines += [f"alterparam {key}={value}" for key, value in run.settings().items()]
         lines += ["reset", f"option temp={run.celsius}", f"tran {run.step_ns:g}n {run.stop_us:g}u 0 {run.max_step_ns():g}n", f"wrdata {run.name}.data {' '.join(run.vectors)}"]
     return "\n".join(lines + [".endc", ".end", ""])

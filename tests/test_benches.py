@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import pytest
 
@@ -74,3 +75,25 @@ def test_ripple_on_a_dc_supply_fails():
 def test_a_launch_that_mixes_supplies_fails():
     with pytest.raises(MeasureError):
         loop.sources([_run(), _run(pulsed=True)])
+
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_internal_nodes_leave_out_ports_and_other_cells():
+    assert loop.internal_nodes(CASES / "loop_cell.sp", "jt_cell") == ["hold", "mid"]
+
+
+def test_a_device_that_is_not_the_kits_fails():
+    with pytest.raises(MeasureError):
+        loop.internal_nodes(CASES / "loop_cell_garbled.sp", "jt_cell")
+
+
+def test_a_missing_cell_fails():
+    with pytest.raises(MeasureError):
+        loop.internal_nodes(CASES / "loop_cell.sp", "jt_ptat")
+
+
+def test_every_node_inside_the_core_is_preset():
+    assert {"xptat.a", "xptat.r", "xptat.d1", "xptat.d2", "xptat.x"} <= set(loop.CORE_NODES.values())
+    assert not {"xptat.vdda", "xptat.iptat", "xptat.c1top"} & set(loop.CORE_NODES.values())

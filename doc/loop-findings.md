@@ -268,3 +268,42 @@ The two conversion launches above ran beside other sims on the shared machine, w
 cost more than the pulsed launches of the closing sign-off; the single runs of the first table ran
 two at a time under the same load.
 
+### The mode that sets the settle
+
+The slow part of the settle is the loop's own pole on VCTRL (tau_L, 19 us at tt and 30 C), which
+the start excites in two ways: the core's nodes that the preset left to the operating point start
+I_PTAT low, and VCTRL starts away from the lock. The converter's X adds an excursion of its own
+regulator, a dip and an overshoot of about half a millivolt, which lasts 40 to 50 us. The
+figures come from a closed loop at tt, 30 C and 1.8 V, run for 120 to 250 us on the DC supply
+with the 10 ns ceiling, from the benches' probe: an experiment deck with the power bench's
+fixture and a 0 V ammeter on I_PTAT, whose nodes VCTRL, X, G, xptat.r and I_PTAT are averaged
+period by period. Each entry gives, over a 10 us bin from the start, f_PTAT in C, VCTRL and X in
+mV and I_PTAT in %, each against its mean over 95 to 120 us.
+
+| Start | 0 to 10 us | 20 to 30 us | 40 to 50 us | 60 to 70 us | 80 to 90 us |
+|---|---|---|---|---|---|
+| the preset before: six core nodes, VCTRL 1.84 mV above the lock | +13.3, +1.53, -0.88, -0.69 | +1.12, +0.25, +0.24, -0.30 | -0.13, -0.03, +0.53, -0.11 | -0.14, -0.03, +0.11, -0.07 | -0.03, -0.01, -0.02, +0.10 |
+| six core nodes, VCTRL at the lock | +6.3, +0.22, -0.15, -0.56 | -1.00, -0.19, +0.21, -0.31 | -0.71, -0.14, +0.14, -0.11 | -0.30, -0.06, -0.03, +0.07 | -0.11, -0.02, -0.03, -0.08 |
+| the same, X and G at the loop's means | +6.4, +0.23, -0.30, -0.56 | -0.97, -0.18, +0.12, -0.30 | -0.70, -0.14, +0.14, -0.11 | -0.34, -0.06, -0.02, +0.07 | -0.06, -0.02, -0.04, -0.08 |
+| all sixteen nodes inside jt_ptat, VCTRL at the lock | +5.5, +0.07, -0.11, +0.02 | -0.37, -0.05, +0.11, -0.00 | -0.04, -0.01, +0.04, -0.01 | +0.01, -0.00, -0.01, +0.04 | -0.01, +0.00, -0.00, -0.06 |
+| all sixteen, VCTRL 1.84 mV above (the probe at a 100 ns ceiling) | +12.5, +1.38, -0.83, -0.07 | +1.81, +0.38, +0.15, +0.01 | +0.50, +0.10, +0.43, -0.00 | +0.13, +0.02, +0.12, -0.02 | +0.06, +0.01, +0.01, +0.04 |
+| all sixteen, VCTRL at the ring curve's hold, 1.0 mV above | +9.4, +0.79, -0.51, -0.05 | +0.79, +0.18, +0.14, -0.05 | +0.25, +0.05, +0.26, +0.05 | +0.05, +0.01, +0.06, -0.13 | +0.01, +0.01, -0.00, +0.08 |
+
+I_PTAT's scatter of about 0.1 % from bin to bin is the f_ref ripple on the core seen through
+FPTAT's periods. The preset before took a, b, r, the top of C2 and the cascode biases from the
+probe and left d1, d2, the cascodes' sources, the mirror's nodes and the start-up node to the
+operating point, and I_PTAT then started 0.5 to 0.7 % low for 20 to 30 us. X and G at the loop's
+own means change nothing, so their preset from averages is not the cause. With every node inside
+jt_ptat preset, I_PTAT starts within 0.1 %, and what is left is VCTRL's distance from the lock:
+an error e0 in f_PTAT decays as e0 exp(-t/tau_L), so a start 3 % off needs about 5.7 tau_L to reach
+0.01 % (0.03 C), and one at the lock settles within 0.05 C in about 40 us.
+
+The open loop's ring frequency at the held VCTRL sets that distance. On the probe's 100 ns ceiling
+the ring ran slower than in the loop, and the correction put VCTRL 1.84 mV above the lock at tt
+and 30 C; on the loop's 10 ns ceiling the correction lands on the formula's lock, about 1 % above
+the loop's, 0.6 mV above it. The probe from the ramp (the same point, run to 300 us) shows why the
+probe is 160 us long: the supply ramp leaves X 0.33 V above VREF, and packets drain it at about
+6 mV/us until it crosses near 78 us, after which it rings with X's own regulator, 0.5 mV off at
+150 us and within 0.07 mV from 170 us. The core's r and a are within 0.1 mV of their final values
+from about 80 us.
+
