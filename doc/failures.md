@@ -190,3 +190,30 @@ junctions were balanced (-0.70 C). None of them brings the shift back, so neithe
 the loop capacitor alone is the cause, and the earlier loop's probe, which preset the core from
 averages, has not been run against the present circuit. The row stands in signoff/pending.
 
+## ripple: the ripple run started 50 mV below the presets' supply
+
+The ripple bench read -0.85 C at ff_hot (tt -0.29 C, ss_cold -0.25 C) against 0.5 C, and the
+ripple run's halves stood at 0.36 to 0.84 C at every temperature tried from 58.5 to 79 C, so the
+shift did not follow the distance to 2/5 of f_ref. Run to 400 us, the ripple run settles to -0.09
+C over 150 to 400 us: the bench's figure is the tail of its start (ripple at ff_hot, schematic,
+before the converter's pass and copy exchange and with the 100 us settle).
+The pulse sits at its low level at t = 0, 50 mV below the supply at which the open-loop probe took
+the presets, so the preset gates that follow VDDA (the core's mirror gate b and cascode bias vcp,
+the converter's G) start with 50 mV too little gate drive. r falls by 2.1 mV within 9 us, I_PTAT
+with it, and f_PTAT, 7 % high over the first 20 us while the ring's own 4 % under ripple is taken
+up, falls to 2.4 % low at 40 to 60 us and is still 0.25 % low over the bench's window. With the
+ripple started from the mean supply (two pulse sources in series, the waveform the bench's from
+1 ns on), the same circuit reads -0.08 C at tt, +0.01 C at ss_cold and +0.02 C at ff_hot (variant
+of the ripple pair, schematic). The fix is that start in the loop module's pulsed supply; until it
+is taken, ripple_shift stands in signoff/pending.
+
+## jt_converter: a filtered rail for the pass device and its copy
+
+To keep the ripple off the pass device's gate drive without a capacitor on G, the pass and copy
+units and their cascodes were put on a rail of their own, fed from VDDA through a pfet of W 1 L 2
+with its gate on VSSA (about 28 kohm at ff_hot) and held to VSSA by a 2 pF MIM unit. At a fixed
+clock at ff_hot and 70 C, G's answer to the ripple fell from +16.2 to +1.3 mV and the copy
+current's shift from +0.040 to +0.001 %. The ripple bench, which starts the ripple 50 mV below the
+presets' supply, still read -0.76 C over its window (ripple pair at ff_hot, schematic), because
+the core's knock at the start sets that figure. The rail degenerates the pass device by about
+4 % of w_p at ff_hot and more at ss_cold, so it was not kept.

@@ -172,7 +172,8 @@ stays well inside half a period (1.2 us) then reads correctly.
 The ripple bench at ff_hot (1.98 V) was run at six temperatures that put the quiet loop from
 3 % below to 3 % above 2/5 of f_ref (`signoff sim signoff/jewel_therm.toml ripple --corner ff_hot
 --at temp=T`, schematic, on the circuit with the converter's feedforward unit and the 0.6 pF loop
-capacitor). The 70 C point is the bench's own; a 400 us run of the same pair from the same
+capacitor, before the exchange of its pass and copy pairs, and with the loop's preset and 100 us
+settle of that time). The 70 C point is the bench's own; a 400 us run of the same pair from the same
 preset gave the same figures over the bench's window.
 
 | Temperature | f_quiet against 2/5 f_ref | f_quiet (MHz) | f_ripple (MHz) | shift | halves, quiet | halves, ripple |
@@ -212,14 +213,41 @@ run, averages over 10 us):
 - The converter's pass device rectifies the ripple between its source on VDDA and its gate G,
   which C_m holds to X. The amplifier lowers its gate drive by 16 mV, and until it has, the
   surplus current lifts X by up to 6.7 mV, which lowers f_PTAT through the feedforward unit.
-- The PTAT core is knocked at the switch: r falls by up to 1.9 mV (3 % of V_R) and the IPTAT line
-  rises by up to 5.9 mV, and both recover over about 60 us.
+- The PTAT core is knocked at the switch: r falls by up to 2.1 mV (4 % of V_R) within 9 us and
+  the IPTAT line rises by up to 8 mV, and both recover over about 60 us.
 - Settled, over 150 to 400 us, the shift is -0.09 C (-0.065 C over 200 to 400 us), with the
   ripple run's halves at +0.06 C.
 
-The bench's figure is thus the tail of a transient whose size is set by the core's knock and X's
-rise, not a steady shift. Before the feedforward unit the output copy's C_X dX/dt returned the
-charge that X's rise had held back, which is why the old loop read +0.013 C.
+The core's knock comes from the bench's start, not from the ripple. The bench's pulse sits at its
+low level at t = 0, 50 mV below the supply at which the open-loop probe took the presets, so every
+preset node that follows VDDA (the core's mirror gate b and cascode bias vcp, and the converter's
+G) starts with 50 mV too little gate drive, and the core's current drops until its own loop has
+restored b. A variant of the bench in which the ripple starts from the mean supply (the pulse
+split into a rise from VDDA's mean at t = 0 and a fall below it at 40 ns, so that the waveform is
+the bench's from 1 ns on) leaves the core alone: r stays within 0.02 mV and the IPTAT line within
+0.2 mV of the quiet run from the first microsecond, while X still rises by up to 13 mV over the
+first 20 us, until G has moved, and is back within 0.2 mV by 50 us (ff_hot, 70 C). Its quiet run is
+the bench's own, in a launch of its own (ripple pair, schematic, 100 us settle and the 50 us
+window):
+
+| Corner | shift, bench | shift, ripple from the mean supply | halves of that ripple run |
+|---|---|---|---|
+| tt, 27 C, 1.8 V | -0.29 C | -0.08 C | -0.34 C |
+| ss_cold, 0 C, 1.62 V | -0.25 C | +0.01 C | -0.02 C |
+| ff_hot, 70 C, 1.98 V | -0.85 C | +0.02 C | -0.12 C |
+
+The ring's 4 % and X's rise are still in that start, and settle inside the 100 us. The ripple
+run's halves stay larger than the quiet run's even when settled, 0.06 to 0.4 C over 25 us, so the
+50 us window carries a scatter of about 0.1 C. The likely source is the ripple's phase at each C1
+packet, which drifts from period to period (12.5 MHz is 31.13 periods of f_PTAT at ff_hot and
+70 C); X at the packets' end scatters by 1.4 mV rms under ripple at a fixed clock. A
+first cut of that variant, with the ripple written as a repeating PWL source, ran both its quiet
+and its ripple run with f_PTAT's period stretched from 2.4 to 5 us for four periods near 10 us at
+ff_hot, and its ripple run at tt for three, which the pulse sources never did, so the variant uses
+two pulse sources in series.
+
+The old loop, before the feedforward unit, read +0.013 C with the same start; it has not been run
+again, so how its output copy's C_X dX/dt answered the core's knock is not known.
 
 ## Run cost
 
