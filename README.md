@@ -177,19 +177,25 @@ Rows and parts that are not met or not built yet stand in signoff/pending with t
 ## Whole-loop benches
 
 Each whole-loop bench except startup begins with two probes at each of its conditions, at the
-corner that the sign-off gives: the ring's curve from short runs of jt_vco alone, and a 160 us run
-of the open loop from the supply ramp, with VCTRL held and the top level's wire loads. The loop
-then starts from the open loop's state. The core's nodes (a, b, r, the top of C2 and the cascode
-biases) are taken at the open loop's last instant, on the same phase of f_ref as the loop's start,
-and X and G are averaged over its last 10 us. VCTRL is set from the ring's curve to the formula's
-lock frequency, which sits about 1 % above the loop's lock at tt; the loop takes that up within
-about 20 us. Each run settles for 100 us and averages f_PTAT over the whole periods of the next
-50 us, and prints the difference between the window's two halves.
+corner that the sign-off gives: the ring's curve from ten short runs of jt_vco alone, and a 160 us
+run of the open loop from the supply ramp, with VCTRL held where the curve puts the formula's lock
+frequency and with the top level's wire loads. The loop then starts from the open loop's state.
+Every node inside jt_ptat is taken at the open loop's last instant, on the same phase of f_ref as
+the loop's start, X and G are averaged over its last 10 us, and VCTRL starts at the held value.
+Each run settles for 70 us and averages f_PTAT over the whole periods of the next 50 us, and
+prints the difference between the window's two halves. The runs without ripple have a DC supply
+behind 10 ohm and a 10 ns ceiling on the time step; both runs of the ripple bench keep a 12.5 MHz
+pulse on the supply, of zero amplitude on the quiet run, so that the two share their time steps.
+
+The settle is the loop's own pole on VCTRL (tau_L, 19 to 26 us at tt), excited by the start's
+distance from the lock. With only six of jt_ptat's nodes preset, I_PTAT started 0.5 % low and the
+settle took 100 us; the document Loop findings gives the runs under Run cost.
 
 The document Loop findings sets out, under Predicting the lock frequency from the open loop, how
 a second open-loop run predicts the lock within 0.2 %, and why the probe's first cut balanced
-4.5 % high. The benches do not use that prediction yet, because a preset that close did not
-shorten the settle.
+4.5 % high. The benches do not use that prediction: its second run of 100 us costs more than the
+30 us of settle that a start at the lock saves (at tt and 30 C, such a start settled within
+0.05 C in 40 us).
 
 The conversion bench runs the trim at 30 C and 1.8 V and the point in one ngspice launch, and
 conversion_supply runs the trim and the four supply-end points of trimmed_error_supply in one
