@@ -335,3 +335,28 @@ probe is 160 us long: the supply ramp leaves X 0.33 V above VREF, and packets dr
 150 us and within 0.07 mV from 170 us. The core's r and a are within 0.1 mV of their final values
 from about 80 us.
 
+### The benches' cut
+
+The whole-loop benches now take the DC supply with its 10 ns ceiling, preset every node inside
+jt_ptat, start VCTRL at the ring curve's hold and settle for 70 us. The conversion at tt and 70 C
+(`signoff sim` of the point, the trim beside it, schematic) ran with the pulsed code of the closing
+sign-off and with this code side by side, on the converter before its pass and copy pairs were
+exchanged:
+
+| Figure | pulsed code | this code | change |
+|---|---|---|---|
+| trimmed error at 70 C | +0.452 C | +0.471 C | +0.019 C |
+| halves at 70 C | +0.030 C | +0.041 C | +0.011 C |
+| halves of the trim, 30 C | -0.019 C | +0.016 C | +0.035 C |
+| f_PTAT of the trim | 0.35809 MHz | 0.35775 MHz | -0.09 % |
+| ring probe, open-loop probe, loop (wall time of each launch) | 46, 100, 202 s | 29, 99, 112 s | |
+| CPU of the launch (GNU time, user and system) | 349 s | 242 s | 0.69 times |
+
+At 0 C the same code gave a trimmed error of +0.002 C and halves of -0.017 C, against +0.05 and
+-0.048 C for the pulsed code in the closing sign-off: -0.05 and +0.03 C. The trimmed error at 0 C
+therefore moves by more than the 0.02 C asked, by the same amount as with the DC supply alone;
+the runs of the first table show that the pulsed figure itself carries a numerical part of that
+size. The machine's load stood near 7 on its 8 cores through these runs, and a point cost 121 s
+of CPU, against 175 s for the pulsed code under the same load. A point's CPU now splits into about
+15 s for the ring's curve, 50 s for the 160 us open loop and 55 s for the 120 us loop.
+
