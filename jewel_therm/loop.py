@@ -242,8 +242,13 @@ class Run:
 # supply ripple in volts peak to peak, VREF step in volts and its time in us
 DECK_DEFAULTS = {"ripple": 0, "dref": 0, "tstep": 40}
 # A pulse's edges put a breakpoint every 40 ns even at zero amplitude, and the loop ran at about
-# twice the cost of a DC supply, so only the ripple bench's launch carries it.
-SUPPLIES = {False: "vsupply vsup 0 {vdd}", True: "vsupply vsup 0 pulse({vdd-ripple/2} {vdd+ripple/2} 0 1n 1n 39n 80n)"}
+# twice the cost of a DC supply, so only the ripple bench's launch carries it. The pulse starts at
+# its low level, ripple/2 below the supply at which the probe took the presets, so a second source
+# lifts it by ripple/2 over its first 1 ns rise: the supply starts at vdd and follows the pulse
+# from 1 ns on.
+SUPPLIES = {False: "vsupply vsup 0 {vdd}",
+            True: "vsupply vsup vstart pulse({vdd-ripple/2} {vdd+ripple/2} 0 1n 1n 39n 80n)\n"
+                  "vsupplystart vstart 0 pwl(0 {ripple/2} 1n 0)"}
 REFERENCE_STEP = "vrefstep refstep 0 pwl(0 0 {tstep*1u} 0 {tstep*1u+1u} {dref})"
 
 

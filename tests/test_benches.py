@@ -63,7 +63,9 @@ def test_runs_without_ripple_get_a_dc_supply_and_a_fine_step():
 
 def test_the_ripple_bench_keeps_its_pulse_on_both_runs():
     runs = [_run(pulsed=True), _run(pulsed=True, step_ns=2, params=(("ripple", 0.1),))]
-    assert loop.sources(runs).startswith("vsupply vsup 0 pulse(")
+    deck = loop.sources(runs)
+    assert deck.startswith("vsupply vsup vstart pulse({vdd-ripple/2} ")
+    assert "vsupplystart vstart 0 pwl(0 {ripple/2} 1n 0)" in deck
     assert [run.max_step_ns() for run in runs] == [loop.MAX_STEP_NS, 20]
 
 
