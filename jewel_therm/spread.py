@@ -1,6 +1,7 @@
 """Mismatch spread of f_PTAT and of the trimmed error, from block operating points combined by the loop's equation.
 
-    python3 -m jewel_therm.spread --points 0,70
+    python3 -m jewel_therm.spread --points 0,70            f_PTAT at 30 C and the trimmed error at each point
+    python3 -m jewel_therm.spread --points 0,70 --shares   and each element's share of the 70 C trimmed error
 
 The loop locks where the integrator's two copies carry equal currents on VCTRL:
 
@@ -10,41 +11,48 @@ with I_r the core's current with its resistor node r loaded by the switched C2's
 jt_ptat's I_PTAT copy over I_r, a_p and a_n the integrator's pfet and nfet copy ratios (1/7 and
 1/8 drawn), a_c the converter's output copy over its pass device, and q the charge that each
 packet draws from X. Every threshold offset sits in a_p, a_n, a_c, c_p, or in I_r through V_R; the
-capacitors sit in R and q.
+capacitors sit in R and q, and the ring in q through FPTAT's duty.
 
-One operating point holds all of it: jt_ptat with r loaded by R, the integrator on IPTAT and IOUT
-with VCTRL held by a source near lock, and the converter with its C1 switches open and X regulated
-by its own amplifier against a sink I_s = f_s C1 X_s. The converter's VCTRL port (the feedforward
-unit) has a source of its own. The nfet copy then carries I_n = a_n a_c I_s, and with I_h the
-current that the circuit pushes into the VCTRL source, I_h + I_n = a_p c_p I_r, so
+One operating point holds the currents: jt_ptat with r loaded by R, the integrator on IPTAT and
+IOUT with VCTRL held by a source near lock, and the converter with its C1 switches open and X
+regulated by its own amplifier against a sink I_s = f_s C1 X_s. The converter's VCTRL port (the
+feedforward unit) has a source of its own. The nfet copy then carries I_n = a_n a_c I_s, and with
+I_h the current that the circuit pushes into the VCTRL source, I_h + I_n = a_p c_p I_r, so
 
-    f = f_s (I_h + I_n) / I_n * X_s / X
+    f = f_s (I_h + I_n) / I_n * X_s / X_e
 
-where X is the operating point's X, which carries the amplifier's offset into the packet. The
-operating point runs twice at each temperature, the second time with f_s and X_s from the first,
-so that the mirrors carry the lock's currents.
+The operating point runs twice at each temperature, the second time with f_s and X_s from the
+first, so that the mirrors carry the lock's currents.
 
 C2 and C1 are the sample's own instances, measured by ramps with everything that switches with
 them: on C2TOP, C2's four units, its wire and its switches' junctions, ramped to V_R; on C1TOP, C1,
 jt_ptat's and the top level's wire loads and both converter switches, ramped to VREF, so that the
-6 fF at the top level is in q. The packet's charge is C1 times X at the end of PHI1F, which lies
-below X's mean by the packet's dip on X times one half less FPTAT's duty, about 0.04 % of q for
-each percent of duty:
+6 fF at the top level is in q. The packet's charge is C1 times X at the end of PHI1F. X's mean is
+the operating point's X, which carries the amplifier's offset, and X at the end of PHI1F lies
+below it by the packet's dip on X times one half less FPTAT's duty D, about 0.034 % of q for each
+percent of duty:
 
-    X_e = X + X_DIP (DUTY - 1/2)
+    X_e = X + X_DIP (D - 1/2),   D = D_held + DUTY_RIPPLE
+
+D_held is the sample's own ring's duty, run with VCTRL held near lock before the ramps, and
+DUTY_RIPPLE what VCTRL's ripple adds in the closed loop. The duty falls by about 1.6 % from 30 to
+70 C, which reads +0.2 C at 70 C.
 
 The blocks are instantiated in the top level's order, with the ring and both phase generators
-idle beside them, so that a seed gives each device the draw that it has in the whole-loop
-benches' deck.
+beside them, so that a seed gives each device the draw that it has in the whole-loop benches'
+deck.
 
-Each element's share of the 70 C trimmed error is its sensitivity times the kit's sigma. The
-threshold of each of its devices is moved by DELTA_V in turn (delvto, the parameter that the kit's
-mismatch draws) at 30 and 70 C, and
+Each element's share of the 70 C trimmed error is its sensitivity times the kit's sigma. A copy of
+the cells' netlists puts a source in series with the gate of each device of the elements; a DC
+sweep at 30 and 70 C moves one of them by DELTA_V a point (and R by DELTA_C2 at the last point),
+and
 
     share = (273.15 + 70) sqrt(sum over devices of ((d ln f_70 - d ln f_30) / DELTA_V * sigma_i)^2)
 
 with sigma_i the kit's vth0 sigma for that device's W and L. C2/C1 has a share of the same form,
-from a step of R and the sigma of the MIM ratio. The shares are in C at one sigma.
+from the step of R and the sigma of the MIM ratio. The shares are in C at one sigma. Each sweep
+point solves from scratch under the kit's HSPICE compatibility mode, about 50 CPU s a sweep, so the
+shares are a launch of their own at the nominal draw.
 """
 import argparse
 import math
@@ -58,11 +66,16 @@ from .waveform import MeasureError
 SHARE_C = 70.0
 DELTA_V = 1e-3
 DELTA_C2 = 1e-3
-# FPTAT's duty and the packet's dip on X in the closed loop at tt, 30 C (see the README's Mismatch section)
+# The packet's dip on X (converter_charge at tt, 0.37 MHz), FPTAT's duty that the sink is first set for, and
+# the duty that the closed loop adds to the held ring's through VCTRL's ripple (conversion and
+# this bench at tt, 30 C: 43.35 % against 42.75 %)
+X_DIP = 0.0201
 DUTY = 0.43
-X_DIP = 0.023
-# VCTRL near lock at tt; the cascoded copies move by about 0.02 % for 10 mV
-VCTRL = {0.0: 0.50, 30.0: 0.52, 70.0: 0.55}
+DUTY_RIPPLE = 0.006
+RING_US = (2, 12)
+RING = "option reltol=1e-3 abstol=1e-12 vntol=1e-6"
+# VCTRL near lock (the conversion's presets at tt); the cascoded copies move by about 0.02 % for 10 mV
+VCTRL = {0.0: 0.529, 30.0: 0.516, 70.0: 0.503}
 # the kit's vth0 mismatch in V um and the MIM's in um, each over the square root of the area
 NFET_SIGMA = 3.356e-3
 PFET_SIGMA = 5.856e-3
@@ -169,8 +182,8 @@ def operating_point(prefix):
 
 
 def sink(t):
-    """The sink on X at f_s, with the packet taken at the end of PHI1F."""
-    return [*keep("isink", f"$fs_{t}*$c1_{t}*($xs_{t} + {X_DIP}*({DUTY} - 0.5))"), "alter @isink[dc] = $isink"]
+    """The sink on X at f_s for the packet C1 X_s."""
+    return [*keep("isink", f"$fs_{t}*$c1_{t}*$xs_{t}"), "alter @isink[dc] = $isink"]
 
 
 def deck(header, netlist, temperatures, supply, shares=(trim.TRIM_C, SHARE_C)):
@@ -181,20 +194,23 @@ def deck(header, netlist, temperatures, supply, shares=(trim.TRIM_C, SHARE_C)):
     c2_point = len(devices())
     lines = ["* mismatch spread, block operating points", ".global spread_select", f".include {header}", f".include {netlist}", OPTIONS,
              f".param vdd={supply} vr_ramp=0.05 vlock=0.52 c2_point={c2_point}", CIRCUIT, loop.wire_loads(),
-             ".save i(vc1) i(vc2) v(xptat.r) " + " ".join(SWEPT), ".control", "set num_threads=1", "set numdgt=8"]
+             ".save v(fptat) i(vc1) i(vc2) v(xptat.r) " + " ".join(SWEPT), ".control", "set num_threads=1", "set numdgt=8"]
     for celsius in temperatures:
         t = tag(celsius)
         vr = design.VR_OVER_IDEAL * design.thermal_voltage(celsius) * math.log(5)
         lines += [f"alterparam vr_ramp={vr:.5f}", f"alterparam vlock={VCTRL[celsius]}", "reset", f"option temp={celsius:g}",
-                  # the two ramps
+                  # the held ring for FPTAT's duty, then the two ramps
+                  RING, f"tran 10n {RING_US[1]}u 0 10n", f"wrdata ring_{t}.data v(fptat)",
                   LOOSE, "tran 10n 1.4u", "meas tran q2 integ i(vc2) from=0 to=1.4u", "meas tran q1 integ i(vc1) from=0 to=1.4u",
                   *keep(f"c2_{t}", f"-q2/{vr:.5f}"), *keep(f"c1_{t}", "-q1/0.6"),
                   *keep(f"rload_{t}", f"1/($c2_{t}*{design.F_REF:g})"), f"alter rr = $rload_{t}", TIGHT,
                   # the first op at the formula's lock, the second at the first one's
-                  *keep(f"fs_{t}", f"{design.lock_frequency(celsius):.6g}"), *keep(f"xs_{t}", "0.6"), *sink(t),
+                  *keep(f"fs_{t}", f"{design.lock_frequency(celsius):.6g}"), *keep(f"xs_{t}", f"{design.V_REF + X_DIP * (DUTY - 0.5):.6g}"), *sink(t),
                   *operating_point(f"a_{t}"),
-                  *keep(f"fs_{t}", f"$fs_{t}*($a_{t}_h + $a_{t}_n)/$a_{t}_n*$xs_{t}/$a_{t}_x"), *keep(f"xs_{t}", f"$a_{t}_x"), *sink(t),
-                  *operating_point(f"b_{t}"), *keep(f"vr_mv_{t}", "1e3*v(xptat.r)")]
+                  *keep("packet", f"$a_{t}_x + {X_DIP * (DUTY - 0.5):.6g}"),
+                  *keep(f"fs_{t}", f"$fs_{t}*($a_{t}_h + $a_{t}_n)/$a_{t}_n*$xs_{t}/$packet"), *keep(f"xs_{t}", "$packet"), *sink(t),
+                  *operating_point(f"b_{t}"), *keep(f"vr_mv_{t}", "1e3*v(xptat.r)"),
+                  *keep(f"iptat_na_{t}", "1e9*@m.xptat.xc1c.msky130_fd_pr__nfet_01v8[id]")]
         if celsius in shares:
             lines += [*keep("conductance", f"{DELTA_C2:g}/$rload_{t}"), "alter @vconductance[dc] = $conductance",
                       f"dc vselect 0 {c2_point} 1", f"wrdata sweep_{t}.data {' '.join(SWEPT)}"]
@@ -224,6 +240,34 @@ def point(found, celsius):
     """(f_s, X_s, I_h, I_n, X) of the second op at celsius."""
     t = tag(celsius)
     return tuple(figure(found, name) for name in (f"fs_{t}", f"xs_{t}", f"b_{t}_h", f"b_{t}_n", f"b_{t}_x"))
+
+
+def packet(x, duty):
+    """X at the end of PHI1F, from X's mean and FPTAT's duty."""
+    if not 0.2 < duty < 0.8:
+        raise MeasureError(f"no packet from a duty of {duty!r}")
+    return x + X_DIP * (duty - 0.5)
+
+
+def duty(time, value, threshold, start, stop):
+    """Mean high time over period of the whole periods that start between start and stop."""
+    rises = [edge for edge in waveform.rising_edges(time, value, threshold) if start <= edge <= stop]
+    falls = waveform.rising_edges(time, -value, -threshold)
+    shares = []
+    for rise, following in zip(rises, rises[1:]):
+        inside = [edge for edge in falls if rise < edge < following]
+        if len(inside) != 1:
+            raise MeasureError(f"{len(inside)} falling edges in the period from {rise * 1e6:.3f} us")
+        shares.append((inside[0] - rise) / (following - rise))
+    if len(shares) < 2:
+        raise MeasureError(f"{len(shares)} whole periods of FPTAT between {start * 1e6:g} and {stop * 1e6:g} us")
+    return sum(shares) / len(shares)
+
+
+def ring_duty(path, supply):
+    """The held ring's duty at the end of the ramps' run, plus what VCTRL's ripple adds in the loop."""
+    time, value = waveform.read(path, ["fptat"])["fptat"]
+    return duty(time, value, supply / 2, RING_US[0] * 1e-6, RING_US[1] * 1e-6) + DUTY_RIPPLE
 
 
 def sweep(path, count):
@@ -314,9 +358,10 @@ def shares(points, sweeps, netlist_text):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m jewel_therm.spread")
     parser.add_argument("--points", default="0,70", help="temperatures of the trimmed error, comma-separated, in C")
+    parser.add_argument("--shares", action="store_true", help="each element's share of the 70 C trimmed error too")
     arguments = parser.parse_args(argv)
     points = [float(word) for word in arguments.points.split(",")]
-    temperatures = sorted({trim.TRIM_C, SHARE_C, *points})
+    temperatures = sorted({trim.TRIM_C, *points, *((SHARE_C,) if arguments.shares else ())})
     if any(celsius not in VCTRL for celsius in temperatures):
         raise MeasureError(f"no VCTRL near lock for {temperatures}")
     header, netlist, folder = spice.signoff_paths()
@@ -324,16 +369,25 @@ def main(argv=None):
     cells = netlist.read_text()
     offsets = folder / "cells_offset.spice"
     offsets.write_text(offset_netlist(cells))
-    found = spice.values(spice.run(deck(header, offsets, temperatures, supply), folder, "spread"))
-    conditions = {celsius: point(found, celsius) for celsius in temperatures}
+    shared = (trim.TRIM_C, SHARE_C) if arguments.shares else ()
+    found = spice.values(spice.run(deck(header, offsets, temperatures, supply, shared), folder, "spread"))
+    duties = {celsius: ring_duty(folder / f"ring_{tag(celsius)}.data", supply) for celsius in temperatures}
+    conditions = {}
+    for celsius in temperatures:
+        *head, x = point(found, celsius)
+        conditions[celsius] = (*head, packet(x, duties[celsius]))
     locks = {celsius: lock(*conditions[celsius]) for celsius in temperatures}
 
     print(f"f_ptat_mhz = {locks[trim.TRIM_C] / 1e6:.6f}")
+    print(f"* 30 C: duty {100 * duties[trim.TRIM_C]:.2f} %")
     for celsius in points:
-        print(f"* {celsius:g} C: f_PTAT {locks[celsius] / 1e6:.6f} MHz, V_R {figure(found, f'vr_mv_{tag(celsius)}'):.4f} mV")
+        print(f"* {celsius:g} C: f_PTAT {locks[celsius] / 1e6:.6f} MHz, V_R {figure(found, f'vr_mv_{tag(celsius)}'):.4f} mV, I_PTAT {figure(found, f'iptat_na_{tag(celsius)}'):.4f} nA, duty {100 * duties[celsius]:.2f} %")
         print(f"trimmed_error_c = {trim.trimmed_error_c(locks[celsius], celsius, locks[trim.TRIM_C]):.4f}")
+    if not arguments.shares:
+        return
     ends = (trim.TRIM_C, SHARE_C)
-    sweeps = {celsius: sweep(folder / f"sweep_{tag(celsius)}.data", len(devices()) + 1) for celsius in ends}
+    sweeps = {celsius: [(h, n, packet(x, duties[celsius])) for h, n, x in sweep(folder / f"sweep_{tag(celsius)}.data", len(devices()) + 1)]
+              for celsius in ends}
     found_shares = shares(conditions, sweeps, cells)
     for element, value in found_shares.items():
         print(f"share_{element}_c = {value:.4f}")

@@ -1,6 +1,7 @@
 import math
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from jewel_therm import spread
@@ -164,3 +165,34 @@ def test_sweep_file(tmp_path):
         spread.sweep(path, 3)
     with pytest.raises(MeasureError):
         spread.sweep(tmp_path / "missing.data", 2)
+
+
+def square(duty, period=2.5e-6, stop=14e-6, high=1.8, edge=5e-9):
+    points = [(0.0, 0.0)]
+    start = 1e-6
+    while start + period < stop:
+        fall = start + duty * period
+        points += [(start, 0.0), (start + edge, high), (fall, high), (fall + edge, 0.0)]
+        start += period
+    points.append((stop, 0.0))
+    return tuple(np.array(column) for column in zip(*points))
+
+
+def test_duty_of_a_clock():
+    time, value = square(0.43)
+    assert spread.duty(time, value, 0.9, 2e-6, 12e-6) == pytest.approx(0.43, abs=1e-9)
+
+
+def test_duty_needs_two_whole_periods():
+    time, value = square(0.43, period=6e-6)
+    with pytest.raises(MeasureError):
+        spread.duty(time, value, 0.9, 2e-6, 12e-6)
+
+
+def test_packet_at_the_end_of_phi1f():
+    assert spread.packet(0.6, 0.5) == pytest.approx(0.6, abs=1e-15)
+    assert spread.packet(0.6, 0.4) == pytest.approx(0.6 - spread.X_DIP * 0.1, abs=1e-15)
+    # a longer pulse draws more charge, and the loop then runs slower
+    assert spread.lock(0.36e6, 0.6, 0.0, 4e-9, spread.packet(0.6, 0.6)) < 0.36e6
+    with pytest.raises(MeasureError):
+        spread.packet(0.6, 0.0)
