@@ -217,3 +217,24 @@ current's shift from +0.040 to +0.001 %. The ripple bench, which starts the ripp
 presets' supply, still read -0.76 C over its window (ripple pair at ff_hot, schematic), because
 the core's knock at the start sets that figure. The rail degenerates the pass device by about
 4 % of w_p at ff_hot and more at ss_cold, so it was not kept.
+
+## jt_integrator: copies at four times the area on the nfet side
+
+The integrator's copies carry most of the trimmed error's spread at 70 C (k against 30 C, sigma
+0.214 % over 20 samples of the integrator bench at tt). nfet units of W 4 L 20 in place of W 1 L 20
+cut it to 0.148 %, but loop_step at tt overshot by 31 % against 25 %, because the nfet diodes'
+gate capacitance on IOUT, about 6 pF for nine units, put a pole near the loop's crossover. The
+nfet units were set to twice the area (loop_step 7.4 to 9.9 % at the three corners) and the pfet
+units, whose capacitance on IPTAT is outside the loop, to four times (start-up at tt 156 and
+212 us at 70 and 0 C): k's 70 C sigma is 0.133 %. A shorter unit at the same area cannot move the
+copies toward strong inversion, because the kit's models stop at L 20 um. The copies stay the
+largest element until they are exchanged or the ratio is moved out of them.
+
+## jt_ptat: the pfet mirror's pairs exchanged on the f_ref phases
+
+The core's pfet mirror was built as two pairs that exchanged sides on every PHI2R, as the
+converter's pass and copy pairs do. Over four samples of a ptat_vr variant at 30 and 70 C (tt,
+schematic) the sigma of V_R/T at 70 C against 30 C fell from 0.073 to 0.037 % and that of V_R
+from 0.71 to 0.35 %, but ptat_vr's CPU time rose from 182 to 384 s, V_R/T at 70 C moved from
++0.046 to +0.061 % on the nominal draw, and the integrator's copies stay several times larger.
+The exchange was not kept; jt_ptat is unchanged.
