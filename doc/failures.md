@@ -238,3 +238,15 @@ schematic) the sigma of V_R/T at 70 C against 30 C fell from 0.073 to 0.037 % an
 from 0.71 to 0.35 %, but ptat_vr's CPU time rose from 182 to 384 s, V_R/T at 70 C moved from
 +0.046 to +0.061 % on the nominal draw, and the integrator's copies stay several times larger.
 The exchange was not kept; jt_ptat is unchanged.
+
+## Mismatch: the mirrors' threshold offsets put the trimmed error beyond 2 C
+
+On the sign-off's 30 samples at tt (spread, schematic) the trimmed error at 70 C has a sigma of
+1.37 C, three samples read beyond 2.0 C (at worst +3.24 C), and f_PTAT at 30 C spreads by 5.85 %
+against 4 %. The shares at 70 C (spread_shares at tt) trace it to the mirrors, each of which is
+alone above the 0.3 C line at 3 sigma that all of them share: jt_ptat's pfet mirror 0.91 C of
+sigma, the integrator's nfet and pfet copies 0.77 and 0.51 C, the converter's pass and copy units
+0.44 C and the I_PTAT copy 0.17 C; the pair adds 0.28 C. The hand estimates had put the pfet mirror
+at 0.38 C and the converter near 1.5 C. The fix is not taken yet: larger units toward strong
+inversion where no pole or start-up time forbids it, and an exchange of the matched units every
+period where one does.
