@@ -44,9 +44,9 @@ judges the same rows. Rows that miss stand in signoff/pending with their figures
 | supply shift, 1.62 to 1.98 V at 30 C | +0.50 C | +0.46 C | +0.53 C | supply | ±1.0 C |
 | shift from 1.8 V to 1.62 V and to 1.98 V | -0.24, +0.26 C | -0.18, +0.28 C | -0.35, +0.18 C | supply | |
 | halves at 1.62 and 1.98 V | -0.008, +0.023 C | +0.011, -0.018 C | +0.032, +0.037 C | supply | ±0.1 C |
-| ripple shift, 100 mVpp at 12.5 MHz | -0.29 C | -0.25 C | -0.85 C (missed) | ripple | ±0.5 C |
+| ripple shift, 100 mVpp at 12.5 MHz | -0.98 C (missed) | -0.47 C | -1.04 C (missed) | ripple | ±0.5 C |
 | FPTAT periods without a PHI1F pulse under ripple | 0 | 0 | 0 | ripple | 0 |
-| halves of the quiet run's window | +0.011 C | -0.052 C | -0.027 C | ripple | ±0.1 C |
+| halves of the quiet run's window | -0.020 C | -0.039 C | -0.033 C | ripple | ±0.1 C |
 | start-up from the supply ramp, 0 and 70 C | 118, 244 us | 159, 197 us | 143, 145 us | startup | 400 us |
 | loop overshoot on a 40 mV step of VREF | 2.0 % | 2.9 % | 0.9 % | loop_step | 25 % |
 | analog core power, 27 C, 1.8 V | 0.879 uW | | | power | 1.1 uW at tt |
@@ -151,6 +151,61 @@ charge per packet differs from converter_charge's by the C1TOP wire load and by 
 cycle, which moves the charge by about 0.04 % for each percent of duty, and neither has been run
 against temperature. The simulator's gmin puts about 2 pA on VCTRL in the loop decks, nearly
 constant with temperature, which the trim removes to within about 0.02 C.
+
+### Supply ripple
+
+The ripple row puts 100 mVpp at 12.5 MHz with 1 ns edges on the supply, through 10 ohms. A block
+sees it as the difference between its rail and the lines that its devices are referred to: a pfet
+whose gate line does not follow VDDA rectifies it in weak inversion, and a ratio whose two sides
+share gate and source does not move. The table gives each block's own figure under that ripple
+at ff_hot, 70 C and 1.98 V, against the whole loop's shift (schematic). The block figures come
+from plain decks of each block, with the quiet and the ripple run in one launch and the ripple
+started from the mean supply; the loop figures come from the ripple pair. A term that raises
+f_PTAT reads high; at 70 C 0.29 % of f_PTAT is 1 C.
+
+| Term | Run | Figure under ripple | In C of f_PTAT |
+|---|---|---|---|
+| I_PTAT of jt_ptat | jt_ptat on jt_phases from FREF, 300 us, average of the last 100 us | -0.020 % (V_R -0.037 %, IBIAS -0.17 %) | -0.07 C |
+| ring frequency at a held VCTRL of 0.486 V | jt_vco with jt_phases as load, 16 periods | +5.5 % | taken up by the loop with 3.5 mV less VCTRL |
+| converter's copy current at a fixed 0.4015 MHz clock | jt_converter on jt_phases, 60 periods after 100 us | +0.100 % (gear), +0.030 % (trapezoidal) | -0.34 to -0.10 C, not resolved |
+| X at the end of each packet, same run | | -0.001 % (1.4 mV rms at the sampling instants, 0.001 mV quiet) | 0.00 C |
+| G, same run | | +16.0 mV | none: pass and copy share G and VDDA |
+| ratio k of jt_integrator | fixed I_PTAT and I_OUT, VCTRL on a floating 0.2 pF | below 0.001 % | 0.00 C |
+| PHI1F's width | the converter's run | 1253.8 ns against 1254.3 ns | none: C1 settles in nanoseconds |
+| whole loop, settled | ripple pair run to 400 us, 150 to 400 us (before the pass and copy exchange) | -0.027 % | -0.09 C |
+| whole loop, the ripple bench | 70 to 120 us | -0.30 % | -1.04 C |
+| whole loop, the ripple started from the mean supply | 70 to 120 us | +0.058 % | +0.20 C |
+
+The block terms are small, and so is the loop's shift once it has settled. The bench's figure is
+the tail of its ripple run's start. Its pulse sits at its low level at t = 0, 50 mV below the
+supply at which the open-loop probe took the presets, so every preset gate that follows VDDA (the
+core's mirror gate and cascode bias, the converter's G) starts with 50 mV too little gate drive.
+The core's current falls, r drops by about 2 mV within 9 us, and the loop is still recovering at
+the window. With the ripple started from the mean supply, the same circuit reads:
+
+| Corner | ripple bench | ripple from the mean supply | halves, quiet run |
+|---|---|---|---|
+| tt, 27 C, 1.8 V | -0.98 C | +0.09 C | -0.020 C |
+| ss_cold, 0 C, 1.62 V | -0.47 C | +0.09 C | -0.039 C |
+| ff_hot, 70 C, 1.98 V | -1.04 C | +0.20 C | -0.033 C |
+
+The ripple bench's figures in the results table are these, from `signoff sim` of the ripple
+bench at each corner on the circuit with the converter's pass and copy exchange and the loop's
+70 us settle, as is every loop figure of this section but the settled one.
+
+What is left of that start is the ring's own speed-up, which the loop takes up with tau_L, and
+X's rise while the amplifier moves G: the pass device rectifies the ripple that G, held to X by
+the Miller capacitor, does not follow, and until G has risen by 16 mV the surplus current lifts X,
+by up to 13 mV over the first 20 us (before the exchange). The document Loop findings sets out both starts, under Ripple
+shift against the ratio 2/5 of f_ref.
+
+X at the packets' end gives the charge that each packet draws, and the copy current gives it
+through the pass and copy ratio. The copy current is an average through an ammeter, which keeps
+part of the displacement charge of the ripple's edges, and the integration method moves it by
+0.07 %: on the integrator, an ammeter on a held VCTRL read -6 to -59 pA by window with gear and
+-0.5 to +8 pA with trapezoidal integration, where a floating capacitor read no change within
+0.001 %. The copy ratio's own answer to the ripple is therefore bounded by the loop's figure
+rather than by this deck.
 
 ## Ports
 
