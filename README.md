@@ -264,6 +264,116 @@ resistance show the same excursion at the same time, so it comes from the circui
 the solver; a run at reltol 1e-4 instead drifted slowly from the preset that the looser probe had
 given. The wander is not traced yet, and conversion_settled stands in signoff/pending.
 
+## Mismatch
+
+The spread bench draws one mismatch sample a launch, with the seed and the kit's mismatch that the
+sign-off sets, and prints f_PTAT at 30 C and 1.8 V (untrimmed_spread) and the trimmed error at 0
+and 70 C, trimmed at 30 C (mismatch_trimmed_error). No loop of the whole circuit fits 40 CPU s a
+sample, so the bench combines block runs by the loop's equation: the integrator's two copies carry
+equal currents on VCTRL at lock, and with the converter's pass device regulated against a sink
+I_s = f_s C1 X_s on X,
+
+    f_PTAT = f_s (I_h + I_n) / I_n * X_s / X_e,   X_e = X + X_dip (D - 1/2)
+
+where I_n is the nfet copy's current, I_h the current that the circuit pushes into the source that
+holds VCTRL, X the regulated X, which carries the amplifier's offset, and X_e the X at the end of
+PHI1F, below X's mean by the packet's dip (X_dip, 20.1 mV in converter_charge at tt) times one half
+less FPTAT's duty D. One launch runs, at 0, 30 and 70 C in turn, each after `reset` and then
+`option temp`:
+
+| Term | Run |
+|---|---|
+| FPTAT's duty D | 12 us of the sample's own ring with VCTRL held at the conversion's preset, whole periods from 2 us, plus 0.6 % that VCTRL's ripple adds in the closed loop (43.35 % closed at tt, 30 C, against 42.75 % held) |
+| C2 and C1 | ramps of C2TOP to V_R and of C1TOP to VREF, on the sample's own instances with their wire loads (the 6 fF on C1TOP at the top level) and switch junctions |
+| I_h, I_n and X | an operating point of jt_ptat with r loaded by 1/(C2 f_ref), the integrator on IPTAT and IOUT, and the converter with its C1 switches open and X against the sink; VCTRL and the converter's VCTRL port each on a source of its own at the conversion's preset; run twice, the second time at the first one's f_PTAT |
+
+The blocks stand in the top level's order with the ring and both phase generators beside them, so
+that a seed gives every device the draw that it has in the whole-loop benches' deck. The spread
+module's description sets out the equation term by term.
+
+### Check against the closed loop
+
+The nominal draw of the spread bench (spread_shares at tt, which runs at the corner without
+mismatch, schematic) against the conversion bench at tt (schematic, the whole-loop benches as
+they stood before their DC supply, 100 us settle):
+
+| Figure | spread | conversion | Difference |
+|---|---|---|---|
+| f_PTAT at 30 C | 0.358083 MHz | 0.358092 MHz | -0.003 % |
+| trimmed error at 0 C | +0.026 C | +0.054 C | -0.028 C |
+| trimmed error at 70 C | +0.547 C | +0.452 C | +0.095 C |
+| FPTAT's duty at 0, 30 and 70 C | 44.72, 43.21, 41.69 % | 44.90, 43.35, 41.77 % | |
+
+The duty carries most of the 70 C error that the block table under Trimmed error at 70 C leaves
+untraced. It falls by 1.5 % from 30 to 70 C and rises by 1.5 % from 30 to 0 C, so the packet's
+charge falls by 0.05 % at 70 C and rises by as much at 0 C: +0.18 C at 70 C and -0.14 C at 0 C.
+The first cut, with a fixed duty of 43 %, read +0.19 C at 0 C and +0.34 C at 70 C. The 6 fF on C1TOP is in the
+C1 ramp and moves no temperature figure. What is left at 70 C comes mostly from the core: with r
+loaded by a resistor, I_PTAT rises by 0.033 % more from 30 to 70 C than in the switched core
+(26.154 and 29.636 nA against ptat_vr's 26.225 and 29.707 nA at tt), +0.11 C, and falls by
+0.038 % more from 30 to 0 C, -0.10 C. The bench's nominal draw therefore lies within 0.1 C of the
+closed loop at both points, but the 70 C figure has 0.005 C of margin.
+
+Against clocked whole-loop samples: the conversion bench at tt, 70 C and 1.8 V with mismatch
+(`--samples 2` and `--samples 2 --seed 3`, schematic), against the spread bench on the same seeds:
+
+| Seed | f_PTAT at 30 C, loop | spread | Trimmed error at 70 C, loop | spread | Difference | Loop's halves at 70 C | Duty at 30 and 70 C, loop | spread |
+|---|---|---|---|---|---|---|---|---|
+| nominal draw | 0.358092 MHz | 0.358083 MHz | +0.452 C | +0.547 C | +0.095 C | +0.030 C | 43.35, 41.77 % | 43.21, 41.69 % |
+| 1 | 0.396430 MHz | 0.396028 MHz | -0.601 C | -0.335 C | +0.266 C | +0.214 C | 37.83, 37.17 % | 38.14, 37.45 % |
+| 2 | 0.349605 MHz | 0.349234 MHz | +0.572 C | +0.621 C | +0.049 C | -0.103 C | 42.71, 41.14 % | 42.68, 41.21 % |
+| 30001 | 0.340177 MHz | 0.340318 MHz | +1.428 C | +1.466 C | +0.038 C | +0.021 C | 46.62, 44.94 % | 46.07, 44.43 % |
+| 30002 | 0.371766 MHz | 0.371834 MHz | -1.217 C | -1.189 C | +0.028 C | +0.115 C | 45.35, 43.52 % | 45.25, 43.59 % |
+
+The draws are the same device for device: f_PTAT at 30 C agrees within 0.11 % where the samples
+move it by up to 10.7 %, and the trimmed error at 70 C follows the loop from -1.2 to +1.4 C. The
+differences of +0.03 to +0.05 C on the settled samples lie inside the nominal draw's +0.095 C. Seed
+1 differs by +0.27 C, but its loop had not settled: the second half of its 50 us window read
+0.21 C above the first, with f_PTAT still rising toward the spread's figure. The ring's duty moves
+by several percent between samples (from 37.8 to 46.6 % at 30 C), which is why the bench runs the
+sample's own ring: a fixed duty from the nominal draw would have put seed 1's 70 C figure about 0.1 C
+away. The loop runs took 1103 CPU s for the nominal draw and two samples (GNU time over `signoff
+sim`), about 6 CPU minutes a sample.
+
+### Shares at tt
+
+Each element's share of the 70 C trimmed error, at one sigma: the sensitivity of the 70 C error to
+a 1 mV gate offset on each of the element's devices in turn (a DC sweep on a copy of the netlist at
+the nominal draw), times the kit's vth0 sigma for that device's W and L, summed in quadrature over
+the element's devices (spread_shares at tt, schematic). The kit's sigma is 3.356 mV um for
+nfet_01v8 times the card's geometry factor on delvto (0.98 to 1.21 for these sizes), and 5.856 mV um
+for pfet_01v8, over the square root of W L.
+
+| Element | Devices | Share (C, 1 sigma) | 3 sigma |
+|---|---|---|---|
+| the pair | 2 + 10 units, W 20 L 9.5 | 0.283 | 0.85 |
+| compensation device m2x | W 3.9 L 2 | 0.003 | 0.01 |
+| jt_ptat's pfet mirror | 2 + 2 units, W 2 L 20 | 0.907 | 2.72 |
+| I_PTAT copy | 2 units, W 20 L 9.5 | 0.168 | 0.50 |
+| integrator's pfet copy | 7 + 1 units, W 2 L 20 | 0.509 | 1.53 |
+| integrator's nfet copy | 8 + 1 units, W 1 L 20 | 0.769 | 2.31 |
+| converter's pass and copy units | 2 + 2 units, W 12 L 1 | 0.441 | 1.32 |
+| converter's amplifier | pair W 10 L 4, loads W 1 L 8 | 0.042 | 0.13 |
+| C2/C1 | 4 + 1 MIM units of 7.9 um | 0.0002 | 0.001 |
+| all mirrors together (mirror, copies, converter) | | 1.377 | 4.13 |
+| all elements | | 1.406 | 4.22 |
+
+The mirrors' line in the budget is 0.3 C at 3 sigma for all of them together, and each of the five
+mirror elements is above it alone; the pair is also above its own 0.5 C line.
+
+### Thirty samples
+
+The spread bench at tt on the sign-off's 30 samples (schematic): f_PTAT at 30 C has a sigma/mean
+of 5.85 % against the 4 % of untrimmed_spread. The trimmed error at 70 C has a mean of +0.37 C
+and a sigma of 1.37 C, from -1.90 to +3.24 C, and three samples (7, 14 and 30) read beyond 2.0 C;
+at 0 C the mean is +0.14 C and the sigma 0.93 C, from -1.92 to +1.91 C. The 70 C sigma agrees with
+the shares' 1.41 C. Both rows stand in signoff/pending.
+
+The 30 samples took 645 CPU s, 21.5 s a sample, as GNU time gave it for one run of `signoff sim`
+with one sample at a time; the shares take a launch of their own (132 CPU s), because under the
+kit's HSPICE compatibility mode each point of the DC sweep solves from scratch, about 50 CPU s a
+sweep against 4 s without it.
+
 ## Simulation time
 
 CPU time of each bench at each corner on this machine, one thread an ngspice run (gear, reltol
