@@ -21,8 +21,10 @@ I_h the current that the circuit pushes into the VCTRL source, I_h + I_n = a_p c
 
     f = f_s (I_h + I_n) / I_n * X_s / X_e
 
-The operating point runs twice at each temperature, the second time with f_s and X_s from the
-first, so that the mirrors carry the lock's currents.
+The converter's pass and copy pairs exchange roles every period, so each operating point is solved
+in both roles, with the exchange's select lines held by sources, and I_h, I_n and X are their
+means. The operating point runs twice at each temperature, the second time with f_s and X_s from
+the first, so that the mirrors carry the lock's currents.
 
 C2 and C1 are the sample's own instances, measured by ramps with everything that switches with
 them: on C2TOP, C2's four units, its wire and its switches' junctions, ramped to V_R; on C1TOP, C1,
@@ -44,8 +46,8 @@ deck.
 
 Each element's share of the 70 C trimmed error is its sensitivity times the kit's sigma. A copy of
 the cells' netlists puts a source in series with the gate of each device of the elements; a DC
-sweep at 30 and 70 C moves one of them by DELTA_V a point (and R by DELTA_C2 at the last point),
-and
+sweep at 30 and 70 C, in each role of the exchanged pairs, moves one of them by DELTA_V a point
+(and R by DELTA_C2 at the last point), and
 
     share = (273.15 + 70) sqrt(sum over devices of ((d ln f_70 - d ln f_30) / DELTA_V * sigma_i)^2)
 
@@ -91,7 +93,7 @@ ELEMENTS = {
     "iptat_copy": ["xptat.xc1a", "xptat.xc1b"],
     "integrator_pfet": [f"xintegrator.xpd{n}" for n in range(1, 8)] + ["xintegrator.xpo"],
     "integrator_nfet": [f"xintegrator.xnd{n}" for n in range(1, 9)] + ["xintegrator.xno1"],
-    "converter": ["xconverter.xp1", "xconverter.xp2", "xconverter.xq1", "xconverter.xq2"],
+    "converter": ["xconverter.xua", "xconverter.xub", "xconverter.xuc", "xconverter.xud"],
     "amplifier": ["xconverter.xi1", "xconverter.xi2", "xconverter.xl1", "xconverter.xl2"],
 }
 MIRRORS = ("ptat_mirror", "iptat_copy", "integrator_pfet", "integrator_nfet", "converter")
@@ -117,6 +119,8 @@ vc1 c1top 0 pwl(0 0 0.2u 0 1.2u 0.6)
 isink xconverter.x 0 30n
 vctrl vctrl 0 {vlock}
 vfeed vfeed 0 {vlock}
+vexchangea xconverter.sela 0 0
+vexchangeb xconverter.selb 0 {vdd}
 vselect spread_select 0 -1
 vconductance spread_gc2 0 0
 bc2 xptat.r 0 i = v(xptat.r)*v(spread_gc2)*(abs(v(spread_select) - {c2_point}) < 0.5)
@@ -128,16 +132,12 @@ OPTIONS = ".option gmin=1e-15"
 TIGHT = "option reltol=1e-5 abstol=1e-15 vntol=1e-8"
 LOOSE = "option reltol=1e-4 abstol=1e-14 vntol=1e-7"
 NFET_COPY = "@m.xintegrator.xnoc1.msky130_fd_pr__nfet_01v8[id]"
+STATES = ("a", "b")
 SWEPT = ("i(vctrl)", NFET_COPY, "v(xconverter.x)")
 
 
 def devices():
     return [path for paths in ELEMENTS.values() for path in paths]
-
-
-def kind(path):
-    name = path.split(".")[1]
-    return "pfet" if name[:2] in ("xp", "xq", "xl") else "nfet"
 
 
 def tag(celsius):
@@ -176,9 +176,24 @@ def keep(name, expression):
     return [f"let {name} = {expression}", f'set {name} = "$&{name}"', f"print {name}"]
 
 
-def operating_point(prefix):
-    """One op at the sink's f_s, keeping I_h, I_n and X."""
-    return ["op", *keep(f"{prefix}_h", "i(vctrl)"), *keep(f"{prefix}_n", NFET_COPY), *keep(f"{prefix}_x", "v(xconverter.x)")]
+def exchange(state, supply):
+    """The converter's pass and copy pairs in one of their two roles: a passes units A and B, b units C and D."""
+    low, high = ("0", f"{supply:g}") if state == "a" else (f"{supply:g}", "0")
+    return [f"alter vexchangea dc = {low}", f"alter vexchangeb dc = {high}"]
+
+
+def operating_point(prefix, supply):
+    """One op at the sink's f_s in each role of the exchanged pairs, keeping I_h, I_n and X averaged over both.
+
+    The pairs exchange roles every period, so IOUT carries the mean of the two copy currents.
+    """
+    lines = []
+    for state in STATES:
+        lines += [*exchange(state, supply), "op", *keep(f"{prefix}_h{state}", "i(vctrl)"), *keep(f"{prefix}_n{state}", NFET_COPY),
+                  *keep(f"{prefix}_x{state}", "v(xconverter.x)")]
+    for name in ("h", "n", "x"):
+        lines += keep(f"{prefix}_{name}", "(" + " + ".join(f"${prefix}_{name}{state}" for state in STATES) + f")/{len(STATES)}")
+    return lines
 
 
 def sink(t):
@@ -186,7 +201,7 @@ def sink(t):
     return [*keep("isink", f"$fs_{t}*$c1_{t}*$xs_{t}"), "alter @isink[dc] = $isink"]
 
 
-def deck(header, netlist, temperatures, supply, shares=(trim.TRIM_C, SHARE_C)):
+def deck(header, netlist, temperatures, supply, shares=()):
     """One launch: at each temperature the ramps and two ops, and at the shares' temperatures a sweep of the offsets.
 
     The sweep moves one device's gate (or C2) a point, each point starting from the last one's solution.
@@ -206,14 +221,15 @@ def deck(header, netlist, temperatures, supply, shares=(trim.TRIM_C, SHARE_C)):
                   *keep(f"rload_{t}", f"1/($c2_{t}*{design.F_REF:g})"), f"alter rr = $rload_{t}", TIGHT,
                   # the first op at the formula's lock, the second at the first one's
                   *keep(f"fs_{t}", f"{design.lock_frequency(celsius):.6g}"), *keep(f"xs_{t}", f"{design.V_REF + X_DIP * (DUTY - 0.5):.6g}"), *sink(t),
-                  *operating_point(f"a_{t}"),
+                  *operating_point(f"a_{t}", supply),
                   *keep("packet", f"$a_{t}_x + {X_DIP * (DUTY - 0.5):.6g}"),
                   *keep(f"fs_{t}", f"$fs_{t}*($a_{t}_h + $a_{t}_n)/$a_{t}_n*$xs_{t}/$packet"), *keep(f"xs_{t}", "$packet"), *sink(t),
-                  *operating_point(f"b_{t}"), *keep(f"vr_mv_{t}", "1e3*v(xptat.r)"),
+                  *operating_point(f"b_{t}", supply), *keep(f"vr_mv_{t}", "1e3*v(xptat.r)"),
                   *keep(f"iptat_na_{t}", "1e9*@m.xptat.xc1c.msky130_fd_pr__nfet_01v8[id]")]
         if celsius in shares:
             lines += [*keep("conductance", f"{DELTA_C2:g}/$rload_{t}"), "alter @vconductance[dc] = $conductance",
-                      f"dc vselect 0 {c2_point} 1", f"wrdata sweep_{t}.data {' '.join(SWEPT)}"]
+                      *(line for state in STATES for line in
+                        (*exchange(state, supply), f"dc vselect 0 {c2_point} 1", f"wrdata sweep_{t}_{state}.data {' '.join(SWEPT)}"))]
     return "\n".join(lines + [".endc", ".end", ""])
 
 
@@ -280,7 +296,7 @@ def sweep(path, count):
 
 
 def sizes(netlist_text):
-    """{block.instance: (w, l)} of the transistors in the cells' netlists."""
+    """{block.instance: (kind, w, l)} of the transistors in the cells' netlists."""
     found, block = {}, None
     for line in netlist_text.lower().splitlines():
         words = line.split()
@@ -294,7 +310,7 @@ def sizes(netlist_text):
             values = dict(re.findall(r"\b(w|l)\s*=\s*([0-9.eE+-]+)", line))
             if set(values) != {"w", "l"}:
                 raise MeasureError(f"no W and L on {block} {words[0]}")
-            found[f"{block}.{words[0]}"] = (float(values["w"]), float(values["l"]))
+            found[f"{block}.{words[0]}"] = (words[5][len("sky130_fd_pr__"):][:4], float(values["w"]), float(values["l"]))
     return found
 
 
@@ -348,7 +364,7 @@ def shares(points, sweeps, netlist_text):
             key = f"{BLOCKS[path.split('.')[0]]}.{path.split('.')[1]}"
             if key not in drawn:
                 raise MeasureError(f"{key} is not in the netlist")
-            terms.append((slopes[n] / DELTA_V, vth_sigma(kind(path), *drawn[key])))
+            terms.append((slopes[n] / DELTA_V, vth_sigma(*drawn[key])))
             n += 1
         result[element] = share(terms)
     result["c2_c1"] = share([(slopes[n] / DELTA_C2, ratio_sigma())])
@@ -386,8 +402,11 @@ def main(argv=None):
     if not arguments.shares:
         return
     ends = (trim.TRIM_C, SHARE_C)
-    sweeps = {celsius: [(h, n, packet(x, duties[celsius])) for h, n, x in sweep(folder / f"sweep_{tag(celsius)}.data", len(devices()) + 1)]
-              for celsius in ends}
+    sweeps = {}
+    for celsius in ends:
+        roles = [sweep(folder / f"sweep_{tag(celsius)}_{state}.data", len(devices()) + 1) for state in STATES]
+        sweeps[celsius] = [tuple(sum(values) / len(values) for values in zip(*rows)) for rows in zip(*roles)]
+        sweeps[celsius] = [(h, n, packet(x, duties[celsius])) for h, n, x in sweeps[celsius]]
     found_shares = shares(conditions, sweeps, cells)
     for element, value in found_shares.items():
         print(f"share_{element}_c = {value:.4f}")

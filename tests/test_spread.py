@@ -63,7 +63,7 @@ def test_mim_ratio_sigma():
 
 def test_sizes_from_the_cells():
     found = spread.sizes((CASES / "spread_cells.sp").read_text())
-    assert found == {"jt_ptat.xm1a": (20.0, 9.5), "jt_ptat.xp1a": (2.0, 20.0), "jt_integrator.xpo": (2.0, 20.0)}
+    assert found == {"jt_ptat.xm1a": ("nfet", 20.0, 9.5), "jt_ptat.xp1a": ("pfet", 2.0, 20.0), "jt_integrator.xpo": ("pfet", 2.0, 20.0)}
 
 
 def test_a_transistor_without_its_length_fails():
@@ -81,7 +81,9 @@ def test_each_temperature_resets_then_sets_its_temperature_then_runs():
         assert lines[min(m for m in analyses if m > n)].startswith("tran ")
         assert not [m for m in analyses if lines.index("reset", n - 1) < m < n]
     assert "vfeed vfeed 0 {vlock}" in lines
-    assert text.count("dc vselect 0 44 1") == 2
+    assert text.count("dc vselect 0 44 1") == 0
+    shared = spread.deck("header.spice", "cells.spice", [0.0, 30.0, 70.0], 1.8, shares=(30.0, 70.0))
+    assert shared.count("dc vselect 0 44 1") == 4
 
 
 def test_the_blocks_stand_in_the_top_levels_order():
@@ -106,7 +108,7 @@ def synthetic(moves, c2_move=0.0, width=4.0):
     lines = []
     for block, cell in spread.BLOCKS.items():
         lines.append(f".subckt {cell} a b")
-        lines += [f"{path.split('.')[1]} d g s b sky130_fd_pr__{spread.kind(path)}_01v8 w={width} l={width}"
+        lines += [f"{path.split('.')[1]} d g s b sky130_fd_pr__{'pfet' if path in spread.ELEMENTS['converter'] else 'nfet'}_01v8 w={width} l={width}"
                   for path in spread.devices() if path.startswith(block + ".")]
         lines.append(".ends")
     return points, sweeps, "\n".join(lines)
@@ -122,8 +124,8 @@ def test_shares_known_answer():
 
 
 def test_shares_catch_a_doubled_offset():
-    single = spread.shares(*synthetic({"xconverter.xq1": 1e-4}))["converter"]
-    assert spread.shares(*synthetic({"xconverter.xq1": 2e-4}))["converter"] == pytest.approx(2 * single, rel=1e-3)
+    single = spread.shares(*synthetic({"xconverter.xuc": 1e-4}))["converter"]
+    assert spread.shares(*synthetic({"xconverter.xuc": 2e-4}))["converter"] == pytest.approx(2 * single, rel=1e-3)
     assert single == pytest.approx(KELVIN_70 * math.log(1.0001) / spread.DELTA_V * spread.vth_sigma("pfet", 4, 4), rel=1e-9)
 
 
