@@ -249,6 +249,44 @@ two pulse sources in series.
 The old loop, before the feedforward unit, read +0.013 C with the same start; it has not been run
 again, so how its output copy's C_X dX/dt answered the core's knock is not known.
 
+On the present circuit, with the converter's pass and copy exchange and the loop's 70 us settle
+and every node of jt_ptat preset, the bench reads -0.98 C at tt, -0.47 C at ss_cold and -1.04 C
+at ff_hot, with the ripple runs' halves at +1.02, +0.54 and +1.40 C. The same pairs with the
+ripple started from the mean supply read +0.09, +0.09 and +0.20 C; their quiet runs are the
+bench's (-0.020, -0.039 and -0.033 C halves). Over 10 us windows at ff_hot the mean-start ripple
+run stands 4.8 % above the quiet run over the first 10 us, 2.0 % at 10 to 20 us and within 0.5 %
+from 20 us on. The rest of the start is the ring's own speed-up under ripple, +5.5 % at a held
+VCTRL (jt_vco with jt_phases as load, ff_hot, 70 C); a 0.2 pF MIM unit from the ring reference's
+gate line pg to VDDA left it at +6.1 %, so the reference's gate line does not carry it. The
+README's Supply ripple section gives each block's own figure under the ripple.
+
+## Wander of f_PTAT beside 2/5 of f_ref at tt
+
+The conversion at tt was run with f_PTAT 0.15 % below 2/5 of f_ref (65 C) and 1.35 % below it
+(61 C), on the present circuit (`signoff sim signoff/jewel_therm.toml conversion --corner tt --at
+temp=T`, schematic, DC supply and 70 us settle).
+
+| Point | f_PTAT | trimmed error | halves of the point | halves of the trim |
+|---|---|---|---|---|
+| tt, 65 C | 0.39940 MHz | +0.30 C | -0.102 C | -0.010 C |
+| tt, 61 C | 0.39462 MHz | +0.26 C | +0.009 C | -0.010 C |
+
+The point beside the ratio misses conversion_settled by 0.002 C and the one 1.35 % away holds
+its halves within 0.01 C. The same 65 C point, run from the same probe as a quiet loop to 220 us
+with its nodes saved, gives the same f_PTAT (0.399398 MHz) and halves (-0.102 C) over 70 to
+120 us, and +0.016 and +0.004 C over 120 to 170 and 170 to 220 us. The miss is one dip, -0.04 %
+over four periods near 111 us and back within 0.015 % by 121 us. Averaged over blocks of four
+periods, the ring's own reference moves with f_PTAT in the same block (jt_vco's ng by -0.037 mV
+and pg by +0.092 mV at the dip, correlation with f_PTAT +0.80 and -0.80 over 30 to 220 us), VCTRL
+follows one and two blocks later (+0.28 and +0.40), G and X answer the packet rate (-0.70 and
+-0.37 in the same block), and the IPTAT line stays within 0.002 mV, so the PTAT core takes no
+part. At ss_cold and 70 C (f_PTAT 2.5 % above the ratio, quiet loop to 200 us on the circuit
+before the pass and copy exchange) pg and ng correlate with f_PTAT by -0.82 and +0.66 in the same
+block as well, and that run's halves over 100 to 150 us were +0.036 C. The node that moves first
+is therefore the ring's reference, which is none of X, G, VCTRL and I_PTAT. The f_ref phase of
+every fourth FPTAT edge drifts steadily through the dip (0.288 to 0.322 of a period), so the ring
+does not lock to f_ref there. What moves the reference is not found, and the path is not mended.
+
 ## Run cost
 
 ### DC supply against the zero-amplitude pulse
