@@ -287,6 +287,15 @@ is therefore the ring's reference, which is none of X, G, VCTRL and I_PTAT. The 
 every fourth FPTAT edge drifts steadily through the dip (0.288 to 0.322 of a period), so the ring
 does not lock to f_ref there. What moves the reference is not found, and the path is not mended.
 
+A 0.2 pF MIM unit from pg to VDDA, by the rule for a pfet gate line whose two sides do not share a
+source, did not mend it: the same 65 C run read halves of +0.116 C over 70 to 120 us and -0.001
+and +0.025 C over the next two windows, with ng and pg still moving with f_PTAT (+0.71 and -0.59
+in the same block). It was not kept.
+
+On the present circuit the bench's start knocks the core as before: at ff_hot the ripple run's r
+stands 1.46 mV below the quiet run's at 8 to 10 us and the IPTAT line 4.5 mV above it, and both
+are back within 0.1 mV by 100 us (ripple pair at ff_hot with the nodes saved).
+
 ## Run cost
 
 ### DC supply against the zero-amplitude pulse
