@@ -377,15 +377,9 @@ sweep against 4 s without it.
 ## Simulation time
 
 CPU time of each bench at each corner on this machine, one thread an ngspice run (gear, reltol
-1e-3), as GNU time gave it (user and system) for `signoff sim` of that bench at that corner, the
-sum of the three launches for the conversion. The whole-loop runs without ripple have a DC supply
-and a 10 ns ceiling on the time step, the open-loop probe a 100 ns ceiling, and the ripple bench's
-two runs the pulsed supply with 100 and 20 ns ceilings. The block benches' times come from the
-closing sign-off's code. The whole-loop benches' times come from the benches' present code on the
-circuits with the converter's exchanged pass and copy pairs and the integrator's copy units before
-they grew, run two at a time while other sims kept the machine's 8 cores at a load of 7 to 9, so
-they stand above those of a quiet machine; the figures in brackets are those of the pulsed benches
-in the closing sign-off.
+1e-3, and a 100 ns ceiling on the time step in the whole-loop runs), as GNU time gave it for one
+run of `signoff sim` of that bench at that corner. Several runs shared the machine's 8 cores, so
+these times may stand a little above those of a quiet machine.
 
 | Bench | tt | ss_cold | ff_hot | Runs a corner |
 |---|---|---|---|---|
@@ -397,12 +391,22 @@ in the closing sign-off.
 | converter_charge | 31 s | 30 s | 32 s | |
 | regulator_step | 11 s | 9 s | 10 s | |
 | leakage | 2 s | 3 s | 2 s | |
-| conversion | @conversion | 0, 30 and 70 C, each with the trim |
-| conversion_supply | @conversion_supply | the trim and four points in one launch |
-| supply | @supply | 1.8, 1.62 and 1.98 V |
-| ripple | @ripple | quiet, and under ripple at a 2 ns step |
-| loop_step | @loop_step | |
-| startup | @startup | 0 and 70 C, 450 us each from the ramp |
-| power | @power | | | |
+| conversion | 819 s | 824 s | 858 s | 0, 30 and 70 C, each with the trim |
+| conversion_supply | 834 s | 800 s | 845 s | the trim and four points in one launch |
+| supply | 505 s | 486 s | 504 s | 1.8, 1.62 and 1.98 V |
+| ripple | 273 s | 258 s | 292 s | quiet, and under ripple at a 2 ns step |
+| loop_step | 176 s | 156 s | 178 s | |
+| startup | 372 s | 310 s | 379 s | 0 and 70 C, 450 us each from the ramp |
+| power | 174 s | | | |
 
-@totals
+The benches add up to about 166 CPU minutes for the three corners, of which the whole-loop
+benches take 150. Each loop run is 150 us, 100 us to settle and 50 us to average, and runs at
+about 1 CPU minute for each 100 us simulated. Each condition adds about 70 s of probes, the ring's
+curve and the 160 us open loop.
+
+The closing sign-off, .ci/run on a clean clone with CI=true and an empty HOME, took 30.7 minutes
+of wall time on this machine's 8 cores and 186 CPU minutes (GNU time over .ci/run, which adds the
+package install, the tests and the .lib call of every launch to the benches' own time), about 93
+minutes on 2 cores. That is above the 170 CPU minutes aimed at for three corners; a shorter
+settle, cheaper probes and one probe shared by the conversion's trim and its points are the cuts
+still open.
