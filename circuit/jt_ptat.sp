@@ -5,27 +5,30 @@
 * W 20 L 9.5 (190 um^2) hold the pair's offset sigma near 0.19 mV and keep one unit near an
 * inversion coefficient of 0.01 at 20 nA.
 * The pair alone leaves V_R/T falling about 0.4 % from 30 to 70 C at any unit size (ptat_vr at tt,
-* schematic: +0.44 % at 0 C, -0.37 % at 70 C). m2x, one short device beside the 5x units, carries
+* schematic: +0.44 % at 0 C, -0.37 % at 70 C). m2x, one shorter device beside the 5x units, carries
 * a few percent of their current with a steeper threshold drift, so its share rises with
-* temperature and lifts V_R/T. With it, ptat_vr, schematic: V_R = 1.188 U_T ln 5 at 30 C, tt
-* (49.9 mV), and V_R/T against 30 C of +0.071 % at 0 C and +0.046 % at 70 C at tt, +0.120 % and
-* +0.013 % at ss_cold, +0.018 % and +0.085 % at ff_hot. The residual is a bow that the process
-* corners tilt.
+* temperature and lifts V_R/T. The process corners tilt the bow that is left, and at W 3.9 L 2
+* V_R/T at 0 C read +0.120 % at ss_cold against the 0.11 % line while 70 C read +0.085 % at ff_hot
+* against 0.09 %, so no width at that length met both. A longer m2x bends V_R/T less (the sum of
+* the two ends at ss_cold fell from 0.133 to 0.084 % at L 4), and W 17 L 4 centres it. With it,
+* ptat_vr, schematic: V_R = 1.256 U_T ln 5 at 30 C, tt (54.8 mV), and V_R/T against 30 C of
+* +0.058 % at 0 C and +0.039 % at 70 C at tt, +0.098 % and +0.009 % at ss_cold, +0.008 % and
+* +0.079 % at ff_hot.
 * Junction areas are those of the common-centroid row, in strips of W x 0.29 um. A strip that two
 * fingers share gives each half its area and its ends; an end strip belongs whole to its finger.
 * The 5x units form one block of ten fingers with d2 at both ends, so r holds only five shared
 * strips. One m1 unit sits at each end of the block and shares its drain with two dummy fingers
 * outside it (gates on vssa, both sides on d1, no channel current), so d1 holds two end and four
 * shared strips, as d2 does. xm1x is a dummy of m2x's size whose drain matches m2x's. Its source is
-* xd1b's end strip, which xd1b counts whole, less the 3.9 um that faces xm1x's gate. d1 and d2
-* then carry 35.93 um^2 each, with 44.06 and 47.96 um of field edge. The pfet mirror feeds both
-* drains, so a difference in their leakage would move the pair's current ratio and V_R.
+* xd1b's end strip, which xd1b counts. d1 and d2 then carry 39.73 um^2 each, and their junction
+* currents at 70 C differ by 0.18 pA (leakage). The pfet mirror feeds both drains, so a difference
+* in their leakage would move the pair's current ratio and V_R.
 * Drawn this way, the trimmed error at 70 C fell from +1.00, +0.83 and +1.23 C to +0.50, +0.30 and
 * +0.62 C at tt, ss_cold and ff_hot (conversion, schematic).
 xm1a d1 a vssa vssa sky130_fd_pr__nfet_01v8 w=20 l=9.5 ad=2.9 as=5.8 pd=20.29 ps=40.58
 xd1a d1 vssa d1 vssa sky130_fd_pr__nfet_01v8 w=20 l=9.5 ad=2.9 as=2.9 pd=20.29 ps=20.29
 xd1b d1 vssa d1 vssa sky130_fd_pr__nfet_01v8 w=20 l=9.5 ad=5.8 as=2.9 pd=36.68 ps=20.29
-xm1x d1 vssa d1 vssa sky130_fd_pr__nfet_01v8 w=3.9 l=2 ad=1.131 as=0 pd=8.38 ps=3.9
+xm1x d1 vssa d1 vssa sky130_fd_pr__nfet_01v8 w=17 l=4 ad=4.93 as=0 pd=34.58 ps=17
 xm2a d2 a r vssa sky130_fd_pr__nfet_01v8 w=20 l=9.5 ad=5.8 as=2.9 pd=40.58 ps=20.29
 xm2b d2 a r vssa sky130_fd_pr__nfet_01v8 w=20 l=9.5 ad=2.9 as=2.9 pd=20.29 ps=20.29
 xm2c d2 a r vssa sky130_fd_pr__nfet_01v8 w=20 l=9.5 ad=2.9 as=2.9 pd=20.29 ps=20.29
@@ -39,8 +42,8 @@ xm2j d2 a r vssa sky130_fd_pr__nfet_01v8 w=20 l=9.5 ad=5.8 as=2.9 pd=40.58 ps=20
 xm1b d1 a vssa vssa sky130_fd_pr__nfet_01v8 w=20 l=9.5 ad=2.9 as=5.8 pd=20.29 ps=40.58
 xd1c d1 vssa d1 vssa sky130_fd_pr__nfet_01v8 w=20 l=9.5 ad=2.9 as=2.9 pd=20.29 ps=20.29
 xd1d d1 vssa d1 vssa sky130_fd_pr__nfet_01v8 w=20 l=9.5 ad=5.8 as=2.9 pd=40.58 ps=20.29
-* compensation device, its width sets the V_R/T slope
-xm2x d2 a r vssa sky130_fd_pr__nfet_01v8 w=3.9 l=2 ad=1.131 as=1.131 pd=8.38 ps=8.38
+* compensation device, its width sets the V_R/T slope and its length the bow
+xm2x d2 a r vssa sky130_fd_pr__nfet_01v8 w=17 l=4 ad=4.93 as=4.93 pd=34.58 ps=34.58
 
 * pair cascodes, wide so that their gate-source drop sits well below vcn
 xn3 a vcn d1 vssa sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58

@@ -7,7 +7,7 @@ V_REF = 0.6
 CAP_RATIO = 4.0
 K_RATIO = 8 / 7
 # V_R over U_T ln 5 (ptat_vr at tt, 30 C) and the charge per period over C1 Vref (converter_charge at tt)
-VR_OVER_IDEAL = 1.188
+VR_OVER_IDEAL = 1.2555
 Q_OVER_IDEAL = 1.053
 
 

@@ -250,3 +250,16 @@ sigma, the integrator's nfet and pfet copies 0.77 and 0.51 C, the converter's pa
 at 0.38 C and the converter near 1.5 C. The fix is not taken yet: larger units toward strong
 inversion where no pole or start-up time forbids it, and an exchange of the matched units every
 period where one does.
+
+## jt_ptat: the compensation device's width against the bow at the corners
+
+With m2x at W 3.9 L 2, V_R/T at 0 C read +0.120 % at ss_cold against the 0.11 % line, while 70 C
+read +0.085 % at ff_hot against 0.09 %. A variant of ptat_vr at 0, 30 and 70 C (schematic) gave,
+at ss_cold and ff_hot, for m2x (and its dummy xm1x) at W 2.9 L 1.5: +0.245/-0.144 and
++0.157/-0.090 %; W 3.4 L 2: +0.166/-0.044 and +0.065/+0.027 %; W 4.4 L 2: +0.074/+0.068 and
+-0.029/+0.143 %. The width tilts both corners the same way, and ss_cold needs more of it at 0 C
+while ff_hot needs less at 70 C, so no width at L 2 meets both. At L 3 and L 4 the bow is smaller
+(the sum of the two ends at ss_cold 0.101 and 0.084 % against 0.133 %) and each micrometre of width
+tilts less. W 17 L 4 meets both lines at every corner (ptat_vr: +0.098 % at 0 C on ss_cold,
++0.079 % at 70 C on ff_hot) and raises V_R from 1.188 to 1.256 U_T ln 5, which puts f_PTAT at
+0.378 MHz at 30 C on tt (conversion, schematic).
