@@ -44,9 +44,9 @@ judges the same rows. Rows that miss stand in signoff/pending with their figures
 | supply shift, 1.62 to 1.98 V at 30 C | +0.50 C | +0.46 C | +0.53 C | supply | ±1.0 C |
 | shift from 1.8 V to 1.62 V and to 1.98 V | -0.24, +0.26 C | -0.18, +0.28 C | -0.35, +0.18 C | supply | |
 | halves at 1.62 and 1.98 V | -0.008, +0.023 C | +0.011, -0.018 C | +0.032, +0.037 C | supply | ±0.1 C |
-| ripple shift, 100 mVpp at 12.5 MHz | -0.98 C (missed) | -0.47 C | -1.04 C (missed) | ripple | ±0.5 C |
+| ripple shift, 100 mVpp at 12.5 MHz | +0.14 C | +0.33 C | +0.27 C | ripple | ±0.5 C |
 | FPTAT periods without a PHI1F pulse under ripple | 0 | 0 | 0 | ripple | 0 |
-| halves of the quiet run's window | -0.020 C | -0.039 C | -0.033 C | ripple | ±0.1 C |
+| halves of the quiet run's window | -0.011 C | +0.075 C | +0.030 C | ripple | ±0.1 C |
 | start-up from the supply ramp, 0 and 70 C | 118, 244 us | 159, 197 us | 143, 145 us | startup | 400 us |
 | loop overshoot on a 40 mV step of VREF | 2.0 % | 2.9 % | 0.9 % | loop_step | 25 % |
 | analog core power, 27 C, 1.8 V | 0.879 uW | | | power | 1.1 uW at tt |
@@ -170,34 +170,36 @@ f_PTAT reads high; at 70 C 0.29 % of f_PTAT is 1 C.
 | converter's copy current at a fixed 0.4015 MHz clock | jt_converter on jt_phases, 60 periods after 100 us | +0.100 % (gear), +0.030 % (trapezoidal) | -0.34 to -0.10 C, not resolved |
 | X at the end of each packet, same run | | -0.001 % (1.4 mV rms at the sampling instants, 0.001 mV quiet) | 0.00 C |
 | G, same run | | +16.0 mV | none: pass and copy share G and VDDA |
-| ratio k of jt_integrator | fixed I_PTAT and I_OUT, VCTRL on a floating 0.2 pF | below 0.001 % | 0.00 C |
+| ratio k of jt_integrator | fixed I_PTAT and I_OUT, VCTRL on a floating 0.2 pF, grown copy units | below 0.001 % | 0.00 C |
 | PHI1F's width | the converter's run | 1253.8 ns against 1254.3 ns | none: C1 settles in nanoseconds |
 | whole loop, settled | ripple pair run to 400 us, 150 to 400 us (before the pass and copy exchange) | -0.027 % | -0.09 C |
-| whole loop, the ripple bench | 70 to 120 us | -0.30 % | -1.04 C |
-| whole loop, the ripple started from the mean supply | 70 to 120 us | +0.058 % | +0.20 C |
+| whole loop, the ripple bench | 70 to 120 us | +0.077 % | +0.27 C |
+| whole loop, the ripple bench when its ripple started at the pulse's low level | 70 to 120 us | -0.30 % | -1.04 C |
 
-The block terms are small, and so is the loop's shift once it has settled. The bench's figure is
-the tail of its ripple run's start. Its pulse sits at its low level at t = 0, 50 mV below the
-supply at which the open-loop probe took the presets, so every preset gate that follows VDDA (the
-core's mirror gate and cascode bias, the converter's G) starts with 50 mV too little gate drive.
-The core's current falls, r drops by 1.5 mV within 10 us at ff_hot, and the loop is still
-recovering at the window. With the ripple started from the mean supply, the same circuit reads:
+The block terms are small, and so is the loop's shift once it has settled. The ripple run starts
+from the supply at which the open-loop probe took the presets: a second source lifts the pulse by
+half its swing over its first 1 ns rise. When the pulse started at its low level, 50 mV below that
+supply, every preset gate that follows VDDA (the core's mirror gate and cascode bias, the
+converter's G) started with 50 mV too little gate drive, the core's current fell, r dropped by
+1.5 mV within 10 us at ff_hot, and the loop was still recovering at the window:
 
-| Corner | ripple bench | ripple from the mean supply | halves, quiet run |
-|---|---|---|---|
-| tt, 27 C, 1.8 V | -0.98 C | +0.09 C | -0.020 C |
-| ss_cold, 0 C, 1.62 V | -0.47 C | +0.09 C | -0.039 C |
-| ff_hot, 70 C, 1.98 V | -1.04 C | +0.20 C | -0.033 C |
+| Corner | ripple started at the pulse's low level | ripple started from the presets' supply (experiment) | the ripple bench | halves of its quiet run |
+|---|---|---|---|---|
+| tt, 27 C, 1.8 V | -0.98 C | +0.09 C | +0.14 C | -0.011 C |
+| ss_cold, 0 C, 1.62 V | -0.47 C | +0.09 C | +0.33 C | +0.075 C |
+| ff_hot, 70 C, 1.98 V | -1.04 C | +0.20 C | +0.27 C | +0.030 C |
 
-The ripple bench's figures in the results table are these, from `signoff sim` of the ripple
-bench at each corner on the circuit with the converter's pass and copy exchange and the loop's
-70 us settle, as is every loop figure of this section but the settled one.
+The first two columns come from the circuit with the converter's pass and copy exchange and the
+loop's 70 us settle; the second is a variant of the ripple pair with two pulse sources in series. The bench's column, which the results table gives, comes from `signoff sim` of the ripple
+bench at each corner on the present circuit, whose integrator copy units have grown since. The
+ripple runs' own halves stand at -0.20 to -0.37 C, likely because the packets sample the ripple
+at a phase that drifts from period to period, so a 50 us window carries a scatter near 0.1 C.
 
 What is left of that start is the ring's own speed-up, which the loop takes up with tau_L, and
 X's rise while the amplifier moves G: the pass device rectifies the ripple that G, held to X by
 the Miller capacitor, does not follow, and until G has risen by 16 mV the surplus current lifts X,
-by up to 13 mV over the first 20 us (before the exchange). The document Loop findings sets out both starts, under Ripple
-shift against the ratio 2/5 of f_ref.
+by up to 13 mV over the first 20 us (before the exchange). The document Loop findings sets out
+both starts, under Ripple shift against the ratio 2/5 of f_ref.
 
 X at the packets' end gives the charge that each packet draws, and the copy current gives it
 through the pass and copy ratio. The copy current is an average through an ammeter, which keeps
