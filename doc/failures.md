@@ -204,8 +204,8 @@ with it, and f_PTAT, 7 % high over the first 20 us while the ring's own 4 % unde
 up, falls to 2.4 % low at 40 to 60 us and is still 0.25 % low over the bench's window. With the
 ripple started from the mean supply (two pulse sources in series, the waveform the bench's from
 1 ns on), the same circuit reads -0.08 C at tt, +0.01 C at ss_cold and +0.02 C at ff_hot (variant
-of the ripple pair, schematic). The fix is that start in the loop module's pulsed supply; until it
-is taken, ripple_shift stands in signoff/pending.
+of the ripple pair, schematic). The fix is that start in the loop module's pulsed supply, which a
+second source now gives: the bench reads +0.14, +0.33 and +0.27 C at tt, ss_cold and ff_hot.
 
 ## jt_converter: a filtered rail for the pass device and its copy
 

@@ -260,6 +260,12 @@ VCTRL (jt_vco with jt_phases as load, ff_hot, 70 C); a 0.2 pF MIM unit from the 
 gate line pg to VDDA left it at +6.1 %, so the reference's gate line does not carry it. The
 README's Supply ripple section gives each block's own figure under the ripple.
 
+The loop module's pulsed supply now starts at vdd, with a second source that lifts the pulse by
+half its swing over its first 1 ns rise. The ripple bench on the present circuit, whose
+integrator copy units have grown, then reads +0.14 C at tt, +0.33 C at ss_cold and +0.27 C at
+ff_hot, with the quiet runs' halves at -0.011, +0.075 and +0.030 C, the ripple runs' halves at
+-0.20, -0.24 and -0.37 C, and no FPTAT period without a PHI1F pulse (ripple, schematic).
+
 ## Wander of f_PTAT beside 2/5 of f_ref at tt
 
 The conversion at tt was run with f_PTAT 0.15 % below 2/5 of f_ref (65 C) and 1.35 % below it
