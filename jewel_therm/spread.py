@@ -16,7 +16,8 @@ capacitors sit in R and q, and the ring in q through FPTAT's duty.
 One operating point holds the currents: jt_ptat with r loaded by R, the integrator on IPTAT and
 IOUT with VCTRL held by a source near lock, and the converter with its C1 switches open and X
 regulated by its own amplifier against a sink I_s = f_s C1 X_s. The converter's VCTRL port (the
-feedforward unit) has a source of its own. The nfet copy then carries I_n = a_n a_c I_s, and with
+feedforward unit) and the ring each have a source of their own at the same voltage, which keeps the
+ring's start-up boost, which an operating point can leave on, out of the balance. The nfet copy then carries I_n = a_n a_c I_s, and with
 I_h the current that the circuit pushes into the VCTRL source, I_h + I_n = a_p c_p I_r, so
 
     f = f_s (I_h + I_n) / I_n * X_s / X_e
@@ -105,7 +106,7 @@ vfref fref 0 0
 xreference vdda 0 fref idle1r idle2r jt_phases
 xptat vdda 0 phi1r phi2r iptat ibias c1top jt_ptat
 xintegrator vdda 0 iptat iout vctrl jt_integrator
-xvco vdda 0 vctrl fptat jt_vco
+xvco vdda 0 vring fptat jt_vco
 xfeedback vdda 0 fptat idle1f idle2f jt_phases
 xconverter vdda 0 vref phi1f phi2f c1top ibias iout vfeed jt_converter
 cpin fptat 0 10f
@@ -119,18 +120,32 @@ vc1 c1top 0 pwl(0 0 0.2u 0 1.2u 0.6)
 isink xconverter.x 0 30n
 vctrl vctrl 0 {vlock}
 vfeed vfeed 0 {vlock}
+vring vring 0 {vlock}
 vexchangea xconverter.sela 0 0
 vexchangeb xconverter.selb 0 {vdd}
 vselect spread_select 0 -1
 vconductance spread_gc2 0 0
 bc2 xptat.r 0 i = v(xptat.r)*v(spread_gc2)*(abs(v(spread_select) - {c2_point}) < 0.5)
-.nodeset v(xptat.a)=0.33 v(xptat.vcn)=0.55 v(xptat.vcp)={vdd - 0.95} v(xptat.b)={vdd - 1.0} v(xptat.x)=0
 .ic v(xvco.r1)=0"""
-# Shares are differences of 1e-4 of f_PTAT, so the operating points converge far inside them. The
-# ramps run at looser tolerances: at 1e-6 the 70 C ramp stopped on a time step too small.
+# Each operating point solves from scratch, and the beta multiplier also balances at zero current,
+# where about a third of the mismatch samples landed at 0 C. Every node of the three blocks is
+# therefore preset near its lock value (op at tt, 30 C; those near VDDA as drops below it).
+NODESET = {"xptat.a": "0.377", "xptat.vcn": "0.544", "xptat.d1": "0.144", "xptat.d2": "0.146", "xptat.f1": "0.147",
+           "xptat.f2": "0.145", "xptat.fp": "0.185", "xptat.r": "0.0498", "xptat.x": "0",
+           "xptat.b": "{vdd - 1.009}", "xptat.vcp": "{vdd - 0.971}", "xptat.e1": "{vdd - 0.139}", "xptat.e2": "{vdd - 0.138}",
+           "xptat.fm": "{vdd - 0.029}", "xptat.fn": "{vdd - 0.186}",
+           "xintegrator.ncb": "0.518", "xintegrator.nbr": "0.518", "xintegrator.pcb": "0.855", "iout": "0.132",
+           **{f"xintegrator.ni{n}": "0.132" for n in range(1, 9)}, "xintegrator.no1": "0.132",
+           **{f"xintegrator.pi{n}": "{vdd - 0.180}" for n in range(1, 8)}, "xintegrator.po": "{vdd - 0.181}",
+           "xconverter.x": "0.600", "xconverter.tail": "0.228", "xconverter.nbias": "0.448", "xconverter.d": "{vdd - 0.851}",
+           "xconverter.g": "{vdd - 0.761}", "xconverter.npass": "{vdd - 0.775}", "xconverter.ncopy": "{vdd - 0.775}",
+           **{f"xconverter.u{unit}": "{vdd - 0.774}" for unit in "abcd"}}
+# Shares are differences of 1e-4 of f_PTAT. At reltol 1e-4 the operating points agree with those
+# at 1e-3 within 1e-7 of f_PTAT; at 1e-5 the direct solution failed and gmin stepping left the
+# core or the converter dead in one role at 0 C in several samples, and at 1e-6 the 70 C ramp
+# stopped on a time step too small.
 OPTIONS = ".option gmin=1e-15"
-TIGHT = "option reltol=1e-5 abstol=1e-15 vntol=1e-8"
-LOOSE = "option reltol=1e-4 abstol=1e-14 vntol=1e-7"
+TOLERANCES = "option reltol=1e-4 abstol=1e-14 vntol=1e-7"
 NFET_COPY = "@m.xintegrator.xnoc1.msky130_fd_pr__nfet_01v8[id]"
 STATES = ("a", "b")
 SWEPT = ("i(vctrl)", NFET_COPY, "v(xconverter.x)")
@@ -209,6 +224,7 @@ def deck(header, netlist, temperatures, supply, shares=()):
     c2_point = len(devices())
     lines = ["* mismatch spread, block operating points", ".global spread_select", f".include {header}", f".include {netlist}", OPTIONS,
              f".param vdd={supply} vr_ramp=0.05 vlock=0.52 c2_point={c2_point}", CIRCUIT, loop.wire_loads(),
+             ".nodeset " + " ".join(f"v({node})={value}" for node, value in NODESET.items()),
              ".save v(fptat) i(vc1) i(vc2) v(xptat.r) " + " ".join(SWEPT), ".control", "set num_threads=1", "set numdgt=8"]
     for celsius in temperatures:
         t = tag(celsius)
@@ -216,9 +232,9 @@ def deck(header, netlist, temperatures, supply, shares=()):
         lines += [f"alterparam vr_ramp={vr:.5f}", f"alterparam vlock={VCTRL[celsius]}", "reset", f"option temp={celsius:g}",
                   # the held ring for FPTAT's duty, then the two ramps
                   RING, f"tran 10n {RING_US[1]}u 0 10n", f"wrdata ring_{t}.data v(fptat)",
-                  LOOSE, "tran 10n 1.4u", "meas tran q2 integ i(vc2) from=0 to=1.4u", "meas tran q1 integ i(vc1) from=0 to=1.4u",
+                  TOLERANCES, "tran 10n 1.4u", "meas tran q2 integ i(vc2) from=0 to=1.4u", "meas tran q1 integ i(vc1) from=0 to=1.4u",
                   *keep(f"c2_{t}", f"-q2/{vr:.5f}"), *keep(f"c1_{t}", "-q1/0.6"),
-                  *keep(f"rload_{t}", f"1/($c2_{t}*{design.F_REF:g})"), f"alter rr = $rload_{t}", TIGHT,
+                  *keep(f"rload_{t}", f"1/($c2_{t}*{design.F_REF:g})"), f"alter rr = $rload_{t}",
                   # the first op at the formula's lock, the second at the first one's
                   *keep(f"fs_{t}", f"{design.lock_frequency(celsius):.6g}"), *keep(f"xs_{t}", f"{design.V_REF + X_DIP * (DUTY - 0.5):.6g}"), *sink(t),
                   *operating_point(f"a_{t}", supply),
@@ -256,6 +272,21 @@ def point(found, celsius):
     """(f_s, X_s, I_h, I_n, X) of the second op at celsius."""
     t = tag(celsius)
     return tuple(figure(found, name) for name in (f"fs_{t}", f"xs_{t}", f"b_{t}_h", f"b_{t}_n", f"b_{t}_x"))
+
+
+def check_point(found, celsius):
+    """Fails an operating point that holds no lock: a core at zero current, a dead converter, or roles that disagree."""
+    t = tag(celsius)
+    for prefix in (f"a_{t}", f"b_{t}"):
+        copies = [figure(found, f"{prefix}_n{state}") for state in STATES]
+        holds = [figure(found, f"{prefix}_h{state}") for state in STATES]
+        xs = [figure(found, f"{prefix}_x{state}") for state in STATES]
+        if not (min(copies) > 0 and max(copies) < 1.1 * min(copies)):
+            raise MeasureError(f"the nfet copy carries {copies} A in the two roles at {celsius:g} C")
+        if max(abs(hold) for hold in holds) > 0.3 * min(copies):
+            raise MeasureError(f"the copies stand {holds} A from balance at {celsius:g} C, against {min(copies):.3g} A")
+        if max(abs(x - design.V_REF) for x in xs) > 0.03:
+            raise MeasureError(f"X stands at {xs} V at {celsius:g} C")
 
 
 def packet(x, duty):
@@ -390,6 +421,7 @@ def main(argv=None):
     duties = {celsius: ring_duty(folder / f"ring_{tag(celsius)}.data", supply) for celsius in temperatures}
     conditions = {}
     for celsius in temperatures:
+        check_point(found, celsius)
         *head, x = point(found, celsius)
         conditions[celsius] = (*head, packet(x, duties[celsius]))
     locks = {celsius: lock(*conditions[celsius]) for celsius in temperatures}
