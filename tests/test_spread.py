@@ -198,3 +198,29 @@ def test_packet_at_the_end_of_phi1f():
     assert spread.lock(0.36e6, 0.6, 0.0, 4e-9, spread.packet(0.6, 0.6)) < 0.36e6
     with pytest.raises(MeasureError):
         spread.packet(0.6, 0.0)
+
+
+def printed(copies=(3.4e-9, 3.5e-9), holds=(1e-11, -1e-11), xs=(0.6004, 0.6004)):
+    found = {}
+    for prefix in ("a_0", "b_0"):
+        for state, copy, hold, x in zip(spread.STATES, copies, holds, xs):
+            found.update({f"{prefix}_n{state}": copy, f"{prefix}_h{state}": hold, f"{prefix}_x{state}": x})
+    return found
+
+
+def test_a_locked_point_passes():
+    spread.check_point(printed(), 0.0)
+
+
+@pytest.mark.parametrize("bad", [dict(copies=(4.6e-12, 3.5e-9)), dict(holds=(2e-7, 0.0)), dict(xs=(0.678, 0.6004)),
+                                 dict(copies=(3.0e-9, 3.7e-9))])
+def test_a_dead_core_or_converter_fails(bad):
+    with pytest.raises(MeasureError):
+        spread.check_point(printed(**bad), 0.0)
+
+
+def test_a_missing_role_fails():
+    found = printed()
+    del found["b_0_xb"]
+    with pytest.raises(MeasureError):
+        spread.check_point(found, 0.0)
