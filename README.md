@@ -35,21 +35,21 @@ judges the same rows. Rows that miss stand in signoff/pending with their figures
 
 | Figure | tt | ss_cold | ff_hot | Bench | Limit |
 |---|---|---|---|---|---|
-| f_PTAT at 30 C, 1.8 V (MHz) | 0.3581 | 0.3619 | 0.3538 | conversion | 0.31 to 0.41 at tt |
-| f_PTAT at 0 and 70 C (MHz) | 0.3227, 0.4059 | 0.3264, 0.4100 | 0.3186, 0.4013 | conversion | 0.25 to 0.50 |
-| trimmed error at 0 and 70 C, 1.8 V (trim at 30 C, 1.8 V) | +0.05, +0.45 C | +0.23, +0.33 C | -0.17, +0.64 C | conversion | ±2.0 C |
-| trimmed error at 0 C, 1.62 and 1.98 V | -0.22, +0.39 C | +0.00, +0.45 C | -0.46, +0.18 C | conversion_supply | ±2.0 C |
-| trimmed error at 70 C, 1.62 and 1.98 V | +0.35, +0.69 C | +0.22, +0.55 C | +0.32, +0.86 C | conversion_supply | ±2.0 C |
-| halves of the window at 0, 30 and 70 C | -0.048, -0.019, +0.030 C | -0.011, -0.017, +0.217 C (missed) | +0.055, +0.012, -0.068 C | conversion | ±0.1 C |
-| supply shift, 1.62 to 1.98 V at 30 C | +0.50 C | +0.46 C | +0.53 C | supply | ±1.0 C |
-| shift from 1.8 V to 1.62 V and to 1.98 V | -0.24, +0.26 C | -0.18, +0.28 C | -0.35, +0.18 C | supply | |
-| halves at 1.62 and 1.98 V | -0.008, +0.023 C | +0.011, -0.018 C | +0.032, +0.037 C | supply | ±0.1 C |
-| ripple shift, 100 mVpp at 12.5 MHz | +0.14 C | +0.33 C | +0.27 C | ripple | ±0.5 C |
+| f_PTAT at 30 C, 1.8 V (MHz) | 0.3577 | 0.3616 | 0.3534 | conversion | 0.31 to 0.41 at tt |
+| f_PTAT at 0 and 70 C (MHz) | 0.3223, 0.4054 | 0.3260, 0.4096 | 0.3182, 0.4008 | conversion | 0.25 to 0.50 |
+| trimmed error at 0 and 70 C, 1.8 V (trim at 30 C, 1.8 V) | -0.01, +0.43 C | +0.16, +0.25 C | -0.13, +0.74 C | conversion | ±2.0 C |
+| trimmed error at 0 C, 1.62 and 1.98 V | -0.27, +0.36 C | -0.06, +0.44 C | -0.50, +0.28 C | conversion_supply | ±2.0 C |
+| trimmed error at 70 C, 1.62 and 1.98 V | +0.27, +0.72 C | +0.00, +0.52 C | +0.44, +1.08 C | conversion_supply | ±2.0 C |
+| halves of the window at 0, 30 and 70 C | -0.032, -0.010, +0.065 C | +0.010, -0.001, +0.173 C (missed) | -0.046, -0.037, -0.060 C | conversion | ±0.1 C |
+| supply shift, 1.62 to 1.98 V at 30 C | +0.53 C | +0.49 C | +0.61 C | supply | ±1.0 C |
+| shift from 1.8 V to 1.62 V and to 1.98 V | -0.27, +0.26 C | -0.27, +0.22 C | -0.34, +0.27 C | supply | |
+| halves at 1.62 and 1.98 V | -0.038, -0.007 C | +0.026, -0.011 C | -0.035, -0.012 C | supply | ±0.1 C |
+| ripple shift, 100 mVpp at 12.5 MHz | +0.07 C | +0.09 C | +0.55 C (missed) | ripple | ±0.5 C |
 | FPTAT periods without a PHI1F pulse under ripple | 0 | 0 | 0 | ripple | 0 |
-| halves of the quiet run's window | -0.011 C | +0.075 C | +0.030 C | ripple | ±0.1 C |
-| start-up from the supply ramp, 0 and 70 C | 118, 244 us | 159, 197 us | 143, 145 us | startup | 400 us |
-| loop overshoot on a 40 mV step of VREF | 2.0 % | 2.9 % | 0.9 % | loop_step | 25 % |
-| analog core power, 27 C, 1.8 V | 0.879 uW | | | power | 1.1 uW at tt |
+| halves of the quiet run's window | -0.001 C | -0.054 C | +0.011 C | ripple | ±0.1 C |
+| start-up from the supply ramp, 0 and 70 C | 115, 245 us | 161, 199 us | 144, 139 us | startup | 400 us |
+| loop overshoot on a 40 mV step of VREF | 1.4 % | 2.4 % | 0.4 % | loop_step | 25 % |
+| analog core power, 27 C, 1.8 V | 0.893 uW | | | power | 1.1 uW at tt |
 | regulator overshoot | 3.1 % | 2.0 % | 4.1 % | regulator_step | 25 % |
 | PTAT start-up, 0 and 70 C | 69, 69 us | 61, 62 us | 80, 83 us | ptat_startup | 100 us |
 | V_R/(U_T ln 5) at 30 C | 1.188 | 1.192 | 1.183 | ptat_vr | |
@@ -60,8 +60,14 @@ judges the same rows. Rows that miss stand in signoff/pending with their figures
 | non-overlap gap | 4.9 ns | 8.5 ns | 3.2 ns | phases | 3 to 50 ns |
 | ring top frequency at 0 C | 1.18 MHz | 1.10 MHz | 1.27 MHz | vco_curve | 0.6 to 2.0 MHz |
 
+The rows of the conversion, conversion_supply, supply, ripple, startup, loop_step and power
+benches come from runs of `signoff sim` of each bench at each corner on the whole-loop benches'
+present code (DC supply, every node of jt_ptat preset, 70 us settle, the ripple run started at
+the mean supply), on the circuits with the converter's exchanged pass and copy pairs and with the
+integrator's copy units before they grew; the section Simulation time gives their CPU time.
+
 Block currents in lock at tt, 27 C and 1.8 V (power): the FREF phase generator 124 nA, jt_ptat
-66 nA, jt_integrator 41 nA, jt_vco 113 nA, the FPTAT phase generator 49 nA and jt_converter 96 nA
+66 nA, jt_integrator 41 nA, jt_vco 113 nA, the FPTAT phase generator 50 nA and jt_converter 102 nA
 with the 28 nA of bias that it takes from jt_ptat.
 
 ## Design
@@ -379,9 +385,15 @@ sweep against 4 s without it.
 ## Simulation time
 
 CPU time of each bench at each corner on this machine, one thread an ngspice run (gear, reltol
-1e-3, and a 100 ns ceiling on the time step in the whole-loop runs), as GNU time gave it for one
-run of `signoff sim` of that bench at that corner. Several runs shared the machine's 8 cores, so
-these times may stand a little above those of a quiet machine.
+1e-3), as GNU time gave it (user and system) for `signoff sim` of that bench at that corner, the
+sum of the three launches for the conversion. The whole-loop runs without ripple have a DC supply
+and a 10 ns ceiling on the time step, the open-loop probe a 100 ns ceiling, and the ripple bench's
+two runs the pulsed supply with 100 and 20 ns ceilings. The block benches' times come from the
+closing sign-off's code. The whole-loop benches' times come from the benches' present code on the
+circuits with the converter's exchanged pass and copy pairs and the integrator's copy units before
+they grew, run two at a time while other sims kept the machine's 8 cores at a load of 7 to 9, so
+they stand above those of a quiet machine; the figures in brackets are those of the pulsed benches
+in the closing sign-off.
 
 | Bench | tt | ss_cold | ff_hot | Runs a corner |
 |---|---|---|---|---|
@@ -393,22 +405,34 @@ these times may stand a little above those of a quiet machine.
 | converter_charge | 31 s | 30 s | 32 s | |
 | regulator_step | 11 s | 9 s | 10 s | |
 | leakage | 2 s | 3 s | 2 s | |
-| conversion | 819 s | 824 s | 858 s | 0, 30 and 70 C, each with the trim |
-| conversion_supply | 834 s | 800 s | 845 s | the trim and four points in one launch |
-| supply | 505 s | 486 s | 504 s | 1.8, 1.62 and 1.98 V |
-| ripple | 273 s | 258 s | 292 s | quiet, and under ripple at a 2 ns step |
-| loop_step | 176 s | 156 s | 178 s | |
-| startup | 372 s | 310 s | 379 s | 0 and 70 C, 450 us each from the ramp |
-| power | 174 s | | | |
+| conversion | 654 s (819 s) | 683 s (824 s) | 675 s (858 s) | 0, 30 and 70 C, each with the trim |
+| conversion_supply | 652 s (834 s) | 609 s (800 s) | 690 s (845 s) | the trim and four points in one launch |
+| supply | 406 s (505 s) | 347 s (486 s) | 447 s (504 s) | 1.8, 1.62 and 1.98 V |
+| ripple | 278 s (273 s) | 230 s (258 s) | 308 s (292 s) | quiet, and under ripple at a 2 ns step |
+| loop_step | 176 s (176 s) | 120 s (156 s) | 155 s (178 s) | |
+| startup | 513 s (372 s) | 358 s (310 s) | 534 s (379 s) | 0 and 70 C, 450 us each from the ramp |
+| power | 139 s (174 s) | | | |
 
-The benches add up to about 166 CPU minutes for the three corners, of which the whole-loop
-benches take 150. Each loop run is 150 us, 100 us to settle and 50 us to average, and runs at
-about 1 CPU minute for each 100 us simulated. Each condition adds about 70 s of probes, the ring's
-curve and the 160 us open loop.
+The whole-loop benches add up to 133 CPU minutes for the three corners, against 151 for the
+pulsed benches of the closing sign-off. A conversion point (a fifth of the conversion's five runs
+with their probes) costs 131 s at tt, 137 s at ss_cold and 135 s at ff_hot, 2.2 to 2.3 CPU
+minutes, against the 1.8 aimed at. Side by side under the same load, the conversion's launch at tt
+and 70 C cost 242 s against 349 s for the pulsed code (the document Loop findings, under Run
+cost), so at the load of the closing sign-off's own runs a point would cost about 1.9 CPU minutes.
+A point now splits into about 15 s for the ring's curve, 50 s for the 160 us open loop and 55 s
+for the 120 us loop. startup, whose deck did not change, ran 15 to 41 % above its earlier times,
+which measures the load and the converter's exchange rather than the benches; ripple keeps its
+pulse, and loop_step's 160 us run is set by its step at 40 us and its final value over the last
+25 us.
+
+The open loop's 160 us is set by X, which the supply ramp leaves 0.33 V above VREF, which packets
+drain at about 6 mV/us until it crosses VREF near 78 us, and which then rings with its regulator
+until about 160 us (tt, 30 C). A start at the lock would save a further 30 us of the settle, but
+the lock prediction that would give it needs a second open-loop run of 100 us.
 
 The closing sign-off, .ci/run on a clean clone with CI=true and an empty HOME, took 30.7 minutes
-of wall time on this machine's 8 cores and 186 CPU minutes (GNU time over .ci/run, which adds the
-package install, the tests and the .lib call of every launch to the benches' own time), about 93
-minutes on 2 cores. That is above the 170 CPU minutes aimed at for three corners; a shorter
-settle, cheaper probes and one probe shared by the conversion's trim and its points are the cuts
-still open.
+of wall time on this machine's 8 cores and 186 CPU minutes on the pulsed benches (GNU time over
+.ci/run, which adds the package install, the tests and the .lib call of every launch to the
+benches' own time), about 93 minutes on 2 cores. With the whole-loop benches' 133 minutes in
+place of 151 and the same run's other parts, it would come to about 168 CPU minutes before the
+mismatch spread's 30 samples; .ci/run has not been run on this code.
