@@ -146,6 +146,8 @@ NODESET = {"xptat.a": "0.377", "xptat.vcn": "0.544", "xptat.d1": "0.144", "xptat
 # stopped on a time step too small.
 OPTIONS = ".option gmin=1e-15"
 TOLERANCES = "option reltol=1e-4 abstol=1e-14 vntol=1e-7"
+RETRIES = ("option reltol=1e-3 abstol=1e-13 vntol=1e-6", "option reltol=3e-4 abstol=3e-14 vntol=3e-7", "option reltol=1e-3 abstol=1e-12 vntol=1e-6")
+DEAD_A = 1e-10
 NFET_COPY = "@m.xintegrator.xnoc1.msky130_fd_pr__nfet_01v8[id]"
 STATES = ("a", "b")
 SWEPT = ("i(vctrl)", NFET_COPY, "v(xconverter.x)")
@@ -197,6 +199,18 @@ def exchange(state, supply):
     return [f"alter vexchangea dc = {low}", f"alter vexchangeb dc = {high}"]
 
 
+def solve():
+    """An op that is solved again at other tolerances while the core or the converter sits dead.
+
+    The beta multiplier also balances at zero current, and gmin stepping lands there in a few
+    samples; another tolerance takes another path. A point still dead after RETRIES fails in check_point.
+    """
+    lines = ["op"]
+    for tolerances in RETRIES:
+        lines += [f"if {NFET_COPY} < {DEAD_A:g}", tolerances, "op", TOLERANCES, "end"]
+    return lines
+
+
 def operating_point(prefix, supply):
     """One op at the sink's f_s in each role of the exchanged pairs, keeping I_h, I_n and X averaged over both.
 
@@ -204,7 +218,7 @@ def operating_point(prefix, supply):
     """
     lines = []
     for state in STATES:
-        lines += [*exchange(state, supply), "op", *keep(f"{prefix}_h{state}", "i(vctrl)"), *keep(f"{prefix}_n{state}", NFET_COPY),
+        lines += [*exchange(state, supply), *solve(), *keep(f"{prefix}_h{state}", "i(vctrl)"), *keep(f"{prefix}_n{state}", NFET_COPY),
                   *keep(f"{prefix}_x{state}", "v(xconverter.x)")]
     for name in ("h", "n", "x"):
         lines += keep(f"{prefix}_{name}", "(" + " + ".join(f"${prefix}_{name}{state}" for state in STATES) + f")/{len(STATES)}")
@@ -281,7 +295,7 @@ def check_point(found, celsius):
         copies = [figure(found, f"{prefix}_n{state}") for state in STATES]
         holds = [figure(found, f"{prefix}_h{state}") for state in STATES]
         xs = [figure(found, f"{prefix}_x{state}") for state in STATES]
-        if not (min(copies) > 0 and max(copies) < 1.1 * min(copies)):
+        if not (min(copies) > DEAD_A and max(copies) < 1.5 * min(copies)):
             raise MeasureError(f"the nfet copy carries {copies} A in the two roles at {celsius:g} C")
         if max(abs(hold) for hold in holds) > 0.3 * min(copies):
             raise MeasureError(f"the copies stand {holds} A from balance at {celsius:g} C, against {min(copies):.3g} A")

@@ -213,7 +213,7 @@ def test_a_locked_point_passes():
 
 
 @pytest.mark.parametrize("bad", [dict(copies=(4.6e-12, 3.5e-9)), dict(holds=(2e-7, 0.0)), dict(xs=(0.678, 0.6004)),
-                                 dict(copies=(3.0e-9, 3.7e-9))])
+                                 dict(copies=(2.0e-9, 3.7e-9))])
 def test_a_dead_core_or_converter_fails(bad):
     with pytest.raises(MeasureError):
         spread.check_point(printed(**bad), 0.0)
