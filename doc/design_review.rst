@@ -1,21 +1,23 @@
 Design review
 =============
 
-This table holds the thirty-two cases that design reviews found, with the fix taken in this
+This table holds the forty-one cases that design reviews found, with the fix taken in this
 project and the test or run that covers each. Cases 1 to 11 were found before any circuit existed,
 by reviewers who had only the requirements and the plan. Cases 12 to 14 were found on a second
 reading of the budgets after the first blocks landed, and cases 15 to 19 on one further review of
 the revised budgets. Cases 20 to 27 were found once the loop locked at tt, from the netlists and
 from runs of the whole-loop benches at ss_cold and ff_hot, and cases 28 to 32 on a reading of the
-landed netlists against the budgets. No requirement was eased for any case.
+landed netlists against the budgets. Cases 33 to 36 were found once every whole-loop bench ran
+at the three corners, and cases 37 to 41 on a reading of the landed files against the next work
+item's plan. No requirement was eased for any case.
 
 A row named plainly is run by the sign-off and gates it. A row marked pending is run and printed
 where its bench is in the configuration, but its key stands in the sign-off's pending list with
 the reason, so a miss does not fail the sign-off. Every whole-loop bench (conversion,
 conversion_supply, supply, ripple, power, loop_step and startup) runs at tt, ss_cold and ff_hot.
-The spread bench is built but held out of the configuration. A part that is not built yet is
+The spread bench runs 30 samples at tt. A part that is not built yet is
 named by its key in the pending list. Figures are from the schematic, with estimated wire loads,
-at the corner named; the fixes of cases 20 to 32 name the run of `signoff sim` that gave them.
+at the corner named; the fixes of cases 20 to 41 name the run of `signoff sim` that gave them.
 
 .. list-table::
    :header-rows: 1
@@ -260,9 +262,10 @@ at the corner named; the fixes of cases 20 to 32 name the run of `signoff sim` t
      - The open-loop probe left out the top level's wire loads, and the 6 fF on C1TOP is
        charged to X and emptied with every packet. With the wire loads the open loop balances
        0.03 % from the closed loop. The probe now reads them from the top level. The spread
-       bench's open loop still lacks them and has a 50 % clock, so its lock would sit about
-       4.2 % high; it is held out of the configuration.
-     - the open-loop probe of every whole-loop bench; untrimmed_spread (pending)
+       bench no longer runs an open loop: it takes C1 with the 6 fF from a ramp and FPTAT's
+       duty from the sample's own ring, and its nominal draw lies within 0.003 % of the closed
+       loop at 30 C.
+     - the open-loop probe of every whole-loop bench; the spread bench's check in the README
    * - 24
      - Under the 12.5 MHz ripple at ff_hot one FPTAT period in the window had no PHI1F pulse.
      - major
@@ -274,8 +277,14 @@ at the corner named; the fixes of cases 20 to 32 name the run of `signoff sim` t
      - The integrator's copies and the converter's pass device and copy are single small
        units, near 1.5 C sigma at 70 C after the trim for the converter alone.
      - blocker
-     - Not taken yet. It belongs to the mismatch work with the spread bench in CI.
-     - untrimmed_spread and mismatch_trimmed_error (pending)
+     - The converter's two pass units and two copy units exchange roles on every PHI2F, so IOUT
+       averages both pairs over two periods: the copy ratio's sigma fell from 3.4 to 0.4 %
+       (converter_charge at tt, six samples). The integrator's units are four times the first
+       cut's area on the pfet side and twice on the nfet side, which took k's 70 C sigma from
+       0.214 to 0.133 % (integrator at tt, 20 samples). Four times on the nfet side overshot
+       loop_step by 31 %, because the diodes' capacitance on IOUT is a pole in the loop. The
+       integrator's copies remain above their share of the budget.
+     - untrimmed_spread and mismatch_trimmed_error on 30 samples (spread)
    * - 26
      - The whole-loop benches carried a tt-only guard, so every whole-loop row errored at
        ss_cold and ff_hot.
@@ -293,15 +302,18 @@ at the corner named; the fixes of cases 20 to 32 name the run of `signoff sim` t
      - jt_ptat's own pfet mirror (80 um^2 a side) and its I_PTAT copy add about 0.46 C sigma at
        70 C after the trim, against 0.3 C at 3 sigma for every mirror.
      - blocker
-     - Not taken yet. It belongs to the mismatch work, before the core is drawn.
+     - The spread bench's shares put the mirror at 0.91 C and the copy at 0.17 C of sigma at tt.
+       An exchange of the mirror's two pairs on every PHI2R halved V_R/T's spread at 70 C, but
+       doubled the loop's supply shift (+1.37 C at ff_hot against 1.0 C), so it was not kept.
+       The mirror stays as drawn, and mismatch_trimmed_error stands in the pending list.
      - mismatch_trimmed_error (pending)
    * - 29
      - The spread bench set its temperature before reset, which restores the header's, and held
        VCTRL at 0.9 V against about 0.52 V in lock.
      - major
-     - The temperature is set after each reset and VCTRL is held at 0.52 V. The bench stays out
-       of the configuration until the mismatch work.
-     - untrimmed_spread (pending)
+     - The spread bench sets each temperature after `reset` and holds VCTRL at the conversion's
+       presets. It runs 0 and 70 C, named in its command line in the configuration.
+     - untrimmed_spread and mismatch_trimmed_error (spread)
    * - 30
      - The ten source diffusions of the 5x units sit on r, and d2 carried about four times the
        drain junction of d1: about 54 pA at 70 C, +0.63 C on tt.
@@ -326,6 +338,88 @@ at the corner named; the fixes of cases 20 to 32 name the run of `signoff sim` t
      - major
      - Not taken yet. It belongs to the window counter, which is not built.
      - counter_bench_failures (pending)
+   * - 33
+     - With the feedforward unit the ripple bench read -0.85 C at ff_hot against 0.5 C, and four
+       single changes did not bring it back.
+     - blocker
+     - Each block's figure under the bench's ripple at ff_hot is in the README. No block shifts
+       by more than 0.07 C. The ripple run started at the pulse's low level, 50 mV below the
+       supply at which the presets were taken, so every preset gate that follows VDDA started
+       short of drive and the core was still recovering in the window. The ripple run now
+       starts at VDDA and joins the pulse after its first rise. No circuit was changed.
+     - ripple_shift at every corner; the README's ripple table
+   * - 34
+     - After lock f_PTAT wanders by about 0.03 % at ss_cold and 70 C and beside 2/5 of f_ref at
+       tt, and the halves miss.
+     - major
+     - Traced at tt, 65 C, where f_PTAT lies 0.15 % below 2/5 of f_ref: the node that moves
+       first is jt_vco's own reference (ng and pg), and VCTRL follows one to two blocks of four
+       periods later, while X, G and the IPTAT line stay still. The ring does not lock to
+       f_ref there. What moves the reference is not found, and the path is not mended. A
+       0.2 pF decoupling unit on pg did not help. doc/loop-findings.md holds the runs.
+     - conversion_settled (pending)
+   * - 35
+     - A clean clone's sign-off took about 186 CPU minutes with no spread, model, extraction or
+       flow, and a whole-loop point about 2.7 CPU minutes.
+     - blocker
+     - The runs without ripple take a DC supply with a 10 ns ceiling on the time step, every node
+       inside jt_ptat is preset from the open loop, the loop starts at the ring curve's hold and
+       settles for 70 us. A point costs 2.2 to 2.3 CPU minutes, above the 1.8 asked; the 160 us
+       open loop, which X's return from the supply ramp sets, is the largest part left.
+     - the README's CPU table from the clean-clone run
+   * - 36
+     - The 70 C table left +0.21 C at tt and +0.30 C at ff_hot untraced, and the loop's charge
+       per packet depends on FPTAT's duty.
+     - major
+     - FPTAT's duty falls by 1.5 % from 30 to 70 C, which moves the packet's charge by 0.05 %,
+       +0.18 C at 70 C (spread against conversion at tt). The spread bench runs the sample's own
+       ring for its duty. The model, not built yet, takes the duty and the loop's charge per
+       packet as parameters.
+     - the spread bench's check in the README; model_agreement (pending)
+   * - 37
+     - A capacitor on G, or pass and copy units toward strong inversion, each spend the
+       converter's one pass pole, on which the loop's damping rests.
+     - major
+     - G, X and VCTRL carry no decoupling. The pass and copy units keep their size and their
+       weak inversion, so w_p is unchanged, and are matched by their exchange every FPTAT
+       period. regulator_step reads 2.0 to 4.1 % at the three corners after the exchange.
+     - regulator_overshoot and loop_overshoot at every corner; converter_drift
+   * - 38
+     - A point could not reach 1.5 CPU minutes with the levers first named, and every run
+       without ripple carried a zero-amplitude pulse on its supply.
+     - major
+     - The DC supply runs at 0.69 times the pulsed code's CPU on the same load. On its own it
+       needs a 10 ns ceiling, because at 100 ns f_PTAT scattered by 1 % from period to period.
+       The conversion at tt moved by +0.02 C at 70 C and -0.05 C at 0 C, more than the 0.02 C
+       asked at 0 C; the pulsed figures themselves move by about 0.1 C between time-step
+       settings. The settle is set by the loop's own pole once every core node is preset.
+     - the conversion at tt with each supply, in doc/loop-findings.md
+   * - 39
+     - No loop of the whole circuit fits 40 CPU s a sample for the spread.
+     - major
+     - The spread bench combines operating points of the blocks by the loop's equation, with
+       r loaded by 1/(C2 f_ref), X regulated against a sink equal to the packet current, C2
+       and C1 from ramps, the sample's own ring for FPTAT's duty, and both roles of the
+       converter's exchanged pairs. Its nominal draw lies within 0.003 % of the closed loop at
+       30 C and within 0.1 C at 0 and 70 C, and clocked samples agree within 0.05 C where the
+       loop had settled. A sample costs about 22 CPU s.
+     - untrimmed_spread and mismatch_trimmed_error on 30 samples; the check in the README
+   * - 40
+     - ptat_flat_0 missed at ss_cold and ptat_flat_70 had 0.005 % of margin at ff_hot, so the
+       core could be drawn twice.
+     - major
+     - The compensation device's width tilts both corners the same way, so no width at L 2 met
+       both lines. At L 4 the bow is smaller, and m2x of W 17 L 4 gives +0.098 % at 0 C on
+       ss_cold and +0.079 % at 70 C on ff_hot (ptat_vr). V_R is now 1.256 U_T ln 5 and f_PTAT
+       0.378 MHz at 30 C on tt.
+     - ptat_flat_0, ptat_flat_70 and the leakage rows at every corner
+   * - 41
+     - The one ripple miss sat beside 2/5 of f_ref at ff_hot.
+     - major
+     - The ripple pair at ff_hot from 3 % below to 3 % above the ratio read -0.21 to -0.94 C
+       without following the distance to it, so the shift was not a pull between the domains
+       and no f_ref content was cut. Its cause was the ripple run's start (case 33).
+     - the sweep in doc/loop-findings.md; ripple_shift at every corner
 
 Second review of the plan
 -------------------------

@@ -235,9 +235,12 @@ largest element until they are exchanged or the ratio is moved out of them.
 The core's pfet mirror was built as two pairs that exchanged sides on every PHI2R, as the
 converter's pass and copy pairs do. Over four samples of a ptat_vr variant at 30 and 70 C (tt,
 schematic) the sigma of V_R/T at 70 C against 30 C fell from 0.073 to 0.037 % and that of V_R
-from 0.71 to 0.35 %, but ptat_vr's CPU time rose from 182 to 384 s, V_R/T at 70 C moved from
-+0.046 to +0.061 % on the nominal draw, and the integrator's copies stay several times larger.
-The exchange was not kept; jt_ptat is unchanged.
+from 0.71 to 0.35 %, but ptat_vr's CPU time rose from 182 to 384 s and V_R/T at 70 C moved from
++0.046 to +0.061 % on the nominal draw.
+With the compensation device at W 17 L 4 the exchange kept every jt_ptat row at the three
+corners, but V_R's supply rows moved from -0.052 and +0.042 % to -0.095 and +0.084 % at ff_hot, and
+the whole loop's supply_shift rose from +0.61 to +1.37 C at ff_hot and to +1.13 C at tt, against
+1.0 C (supply, schematic). The exchange was not kept.
 
 ## Mismatch: the mirrors' threshold offsets put the trimmed error beyond 2 C
 
