@@ -266,3 +266,13 @@ while ff_hot needs less at 70 C, so no width at L 2 meets both. At L 3 and L 4 t
 tilts less. W 17 L 4 meets both lines at every corner (ptat_vr: +0.098 % at 0 C on ss_cold,
 +0.079 % at 70 C on ff_hot) and raises V_R from 1.188 to 1.256 U_T ln 5, which puts f_PTAT at
 0.378 MHz at 30 C on tt (conversion, schematic).
+
+## jt_ptat: more pfet mirror units a side
+
+In place of the exchange, the mirror was given four and then eight units of W 2 L 20 a side, for
+a half and a quarter of the pairs' threshold difference. ptat_vr at the three corners (schematic)
+read V_R/T at 70 C against 30 C of up to +0.35 and +1.15 % at ff_hot, and V_R's supply rows up to
+-0.12 and -0.35 %. The cascode biases take a quarter of the core current from two mirror units in
+series on the same gate, so more mirror units a side change that ratio and move the pair's drain
+voltages with temperature and supply. The bias network would have to be scaled with the mirror;
+the mirror stays at two units a side.
