@@ -273,6 +273,6 @@ In place of the exchange, the mirror was given four and then eight units of W 2 
 a half and a quarter of the pairs' threshold difference. ptat_vr at the three corners (schematic)
 read V_R/T at 70 C against 30 C of up to +0.35 and +1.15 % at ff_hot, and V_R's supply rows up to
 -0.12 and -0.35 %. The cascode biases take a quarter of the core current from two mirror units in
-series on the same gate, so more mirror units a side change that ratio and move the pair's drain
-voltages with temperature and supply. The bias network would have to be scaled with the mirror;
-the mirror stays at two units a side.
+series on the same gate, so four or eight units a side halve or quarter the cascode biases'
+current against the core's, most likely the cause; the bias drops were not measured. The bias
+network would have to be scaled with the mirror, and the mirror stays at two units a side.
