@@ -291,39 +291,49 @@ less FPTAT's duty D. One launch runs, at 0, 30 and 70 C in turn, each after `res
 
 | Term | Run |
 |---|---|
-| FPTAT's duty D | 12 us of the sample's own ring with VCTRL held at the conversion's preset, whole periods from 2 us, plus 0.6 % that VCTRL's ripple adds in the closed loop (43.35 % closed at tt, 30 C, against 42.75 % held) |
+| FPTAT's duty D | 12 us of the sample's own ring with its VCTRL held at the conversion's preset, whole periods from 2 us, plus 0.6 % that VCTRL's ripple adds in the closed loop (43.35 % closed at tt, 30 C, against 42.75 % held) |
 | C2 and C1 | ramps of C2TOP to V_R and of C1TOP to VREF, on the sample's own instances with their wire loads (the 6 fF on C1TOP at the top level) and switch junctions |
-| I_h, I_n and X | an operating point of jt_ptat with r loaded by 1/(C2 f_ref), the integrator on IPTAT and IOUT, and the converter with its C1 switches open and X against the sink; VCTRL and the converter's VCTRL port each on a source of its own at the conversion's preset; run twice, the second time at the first one's f_PTAT |
+| I_h, I_n and X | an operating point of jt_ptat with r loaded by 1/(C2 f_ref), the integrator on IPTAT and IOUT, and the converter with its C1 switches open and X against the sink; VCTRL, the converter's VCTRL port and the ring each on a source of their own at the conversion's preset; solved in both roles of the converter's exchanged pass and copy pairs and averaged, and run twice, the second time at the first one's f_PTAT |
 
 The blocks stand in the top level's order with the ring and both phase generators beside them, so
-that a seed gives every device the draw that it has in the whole-loop benches' deck. The spread
-module's description sets out the equation term by term.
+that a seed gives every device the draw that it has in the whole-loop benches' deck. Every node of
+the three blocks is preset near its lock value, and an operating point that still lands on the
+beta multiplier's zero-current balance is solved again at other tolerances, or the sample fails.
+The spread module's description sets out the equation term by term. The bench takes the exchange
+of the converter's pairs as an exact mean of their two roles.
 
 ### Check against the closed loop
 
 The nominal draw of the spread bench (spread_shares at tt, which runs at the corner without
-mismatch, schematic) against the conversion bench at tt (schematic, the whole-loop benches as
-they stood before their DC supply, 100 us settle):
+mismatch, schematic) against the conversion bench at tt (schematic), on the present circuit, with
+the whole-loop benches' DC supply and 70 us settle, and on the circuit before the converter's
+exchange and the integrator's larger units, with the benches' pulsed supply and 100 us settle:
 
 | Figure | spread | conversion | Difference |
 |---|---|---|---|
-| f_PTAT at 30 C | 0.358083 MHz | 0.358092 MHz | -0.003 % |
-| trimmed error at 0 C | +0.026 C | +0.054 C | -0.028 C |
-| trimmed error at 70 C | +0.547 C | +0.452 C | +0.095 C |
-| FPTAT's duty at 0, 30 and 70 C | 44.72, 43.21, 41.69 % | 44.90, 43.35, 41.77 % | |
+| f_PTAT at 30 C | 0.358088 MHz | 0.357698 MHz | +0.11 % |
+| trimmed error at 0 C | +0.027 C | +0.031 C | -0.004 C |
+| trimmed error at 70 C | +0.546 C | +0.465 C | +0.081 C |
+| FPTAT's duty at 0, 30 and 70 C | 44.72, 43.24, 41.69 % | 44.90, 43.35, 41.75 % | |
+| f_PTAT at 30 C, before the exchange | 0.358083 MHz | 0.358092 MHz | -0.003 % |
+| trimmed error at 0 and 70 C, before the exchange | +0.026, +0.547 C | +0.054, +0.452 C | -0.028, +0.095 C |
+
+The loop's own f_PTAT moved by -0.1 % with the benches' change of supply and time step, and its
+trimmed error at 70 C moves by about 0.1 C over the solver settings that the document Loop
+findings sets out under Run cost, so the check is as fine as the closed loop itself is.
 
 The duty carries most of the 70 C error that the block table under Trimmed error at 70 C leaves
 untraced. It falls by 1.5 % from 30 to 70 C and rises by 1.5 % from 30 to 0 C, so the packet's
 charge falls by 0.05 % at 70 C and rises by as much at 0 C: +0.18 C at 70 C and -0.14 C at 0 C.
-The first cut, with a fixed duty of 43 %, read +0.19 C at 0 C and +0.34 C at 70 C. The 6 fF on C1TOP is in the
-C1 ramp and moves no temperature figure. What is left at 70 C comes mostly from the core: with r
-loaded by a resistor, I_PTAT rises by 0.033 % more from 30 to 70 C than in the switched core
-(26.154 and 29.636 nA against ptat_vr's 26.225 and 29.707 nA at tt), +0.11 C, and falls by
-0.038 % more from 30 to 0 C, -0.10 C. The bench's nominal draw therefore lies within 0.1 C of the
-closed loop at both points, but the 70 C figure has 0.005 C of margin.
+The first cut, with a fixed duty of 43 %, read +0.19 C at 0 C and +0.34 C at 70 C. The 6 fF on
+C1TOP is in the C1 ramp and moves no temperature figure. What is left at 70 C comes mostly from
+the core: with r loaded by a resistor, I_PTAT rises by 0.033 % more from 30 to 70 C than in the
+switched core (26.154 and 29.636 nA against ptat_vr's 26.225 and 29.707 nA at tt), +0.11 C, and
+falls by 0.038 % more from 30 to 0 C, -0.10 C.
 
-Against clocked whole-loop samples: the conversion bench at tt, 70 C and 1.8 V with mismatch
-(`--samples 2` and `--samples 2 --seed 3`, schematic), against the spread bench on the same seeds:
+Against clocked whole-loop samples, on the circuit before the exchange: the conversion bench at
+tt, 70 C and 1.8 V with mismatch (`--samples 2` and `--samples 2 --seed 3`, schematic), against
+the spread bench on the same seeds:
 
 | Seed | f_PTAT at 30 C, loop | spread | Trimmed error at 70 C, loop | spread | Difference | Loop's halves at 70 C | Duty at 30 and 70 C, loop | spread |
 |---|---|---|---|---|---|---|---|---|
@@ -339,48 +349,53 @@ differences of +0.03 to +0.05 C on the settled samples lie inside the nominal dr
 1 differs by +0.27 C, but its loop had not settled: the second half of its 50 us window read
 0.21 C above the first, with f_PTAT still rising toward the spread's figure. The ring's duty moves
 by several percent between samples (from 37.8 to 46.6 % at 30 C), which is why the bench runs the
-sample's own ring: a fixed duty from the nominal draw would have put seed 1's 70 C figure about 0.1 C
-away. The loop runs took 1103 CPU s for the nominal draw and two samples (GNU time over `signoff
-sim`), about 6 CPU minutes a sample.
+sample's own ring: a fixed duty from the nominal draw would have put seed 1's 70 C figure about
+0.1 C away. The loop runs took 1103 CPU s for the nominal draw and two samples (GNU time over
+`signoff sim`), about 6 CPU minutes a sample. No clocked sample has been run on the present
+circuit.
 
 ### Shares at tt
 
 Each element's share of the 70 C trimmed error, at one sigma: the sensitivity of the 70 C error to
 a 1 mV gate offset on each of the element's devices in turn (a DC sweep on a copy of the netlist at
-the nominal draw), times the kit's vth0 sigma for that device's W and L, summed in quadrature over
-the element's devices (spread_shares at tt, schematic). The kit's sigma is 3.356 mV um for
-nfet_01v8 times the card's geometry factor on delvto (0.98 to 1.21 for these sizes), and 5.856 mV um
-for pfet_01v8, over the square root of W L.
+the nominal draw, in both roles of the exchanged pairs), times the kit's vth0 sigma for that
+device's W and L, summed in quadrature over the element's devices (spread_shares at tt,
+schematic). The kit's sigma is 3.356 mV um for nfet_01v8 times the card's geometry factor on
+delvto (0.98 to 1.21 for these sizes), and 5.856 mV um for pfet_01v8, over the square root of W L.
 
-| Element | Devices | Share (C, 1 sigma) | 3 sigma |
-|---|---|---|---|
-| the pair | 2 + 10 units, W 20 L 9.5 | 0.283 | 0.85 |
-| compensation device m2x | W 3.9 L 2 | 0.003 | 0.01 |
-| jt_ptat's pfet mirror | 2 + 2 units, W 2 L 20 | 0.907 | 2.72 |
-| I_PTAT copy | 2 units, W 20 L 9.5 | 0.168 | 0.50 |
-| integrator's pfet copy | 7 + 1 units, W 2 L 20 | 0.509 | 1.53 |
-| integrator's nfet copy | 8 + 1 units, W 1 L 20 | 0.769 | 2.31 |
-| converter's pass and copy units | 2 + 2 units, W 12 L 1 | 0.441 | 1.32 |
-| converter's amplifier | pair W 10 L 4, loads W 1 L 8 | 0.042 | 0.13 |
-| C2/C1 | 4 + 1 MIM units of 7.9 um | 0.0002 | 0.001 |
-| all mirrors together (mirror, copies, converter) | | 1.377 | 4.13 |
-| all elements | | 1.406 | 4.22 |
+| Element | Devices | Share (C, 1 sigma) | 3 sigma | Before the exchange |
+|---|---|---|---|---|
+| the pair | 2 + 10 units, W 20 L 9.5 | 0.283 | 0.85 | 0.283 |
+| compensation device m2x | W 3.9 L 2 | 0.004 | 0.01 | 0.003 |
+| jt_ptat's pfet mirror | 2 + 2 units, W 2 L 20 | 0.907 | 2.72 | 0.907 |
+| I_PTAT copy | 2 units, W 20 L 9.5 | 0.167 | 0.50 | 0.168 |
+| integrator's pfet copy | 7 + 1 units, W 8 L 20 (W 2 before) | 0.186 | 0.56 | 0.509 |
+| integrator's nfet copy | 8 + 1 units, W 2 L 20 (W 1 before) | 0.533 | 1.60 | 0.769 |
+| converter's pass and copy units | 2 + 2 units, W 12 L 1, exchanged every period | 0.004 | 0.01 | 0.441 |
+| converter's amplifier | pair W 10 L 4, loads W 1 L 8 | 0.042 | 0.13 | 0.042 |
+| C2/C1 | 4 + 1 MIM units of 7.9 um | 0.0001 | 0.000 | 0.0002 |
+| all mirrors together (mirror, copies, converter) | | 1.081 | 3.24 | 1.377 |
+| all elements | | 1.118 | 3.35 | 1.406 |
 
-The mirrors' line in the budget is 0.3 C at 3 sigma for all of them together, and each of the five
-mirror elements is above it alone; the pair is also above its own 0.5 C line.
+The mirrors' line in the budget is 0.3 C at 3 sigma for all of them together. jt_ptat's pfet
+mirror, the integrator's nfet and pfet copies and the I_PTAT copy are each above it alone; the
+exchanged converter units are not. The pair is above its own 0.5 C line.
 
 ### Thirty samples
 
-The spread bench at tt on the sign-off's 30 samples (schematic): f_PTAT at 30 C has a sigma/mean
-of 5.85 % against the 4 % of untrimmed_spread. The trimmed error at 70 C has a mean of +0.37 C
-and a sigma of 1.37 C, from -1.90 to +3.24 C, and three samples (7, 14 and 30) read beyond 2.0 C;
-at 0 C the mean is +0.14 C and the sigma 0.93 C, from -1.92 to +1.91 C. The 70 C sigma agrees with
-the shares' 1.41 C. Both rows stand in signoff/pending.
+The spread bench at tt on the sign-off's 30 samples, on the present circuit (schematic): f_PTAT at
+30 C has a sigma/mean of 2.83 % against the 4 % of untrimmed_spread. The trimmed error at 70 C has
+a mean of +0.56 C and a sigma of 1.01 C, from -1.44 to +2.69 C, and samples 7 and 14 read beyond
+2.0 C; at 0 C the mean is +0.03 C and the sigma 0.77 C, from -1.59 to +1.54 C. The 70 C sigma
+agrees with the shares' 1.12 C. untrimmed_spread is met, and mismatch_trimmed_error stands in
+signoff/pending. On the circuit before the exchange the same 30
+samples gave 5.85 % for f_PTAT and a sigma of 1.37 C at 70 C, with three samples beyond 2.0 C (at
+worst +3.24 C).
 
-The 30 samples took 645 CPU s, 21.5 s a sample, as GNU time gave it for one run of `signoff sim`
-with one sample at a time; the shares take a launch of their own (132 CPU s), because under the
-kit's HSPICE compatibility mode each point of the DC sweep solves from scratch, about 50 CPU s a
-sweep against 4 s without it.
+The 30 samples took 1170 CPU s, 39.0 s a sample, as GNU time gave it for one run of `signoff
+sim` with one sample at a time on the loaded machine, just inside the 40 s aimed at; the shares take a launch of their own (361
+CPU s), because under the kit's HSPICE compatibility mode each point of the DC sweep solves from
+scratch, about 50 CPU s a sweep against 4 s without it.
 
 ## Simulation time
 

@@ -276,3 +276,7 @@ read V_R/T at 70 C against 30 C of up to +0.35 and +1.15 % at ff_hot, and V_R's 
 series on the same gate, so four or eight units a side halve or quarter the cascode biases'
 current against the core's, most likely the cause; the bias drops were not measured. The bias
 network would have to be scaled with the mirror, and the mirror stays at two units a side.
+After the converter's pass and copy pairs were exchanged every period and the integrator's units
+grown, the same 30 samples read a sigma of 1.01 C at 70 C, with two beyond 2.0 C (at worst +2.69 C),
+and the converter's share fell to 0.004 C; jt_ptat's pfet mirror (0.91 C) and the integrator's nfet
+copy (0.53 C) now lead.
