@@ -305,7 +305,9 @@ of the converter's pairs as an exact mean of their two roles.
 ### Check against the closed loop
 
 The nominal draw of the spread bench (spread_shares at tt, which runs at the corner without
-mismatch, schematic) against the conversion bench at tt (schematic), on the present circuit, with
+mismatch, schematic) against the conversion bench at tt (schematic), on the circuit with the
+converter's exchange and the integrator's larger units but jt_ptat's compensation device still at
+W 3.9 L 2 (it is now W 17 L 4, and these runs have not been repeated on it), with
 the whole-loop benches' DC supply and 70 us settle, and on the circuit before the converter's
 exchange and the integrator's larger units, with the benches' pulsed supply and 100 us settle:
 
@@ -351,14 +353,13 @@ differences of +0.03 to +0.05 C on the settled samples lie inside the nominal dr
 by several percent between samples (from 37.8 to 46.6 % at 30 C), which is why the bench runs the
 sample's own ring: a fixed duty from the nominal draw would have put seed 1's 70 C figure about
 0.1 C away. The loop runs took 1103 CPU s for the nominal draw and two samples (GNU time over
-`signoff sim`), about 6 CPU minutes a sample. No clocked sample has been run on the present
-circuit.
+`signoff sim`), about 6 CPU minutes a sample. No clocked sample has been run on a later circuit.
 
 ### Shares at tt
 
 Each element's share of the 70 C trimmed error, at one sigma: the sensitivity of the 70 C error to
 a 1 mV gate offset on each of the element's devices in turn (a DC sweep on a copy of the netlist at
-the nominal draw, in both roles of the exchanged pairs), times the kit's vth0 sigma for that
+the nominal draw, in both roles of the exchanged pairs, on the same circuit as the check), times the kit's vth0 sigma for that
 device's W and L, summed in quadrature over the element's devices (spread_shares at tt,
 schematic). The kit's sigma is 3.356 mV um for nfet_01v8 times the card's geometry factor on
 delvto (0.98 to 1.21 for these sizes), and 5.856 mV um for pfet_01v8, over the square root of W L.
@@ -383,7 +384,7 @@ exchanged converter units are not. The pair is above its own 0.5 C line.
 
 ### Thirty samples
 
-The spread bench at tt on the sign-off's 30 samples, on the present circuit (schematic): f_PTAT at
+The spread bench at tt on the sign-off's 30 samples, on the same circuit as the check (schematic): f_PTAT at
 30 C has a sigma/mean of 2.83 % against the 4 % of untrimmed_spread. The trimmed error at 70 C has
 a mean of +0.56 C and a sigma of 1.01 C, from -1.44 to +2.69 C, and samples 7 and 14 read beyond
 2.0 C; at 0 C the mean is +0.03 C and the sigma 0.77 C, from -1.59 to +1.54 C. The 70 C sigma
