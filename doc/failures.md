@@ -240,7 +240,9 @@ from 0.71 to 0.35 %, but ptat_vr's CPU time rose from 182 to 384 s and V_R/T at 
 With the compensation device at W 17 L 4 the exchange kept every jt_ptat row at the three
 corners, but V_R's supply rows moved from -0.052 and +0.042 % to -0.095 and +0.084 % at ff_hot, and
 the whole loop's supply_shift rose from +0.61 to +1.37 C at ff_hot and to +1.13 C at tt, against
-1.0 C (supply, schematic). The exchange was not kept.
+1.0 C (supply, schematic). Longer mirror cascodes (W 10 L 4 in place of L 1), which hold the two
+sides' sources closer together, left V_R's supply row at -0.084 % and supply_shift at +1.39 C at
+ff_hot, so the exchange's pull on the supply is not traced. The exchange was not kept.
 
 ## Mismatch: the mirrors' threshold offsets put the trimmed error beyond 2 C
 
