@@ -7,30 +7,32 @@
 * where the loop rang for over 100 us.
 * Every unit is cascoded, with the cascode gates biased from two further pfet units, so the
 * ratio follows neither VCTRL nor VDDA and no bias waits for the loop to run.
-* The copies' threshold mismatch is most of the trimmed error's spread at 70 C, so the units are
-* four times the first cut's area on the pfet side and twice on the nfet side: the 70 C sigma of k
-* against 30 C fell from 0.214 to 0.133 % (integrator at tt, 20 samples). The nfet diodes' gate
-* capacitance on IOUT is a pole in the loop, and at four times the area loop_step at tt overshot by
-* 31 %. The pfet diodes' capacitance on IPTAT is outside the loop and slows only the start-up.
+* The copies' threshold mismatch is most of the trimmed error's spread at 70 C, so the nfet units
+* are twice the first cut's area: the 70 C sigma of k against 30 C fell from 0.214 to about
+* 0.14 % (integrator at tt, 20 samples). The nfet diodes' gate capacitance on IOUT is a pole in
+* the loop, and at four times the area loop_step at tt overshot by 31 %. With pfet units of four
+* times the area a conversion at ss_cold, 70 C and 1.98 V fell 35 % after its start and had not
+* recovered in its window; their capacitance on IPTAT is the likely cause, not yet shown by a run,
+* so the pfet units stay at the first cut's size.
 
 * pfet diode, seven units, I_PTAT in all
-xpd1 pi1 IPTAT VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 160 um2 a unit, 0.46 mV sigma
+xpd1 pi1 IPTAT VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 40 um2 a unit, 0.93 mV sigma
 xpc1 IPTAT pcb pi1 VDDA sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide, so its Vsg sits 0.2 V under the bias diode's
-xpd2 pi2 IPTAT VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpd2 pi2 IPTAT VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpc2 IPTAT pcb pi2 VDDA sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpd3 pi3 IPTAT VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpd3 pi3 IPTAT VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpc3 IPTAT pcb pi3 VDDA sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpd4 pi4 IPTAT VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpd4 pi4 IPTAT VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpc4 IPTAT pcb pi4 VDDA sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpd5 pi5 IPTAT VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpd5 pi5 IPTAT VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpc5 IPTAT pcb pi5 VDDA sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpd6 pi6 IPTAT VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpd6 pi6 IPTAT VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpc6 IPTAT pcb pi6 VDDA sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpd7 pi7 IPTAT VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpd7 pi7 IPTAT VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpc7 IPTAT pcb pi7 VDDA sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * pfet copy, one unit, sources I_PTAT/7 into VCTRL
-xpo po IPTAT VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpo po IPTAT VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpoc VCTRL pcb po VDDA sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * nfet diode, eight units, I_OUT in all
@@ -56,9 +58,9 @@ xno1 no1 IOUT VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58
 xnoc1 VCTRL ncb no1 VSSA sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * cascode bias from two more pfet units
-xbp1 ncb IPTAT VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit, I_PTAT/7
+xbp1 ncb IPTAT VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, I_PTAT/7
 xbn1 ncb ncb VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ narrow and long: Vgs well above the cascode's
-xbp2 nbr IPTAT VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit, I_PTAT/7
+xbp2 nbr IPTAT VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, I_PTAT/7
 xbn2 nbr nbr VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ same as xbn1
 xbn3 pcb nbr VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ copies I_PTAT/7 into the pfet bias diode
 xbp3 pcb pcb VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ narrow and long: Vsg well above the cascode's

@@ -282,3 +282,13 @@ After the converter's pass and copy pairs were exchanged every period and the in
 grown, the same 30 samples read a sigma of 1.01 C at 70 C, with two beyond 2.0 C (at worst +2.69 C),
 and the converter's share fell to 0.004 C; jt_ptat's pfet mirror (0.91 C) and the integrator's nfet
 copy (0.53 C) now lead.
+
+## jt_integrator: pfet copies at four times the area
+
+In the closing sign-off's run with the pfet units at W 8 L 20 (four times the first cut), the
+conversion_supply point at ss_cold, 70 C and 1.98 V fell from 0.41 to 0.27 MHz within 20 us of its
+start and was still rising through the window (trimmed error -20.1 C, halves +57 C), while every
+other point held. The recovery over about 100 us is near the time constant of the pfet diodes'
+capacitance on IPTAT (about 14 pF against 0.5 uS), which the loop's presets leave to the operating
+point; that cause is not yet shown by a run. The pfet units went back to W 2 L 20; the nfet units
+stay at twice the first cut's area.
