@@ -82,9 +82,9 @@ they match, so that
 
 | Cell | Function |
 |---|---|
-| jt_ptat | beta multiplier with the 1:5 pair as 2:10 units in one block with dummy fingers, cascoded mirror and copies, start-up, C2 switches and the MIM array of C2, C1 and dummies |
+| jt_ptat | beta multiplier with the 1:5 pair as 2:10 units in one block with dummy fingers, a compensation device (W 17 L 4) beside the 5x units that flattens V_R/T, cascoded mirror and copies, start-up, C2 switches and the MIM array of C2, C1 and dummies |
 | jt_phases | input buffer and non-overlapping two-phase clock, used on FREF and on FPTAT |
-| jt_integrator | current subtractor with the ratio k = 8/7 at one-eighth scale, and the 0.6 pF loop capacitor |
+| jt_integrator | current subtractor with the ratio k = 8/7 at one-eighth scale in cascoded units of 40 um^2 (pfet and nfet), and the 0.6 pF loop capacitor |
 | jt_vco | three-stage current-starved ring with its own reference, current-limited Schmitt restoring stage, and a start-up boost into VCTRL |
 | jt_converter | C1 switches, node X held at Vref by an amplifier and a pfet pass device, 3.2 pF hold capacitor, cascoded output mirror whose pass and copy pairs exchange roles every FPTAT period, and a 0.53 pF feedforward unit from X to VCTRL |
 
@@ -113,8 +113,9 @@ about three times its final move. loop_step at tt, run to 160 us, gave 159 % ove
 bench's 48.8 % had taken its final value while f_PTAT still rang). The feedforward unit
 C_ff = (C_X + C_m)/8 returns that charge to VCTRL, so VCTRL sees i_pk/8 - (C_m/8) dG/dt and
 phi = -xi/(1 + s tau_L). f_PTAT then follows X through one real pole, and a step of VREF
-overshoots only as far as X does. The table gives kappa, a and tau_L at the conversion points of the sign-off
-(schematic).
+overshoots only as far as X does. The table gives kappa, a and tau_L at the conversion points of the
+closing sign-off before the mismatch work (schematic, with the converter's pass and copy units fixed,
+the integrator's first-cut units and m2x at W 3.9 L 2).
 
 | Corner, temperature | kappa (/V) | f_PTAT (MHz) | a | tau_L (us) |
 |---|---|---|---|---|
@@ -127,8 +128,9 @@ a stays below 0.25 at every point, the value above which the per-period model wi
 delay starts to ring.
 
 The model predicts no overshoot beyond X's own, about 0.3 % for the regulator's damping of 0.88.
-loop_step gives 2.0 % at tt, 2.9 % at ss_cold and 0.9 % at ff_hot, the rest coming from the
-Miller term that the unit leaves. doc/loop_step.png shows f_PTAT period by period on loop_step at
+loop_step gave 2.0 % at tt, 2.9 % at ss_cold and 0.9 % at ff_hot on that circuit, the rest coming
+from the Miller term that the unit leaves. The integrator's larger nfet units put a pole of their
+gate capacitance on IOUT into the loop, and loop_step now reads about 7 to 10 % (Results). doc/loop_step.png shows f_PTAT period by period on loop_step at
 tt and 27 C (schematic, the loop_step deck run for 240 us) before and after the feedforward unit,
 with the loop capacitor at 1.2 and 0.6 pF. doc/plot_loop_step.py draws it from the two runs' data.
 
@@ -138,7 +140,8 @@ with the loop capacitor at 1.2 and 0.6 pF. doc/plot_loop_step.py draws it from t
 
 The one-point trim removes a gain, so every term that drifts between 30 and 70 C stays in the
 reading. The table adds up the block figures at 70 C against 30 C (schematic, `signoff sim` of
-each block bench), in C at 70 C (0.29 % of f_PTAT is 1 C). A term that raises f_PTAT reads high.
+each block bench on the circuit of the closing sign-off before the mismatch work), in C at 70 C
+(0.29 % of f_PTAT is 1 C). A term that raises f_PTAT reads high.
 
 | Term | Bench | tt | ff_hot |
 |---|---|---|---|
@@ -154,8 +157,9 @@ each block bench), in C at 70 C (0.29 % of f_PTAT is 1 C). A term that raises f_
 
 The part that is not traced is 0.06 % of f_PTAT at tt and 0.09 % at ff_hot. The loop's own
 charge per packet differs from converter_charge's by the C1TOP wire load and by FPTAT's duty
-cycle, which moves the charge by about 0.04 % for each percent of duty, and neither has been run
-against temperature. The simulator's gmin puts about 2 pA on VCTRL in the loop decks, nearly
+cycle, which moves the charge by about 0.04 % for each percent of duty. The duty falls by 1.5 %
+from 30 to 70 C, +0.18 C at 70 C, which the spread bench's check (Mismatch) found and which
+accounts for most of the part not traced. The simulator's gmin puts about 2 pA on VCTRL in the loop decks, nearly
 constant with temperature, which the trim removes to within about 0.02 C.
 
 ### Supply ripple
