@@ -21,19 +21,16 @@ BLOCKS = ("reference", "ptat", "integrator", "vco", "feedback", "converter")
 
 
 def supply(header, netlist, folder, celsius, volts):
-    """f_PTAT at each supply end against 1.8 V, and 1.98 V against 1.62 V, in C equivalent."""
-    conditions = [(celsius, 1.8), (celsius, SUPPLY_ENDS[0]), (celsius, SUPPLY_ENDS[1])]
+    """f_PTAT at 1.98 V against 1.62 V, in C equivalent; the point at 1.8 V is the conversion's."""
+    conditions = [(celsius, end) for end in SUPPLY_ENDS]
     presets = loop.presets(header, netlist, folder, conditions)
-    runs = [loop.Run(name, *condition, presets[condition]) for name, condition in zip(("mid", "low", "high"), conditions)]
+    runs = [loop.Run(name, *condition, presets[condition]) for name, condition in zip(("low", "high"), conditions)]
     spice.run(loop.loop_deck(header, netlist, runs), folder, "loop")
     window = loop.window()
     found = {run.name: loop.edges(folder, run)["fptat"] for run in runs}
     f = {name: waveform.mean_frequency(edges, *window) for name, edges in found.items()}
-    return {"f_mid_mhz": f["mid"] / 1e6, "f_low_mhz": f["low"] / 1e6, "f_high_mhz": f["high"] / 1e6,
+    return {"f_low_mhz": f["low"] / 1e6, "f_high_mhz": f["high"] / 1e6,
             "shift_c": waveform.shift_c(f["high"], f["low"], celsius),
-            "shift_low_c": waveform.shift_c(f["low"], f["mid"], celsius),
-            "shift_high_c": waveform.shift_c(f["high"], f["mid"], celsius),
-            "halves_c": waveform.halves_c(found["mid"], *window, celsius),
             "halves_low_c": waveform.halves_c(found["low"], *window, celsius),
             "halves_high_c": waveform.halves_c(found["high"], *window, celsius)}
 

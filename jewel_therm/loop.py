@@ -1,21 +1,21 @@
 """Whole-loop runs that start near lock.
 
 Each condition (temperature, supply) gets two probes before the loop runs. The ring's curve comes
-from short runs of jt_vco alone at fixed VCTRL. In the open loop, VCTRL is held where the curve
-puts the formula's lock frequency, and the ring, converter, core and integrator run for 160 us
-from a supply ramp, with the top level's wire loads. The open loop gives the settled voltages of
-the nodes that the operating point can't find: every node inside jt_ptat (the core's current
-level is free while the C2 switches are open), and the converter's X and pass gate G (no packets
-flow at DC). The loop starts with VCTRL at the held value.
+from short runs of jt_vco alone at fixed VCTRL, and gives the VCTRL at which the ring runs at the
+formula's lock frequency. In the open loop, a source clocks the converter's phase generator at
+that frequency in place of the ring, the integrator's output is held at that VCTRL, and the
+converter, core and integrator run for 140 us from a supply ramp, with the top level's wire
+loads. The open loop gives the settled voltages of the nodes that the operating point can't find:
+every node inside jt_ptat (the core's current level is free while the C2 switches are open), and
+the converter's X and pass gate G (no packets flow at DC). The loop starts with VCTRL at the held
+value.
 
 The settle after the start is the loop's own pole on VCTRL, so its length follows the start's
 distance from the lock. The held value sat 1.0 and 0.0 mV above the loop's mean VCTRL at tt, 30
-and 70 C. The open loop's ring frequency is not used to move VCTRL to the formula's lock along
-the curve's slope: on the probe's 100 ns ceiling the ring's frequency follows the time step, and
-that move put VCTRL 1.8 mV above the lock at 30 C; on a 10 ns ceiling, which costs 1.3 times as
-much, it put it 0.6 and 0.7 mV above at 30 and 70 C. The open loop's two currents on VCTRL are not
-used for the lock frequency either: averaged at the end of the probe from the ramp they miss the
-lock by up to 1.6 %, because X is still settling.
+and 70 C. The open loop's two currents on VCTRL are not used for the lock frequency: averaged at
+the end of the probe from the ramp they miss the lock by up to 1.6 %, because X is still settling.
+The ring was left out of the open loop because it cost 30 % of that run; with the clock source,
+jt_ptat's nodes at the end moved by 0.06 mV at most and G by 0.8 mV (tt, 30 C, 160 us).
 """
 from dataclasses import dataclass
 from pathlib import Path
@@ -27,12 +27,15 @@ from .waveform import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
 FIXTURE = ROOT / "benches" / "loop_fixture.sp"
-# The locks lie near 0.50 to 0.53 V at tt. Points above 0.65 V fall on the ring's flat top, where
-# they cost the most.
-PROBE_VCTRL = tuple(round(0.425 + 0.025 * n, 3) for n in range(10))
+# The locks lie near 0.47 to 0.56 V over the corners, temperatures and supply ends. Points above
+# 0.60 V fall on the ring's flat top, where they cost the most, and no lock needs them.
+PROBE_VCTRL = tuple(round(0.425 + 0.025 * n, 3) for n in range(8))
 PROBE_START_US = 4
 PROBE_US = 20
-OPEN_US = 160
+# X, which the ramp leaves 0.33 V above VREF, still moves by 0.4 mV between the averages over 130
+# to 140 and 150 to 160 us (tt, 30 C), and X and G at the loop's own means changed nothing, so
+# the probe ends at 140 us.
+OPEN_US = 140
 OPEN_AVERAGE_US = 10
 SETTLE_US = 70
 AVERAGE_US = 50
@@ -155,13 +158,13 @@ rclock fclock fref 200
 xreference vdda 0 fref phi1r phi2r jt_phases
 xptat vdda 0 phi1r phi2r iptat ibias c1top jt_ptat
 xintegrator vdda 0 iptat ioutm vctrl jt_integrator
-xvco vdda 0 vctrl fptat jt_vco
+vfeedbackclock fclockf 0 pulse(0 {vdd} 0.1u 1n 1n {0.5/flock-1e-9} {1/flock})
+rfeedbackclock fclockf fptat 200
 cpin fptat 0 10f
 xfeedback vdda 0 fptat phi1f phi2f jt_phases
 xconverter vdda 0 vref phi1f phi2f c1top ibias iout vctrl jt_converter
 vmiout iout ioutm 0
-vhold vctrl 0 {vhold}
-.ic v(xvco.r1)=0"""
+vhold vctrl 0 {vhold}"""
 OPEN_FIGURES = {**{name: f"v({node})" for name, node in PRESET_NODES.items()}, "iout": "i(vmiout)"}
 
 
@@ -185,14 +188,14 @@ def curve_slope(curve, vctrl):
     return float(np.log(hertz[n] / hertz[n - 1]) / (volts[n] - volts[n - 1]))
 
 
-def open_deck(header, netlist, conditions, holds):
-    """The loop cut at VCTRL, which holds the ring and the integrator's output at the formula's lock."""
+def open_deck(header, netlist, conditions, holds, locks):
+    """The loop cut at VCTRL: the converter clocked at the formula's lock, the integrator's output held."""
     lines = ["* open loop probe", f".include {header}", f".include {netlist}", OPTIONS,
-             f".param vdd={conditions[0][1]} vhold={holds[0]:.5f}", OPEN_CIRCUIT, wire_loads(),
+             f".param vdd={conditions[0][1]} vhold={holds[0]:.5f} flock={locks[0]:.1f}", OPEN_CIRCUIT, wire_loads(),
              ".save " + " ".join(OPEN_FIGURES.values()), ".control", "set num_threads=1"]
     start, stop = (OPEN_US - OPEN_AVERAGE_US) * 1e-6, OPEN_US * 1e-6
-    for n, ((celsius, volts), hold) in enumerate(zip(conditions, holds)):
-        lines += [f"alterparam vdd={volts}", f"alterparam vhold={hold:.5f}", "reset", f"option temp={celsius}",
+    for n, ((celsius, volts), hold, lock) in enumerate(zip(conditions, holds, locks)):
+        lines += [f"alterparam vdd={volts}", f"alterparam vhold={hold:.5f}", f"alterparam flock={lock:.1f}", "reset", f"option temp={celsius}",
                   f"tran 10n {OPEN_US}u 0 {MAX_STEP_NS}n"]
         lines += [f"meas tran {name}_{n} find v({node}) at={stop - 5e-9:.9g}" for name, node in CORE_NODES.items()]
         lines += [f"meas tran {name}_{n} avg {vector} from={start:.6g} to={stop:.6g}" for name, vector in OPEN_FIGURES.items() if name not in CORE_NODES]
@@ -206,7 +209,7 @@ def presets(header, netlist, folder, conditions):
     curves = [ring_curve(folder, *condition) for condition in conditions]
     locks = [design.lock_frequency(celsius) for celsius, _ in conditions]
     holds = [starting_vctrl(curve, lock) for curve, lock in zip(curves, locks)]
-    found = spice.values(spice.run(open_deck(header, netlist, conditions, holds), folder, "open"))
+    found = spice.values(spice.run(open_deck(header, netlist, conditions, holds, locks), folder, "open"))
     result = {}
     for n, ((celsius, volts), curve, f_lock) in enumerate(zip(conditions, curves, locks)):
         try:

@@ -35,11 +35,14 @@ def shortest_period(edges, start, stop):
     return float(periods.min() / periods.mean())
 
 
-def startup(folder, supply_volts, celsius, stop_us=450, final_us=40, tolerance=0.01):
+def startup(folder, supply_volts, celsius, stop_us=330, final_us=40, tolerance=0.01):
     """Time from the start of the supply ramp until every period of f_PTAT stays within 1 % of its final value."""
     edges = _edges(folder, "startup", ["fptat"], supply_volts)["fptat"]
     final = waveform.mean_frequency(edges, (stop_us - final_us) * 1e-6, stop_us * 1e-6)
-    return {"final_mhz": final / 1e6, "settle_us": waveform.settling_time(edges, final, tolerance) * 1e6}
+    settle_us = waveform.settling_time(edges, final, tolerance) * 1e6
+    if settle_us > stop_us - final_us:
+        raise MeasureError(f"f_PTAT settled at {settle_us:.0f} us, inside the final {final_us} us of the run")
+    return {"final_mhz": final / 1e6, "settle_us": settle_us}
 
 
 def overshoot(edges, step_us, stop_us, before_us=10, final_us=25):

@@ -292,3 +292,13 @@ other point held. The recovery over about 100 us is near the time constant of th
 capacitance on IPTAT (about 14 pF against 0.5 uS), which the loop's presets leave to the operating
 point; that cause is not yet shown by a run. The pfet units went back to W 2 L 20; the nfet units
 stay at twice the first cut's area.
+
+The clean-clone run on the W 2 L 20 pfet units failed at the same point (-17.3 C), so the units
+were not the cause. The open-loop probe at ss_cold, 70 C and 1.98 V, which held VCTRL at 0.538 V
+through the supply ramp, left the ring at its mid-rail balance: its ceiling reference started
+near 15 us, but r1 sat at 0.84 to 0.97 V with no edge from 12 us on, so no packets drained X, the
+amplifier drove G to VDDA and X rose to 1.29 V. The loop then started from X and G at those values.
+The same condition started from the ramp in the closed loop (startup, ss_cold, 70 C, 1.98 V,
+schematic) locked within 1 % at 276 us, so the stall belongs to the probe's held VCTRL. The probe
+now clocks the converter's phase generator from a source at the formula's lock frequency and
+leaves the ring out.
