@@ -244,11 +244,16 @@ Rows and parts that are not met or not built yet stand in signoff/pending with t
 ## Whole-loop benches
 
 Each whole-loop bench except startup begins with two probes at each of its conditions, at the
-corner that the sign-off gives: the ring's curve from ten short runs of jt_vco alone, and a 160 us
-run of the open loop from the supply ramp, with VCTRL held where the curve puts the formula's lock
-frequency and with the top level's wire loads. The loop then starts from the open loop's state.
-Every node inside jt_ptat is taken at the open loop's last instant, on the same phase of f_ref as
-the loop's start, X and G are averaged over its last 10 us, and VCTRL starts at the held value.
+corner that the sign-off gives: the ring's curve from eight short runs of jt_vco alone, at VCTRL
+from 0.425 to 0.600 V, and a 140 us run of the open loop from the supply ramp. In the open loop a
+source through 200 ohm clocks the converter's phase generator at the formula's lock frequency in
+place of the ring, the integrator's output is held at the VCTRL where the ring's curve puts that
+frequency, and the top level's wire loads are in place. The loop then starts from the open loop's
+state. Every node inside jt_ptat is taken at the open loop's last instant, on the same phase of
+f_ref as the loop's start, X and G are averaged over its last 10 us, and VCTRL starts at the held
+value. The ring was taken out of the open loop after it stalled there at ss_cold, 70 C and 1.98 V
+with VCTRL held through the ramp, which left X at 1.29 V (the document Design failures,
+under jt_integrator: pfet copies at four times the area); the clock source also cut the open loop's cost by 30 %.
 Each run settles for 70 us and averages f_PTAT over the whole periods of the next 50 us, and
 prints the difference between the window's two halves. The runs without ripple have a DC supply
 behind 10 ohm and a 10 ns ceiling on the time step; both runs of the ripple bench keep a 12.5 MHz
@@ -427,10 +432,10 @@ in the closing sign-off.
 | leakage | 2 s | 3 s | 2 s | |
 | conversion | 654 s (819 s) | 683 s (824 s) | 675 s (858 s) | 0, 30 and 70 C, each with the trim |
 | conversion_supply | 652 s (834 s) | 609 s (800 s) | 690 s (845 s) | the trim and four points in one launch |
-| supply | 406 s (505 s) | 347 s (486 s) | 447 s (504 s) | 1.8, 1.62 and 1.98 V |
+| supply | 406 s (505 s) | 347 s (486 s) | 447 s (504 s) | 1.62 and 1.98 V (the figures are for the earlier three runs with 1.8 V) |
 | ripple | 278 s (273 s) | 230 s (258 s) | 308 s (292 s) | quiet, and under ripple at a 2 ns step |
 | loop_step | 176 s (176 s) | 120 s (156 s) | 155 s (178 s) | |
-| startup | 513 s (372 s) | 358 s (310 s) | 534 s (379 s) | 0 and 70 C, 450 us each from the ramp |
+| startup | 513 s (372 s) | 358 s (310 s) | 534 s (379 s) | 0 and 70 C, 330 us each from the ramp (the figures are for 450 us) |
 | power | 139 s (174 s) | | | |
 
 The whole-loop benches add up to 133 CPU minutes for the three corners, against 151 for the
