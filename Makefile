@@ -1,7 +1,8 @@
 CONFIG := signoff/jewel_therm.toml
 PYTHON := python3
+LAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 
-.PHONY: setup test conversion signoff sim clean
+.PHONY: setup test conversion signoff sim layout clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
@@ -18,6 +19,9 @@ signoff: setup
 
 sim: setup
 	signoff sim $(CONFIG) $(BENCH) --corner $(or $(CORNER),tt)
+
+layout:
+	$(LAYOUT_PYTHON) layout/jt_ptat.py build/layout/jt_ptat.gds
 
 clean:
 	rm -rf build spec
