@@ -95,8 +95,15 @@ def tap():
 def width_of(item):
     if item[0] == "tap":
         return 0.41
+    if item[0] == "space":
+        return item[1]
     _, fingers, strips, sd = item
-    return len(strips) * sd + sum(f[2] for f in fingers)
+    return sum(t[1] if isinstance(t, tuple) else sd for t in strips) + sum(f[2] for f in fingers)
+
+
+def span_of(items, upto):
+    """Distance from the row's start to the left end of items[upto]."""
+    return sum(width_of(t) + GAP for t in items[:upto])
 
 
 def draw_strip_contacts(x1, x2, y1, y2):
@@ -118,6 +125,9 @@ def draw_row(row, x0, y0, pins):
     imp_dev, imp_tap = (L_PSDM, L_NSDM) if well else (L_NSDM, L_PSDM)
     tap_net = "vdda" if well else "vssa"
     for item in row.items:
+        if item[0] == "space":
+            x += item[1]
+            continue
         if item[0] == "tap":
             h = row.height
             box(L_TAP, x, y0 - 1.5, x + 0.41, y0 + h + 0.91)
@@ -129,14 +139,15 @@ def draw_row(row, x0, y0, pins):
         _, fingers, strips, sd = item
         wmax = max(f[1] for f in fingers)
         xs = x
-        for i, net in enumerate(strips):
+        for i, strip in enumerate(strips):
+            net, sw = strip if isinstance(strip, tuple) else (strip, sd)
             wl = fingers[i - 1][1] if i > 0 else 0
             wr = fingers[i][1] if i < len(fingers) else 0
             w = max(wl, wr)
-            box(L_DIFF, xs, y0, xs + sd, y0 + w)
-            xc, ylo = draw_strip_contacts(xs, xs + sd, y0, y0 + w)
+            box(L_DIFF, xs, y0, xs + sw, y0 + w)
+            xc, ylo = draw_strip_contacts(xs, xs + sw, y0, y0 + w)
             pins.append((net, xc, ylo, y0 + wmax, "up"))
-            xs += sd
+            xs += sw
             if i < len(fingers):
                 name, fw, fl, gate = fingers[i]
                 box(L_DIFF, xs, y0, xs + fl, y0 + fw)
@@ -182,23 +193,33 @@ pair.add(
            ["d2", "r", "d2", "r", "d2", "r", "d2", "r", "d2", "r", "d2"]),
     tap(),
     island([u("xm1b", "a"), u("xd1c", "vssa"), u("xd1d", "vssa")], ["vssa", "d1", "d1", "d1"]),
-    island([u("xm2x", "a", 17, 4)], ["d2", "r"]),
+    # xm1x can't share xd1b's W 20 strip, so its own source strip adds 4.93 um^2 to d1; xm2x's
+    # drain strip is drawn twice as wide to put the same on d2 and keep their leakage equal.
+    island([u("xm2x", "a", 17, 4)], [("d2", 0.58), "r"]),
     tap(),
 )
 
+# the copy units sit over the pair's centroid, the cascodes of d1 and d2 at the two ends
 casc = Row("n", 20)
 casc.add(
     tap(),
     island([u("xn3", "vcn", 20, 1)], ["d1", "a"]),
+    island([u("xc1c", "vcn", 20, 1)], ["f1", "iptat"]),
+    tap(),
+    ("space", 0.0),
+    island([u("xc1a", "a"), u("xc1b", "a")], ["vssa", "f1", "vssa"]),
+    ("space", 0.0),
+    tap(),
+    island([u("xc2e", "vcn", 20, 1)], ["f2", "ibias"]),
+    island([u("xnbpc", "vcn", 20, 1)], ["fp", "vcp"]),
     island([u("xn4", "vcn", 20, 1)], ["d2", "b"]),
     tap(),
-    island([u("xc1a", "a"), u("xc1b", "a")], ["vssa", "f1", "vssa"]),
-    tap(),
-    island([u("xc1c", "vcn", 20, 1)], ["f1", "iptat"]),
-    island([u("xnbpc", "vcn", 20, 1)], ["fp", "vcp"]),
-    island([u("xc2e", "vcn", 20, 1)], ["f2", "ibias"]),
-    tap(),
 )
+centre = span_of(pair.items, 4) + width_of(pair.items[4]) / 2
+left = span_of(casc.items, 4) + width_of(casc.items[5]) / 2
+pad = g(centre - left) / 1000.0
+casc.items[4] = ("space", pad)
+casc.items[6] = ("space", pad)
 
 small = Row("n", 4)
 small.add(
@@ -251,6 +272,8 @@ def nets_of(row):
     """Nets that the row's gates (down) and strips (up) need."""
     down, up = [], []
     for item in row.items:
+        if item[0] == "space":
+            continue
         if item[0] == "tap":
             n = "vdda" if row.kind == "p" else "vssa"
             if n not in up:
