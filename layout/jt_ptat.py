@@ -232,13 +232,6 @@ small.add(
     island([u("xc2c", "vcn", 0.6, 20)], ["vssa", "f2"]),
     island([u("xc2d", "vcn", 0.6, 20)], ["vssa", "f2"]),
     tap(),
-    island([u("xmst", "x", 1, 2)], ["a", "b"]),
-    island([u("xmsc", "x", 1, 1)], ["vcn", "vcp"]),
-    island([u("xmsd", "a", 4, 2)], ["vssa", "x"]),
-    tap(),
-    island([u("xs1", "phi1r", 0.42, 0.15)], ["r", "c2top"], SD_SHORT),
-    island([u("xs2", "phi2r", 0.42, 0.15)], ["c2top", "vssa"], SD_SHORT),
-    tap(),
 )
 
 # mirror units interleaved p1 p2 p2 p1 about the row's centre
@@ -265,7 +258,22 @@ pcasc.add(
     tap(),
 )
 
-ROWS = [pair, casc, small, mirror, pcasc]
+# start-up and c2 switches under the start-up capacitor and the mim array
+start = Row("n", 4)
+start.add(
+    tap(),
+    island([u("xmst", "x", 1, 2)], ["a", "b"]),
+    island([u("xmsc", "x", 1, 1)], ["vcn", "vcp"]),
+    island([u("xmsd", "a", 4, 2)], ["vssa", "x"]),
+    tap(),
+    ("space", 30.0),
+    tap(),
+    island([u("xs1", "phi1r", 0.42, 0.15)], ["r", "c2top"], SD_SHORT),
+    island([u("xs2", "phi2r", 0.42, 0.15)], ["c2top", "vssa"], SD_SHORT),
+    tap(),
+)
+
+ROWS = [pair, casc, small, mirror, pcasc, start]
 
 
 def nets_of(row):
@@ -308,13 +316,7 @@ cap_channel = (CAP_NETS, y + 0.6)
 channels.append(cap_channel)
 y_cap_base = y + 0.6 + len(CAP_NETS) * PITCH + 1.0
 
-all_nets = []
-for nets, _ in channels:
-    for n in nets:
-        if n not in all_nets:
-            all_nets.append(n)
-trunk_x = {n: 0.5 + i * TRUNK_PITCH for i, n in enumerate(all_nets)}
-x_dev = 0.5 + len(all_nets) * TRUNK_PITCH + 1.5
+x_dev = 1.5
 
 
 def track_y(ch, net):
@@ -339,12 +341,16 @@ def via3(x, y):
     box(L_M4, x - 0.26, y - 0.26, x + 0.26, y + 0.26)
 
 
-track_ends = {}  # (channel, net) -> rightmost x
+track_ends = {}  # (channel, net) -> (leftmost, rightmost) x
+pin_x = {}
+blocked = []  # met3 in the cap channel: (x, y low, y high)
 
 
 def reach(ch, net, x):
     key = (ch, net)
-    track_ends[key] = max(track_ends.get(key, x), x)
+    lo, hi = track_ends.get(key, (x, x))
+    track_ends[key] = (min(lo, x), max(hi, x))
+    pin_x.setdefault(net, []).append(x)
 
 
 right = x_dev
@@ -367,7 +373,8 @@ for k, row in enumerate(ROWS):
 U = 7.9
 LANE = 2.0
 P = U + LANE
-ax0 = x_dev + 2.0
+sx1 = x_dev + 2.0
+ax0 = sx1 + 11.0
 ay0 = y_cap_base + 2.0
 
 
@@ -438,6 +445,7 @@ box(L_M4, ex - rw, yc2 - 0.2, ex + rw, ring[1])
 via3(ex, yc2)
 via2(ex, yc2)
 reach(cap_ch, "c2top", ex)
+blocked.append((ex, yc2, yc2))
 
 # c1 leaves on met5 over the units south of it
 c1x = (cx1 + cx2) / 2
@@ -455,6 +463,7 @@ xs_ = sheet[0] + 0.6
 box(L_M3, xs_ - 0.2, yv - 0.2, xs_ + 0.2, sheet[1])
 via2(xs_, yv)
 reach(cap_ch, "vssa", xs_)
+blocked.append((xs_, yv, sheet[1]))
 
 # hold capacitor on r
 hx1 = sheet[2] + 3.0
@@ -469,13 +478,14 @@ box(L_M4, xr - 0.5, yr - 0.2, xr + 0.5, hy1 - 2.0 - 1.5)
 via3(xr, yr)
 via2(xr, yr)
 reach(cap_ch, "r", xr)
+blocked.append((xr, yr, yr))
 xs_ = hx1 - 1.4
 box(L_M3, xs_ - 0.2, yv - 0.2, xs_ + 0.2, hy1 - 2.0)
 via2(xs_, yv)
 reach(cap_ch, "vssa", xs_)
+blocked.append((xs_, yv, hy1))
 
-# start-up capacitor: top on x, bottom on vdda
-sx1 = hx1 + H + 6.0
+# start-up capacitor left of the array: top on x, bottom on vdda
 sy1 = ay0
 box(L_M3, sx1 - 2.0, sy1 - 2.0, sx1 + 7.0, sy1 + 7.0)
 mim(sx1, sy1, sx1 + 5.0, sy1 + 5.0)
@@ -484,23 +494,47 @@ box(L_M4, sx1 + 2.0, yx - 0.2, sx1 + 3.0, sy1)
 via3(sx1 + 2.5, yx)
 via2(sx1 + 2.5, yx)
 reach(cap_ch, "x", sx1 + 2.5)
+blocked.append((sx1 + 2.5, yx, yx))
 ydd = track_y(cap_ch, "vdda")
-box(L_M3, sx1 - 1.6, ydd - 0.2, sx1 - 1.2, sy1 - 2.0)
-via2(sx1 - 1.4, ydd)
-reach(cap_ch, "vdda", sx1 - 1.4)
+box(L_M3, sx1 - 0.6, ydd - 0.2, sx1 - 0.2, sy1 - 2.0)
+via2(sx1 - 0.4, ydd)
+reach(cap_ch, "vdda", sx1 - 0.4)
+blocked.append((sx1 - 0.4, ydd, sy1))
 
-# tracks to their trunks
+# trunks: one met3 riser a net, near the middle of its pins, clear of the other risers
 span = {}
-for (ch, net), xe in track_ends.items():
+for (ch, net) in track_ends:
     yt = track_y(ch, net)
-    xt = trunk_x[net]
-    box(L_M2, xt - 0.185, yt - 0.16, xe + 0.185, yt + 0.16)
-    via2(xt, yt)
     lo, hi = span.get(net, (yt, yt))
     span[net] = (min(lo, yt), max(hi, yt))
+trunk_x = {}
+taken = list(blocked)
+for net in sorted(span, key=lambda n: span[n][0] - span[n][1]):
+    lo, hi = span[net]
+    xs = sorted(pin_x[net])
+    want = xs[len(xs) // 2]
+    for step in range(400):
+        for xt in (want + step * 0.6, want - step * 0.6):
+            if xt < x_dev and step:
+                continue
+            clash = any(abs(xt - xo) < TRUNK_PITCH and lo - 1.0 < yh and hi + 1.0 > yl
+                        for xo, yl, yh in taken)
+            if not clash:
+                break
+        else:
+            continue
+        break
+    trunk_x[net] = g(xt) / 1000.0
+    taken.append((trunk_x[net], lo, hi))
+
+for (ch, net), (xl, xr_) in track_ends.items():
+    yt = track_y(ch, net)
+    xt = trunk_x[net]
+    box(L_M2, min(xl, xt) - 0.185, yt - 0.16, max(xr_, xt) + 0.185, yt + 0.16)
+    via2(xt, yt)
 for net, (lo, hi) in span.items():
     xt = trunk_x[net]
-    box(L_M3, xt - 0.2, lo - 0.2, xt + 0.2, hi + 0.2)
+    box(L_M3, xt - 0.2, lo - 0.26, xt + 0.2, hi + 0.26)
     if net in PORTS:
         label(L_M3, net, xt, (lo + hi) / 2)
 
