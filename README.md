@@ -219,6 +219,69 @@ part of the displacement charge of the ripple's edges, and the integration metho
 0.001 %. The copy ratio's own answer to the ripple is therefore bounded by the loop's figure
 rather than by this deck.
 
+## Layout
+
+layout/jt_ptat.py draws the core with klayout.db, each device of circuit/jt_ptat.sp as its own
+instance. `make layout` writes build/layout/jt_ptat.gds, and `$PYTHON_EXE doc/plot_layout.py`
+renders doc/jt_ptat_layout.png from it. signoff/jt_ptat.toml, of kind analog, includes the locked
+limits and lists jt_ptat with its schematic and this layout.
+
+![jt_ptat layout](doc/jt_ptat_layout.png)
+
+The transistors stand in six rows, bottom to top. Each row's gates drop in met1 to met2 tracks in
+the channel below it and its diffusion strips rise in met1 to tracks in the channel above it, and
+each net joins its tracks on one met3 riser near the middle of its pins. Every row has p-taps (or
+n-taps in its n-well) at its ends and between its groups, and a tap stripe above and below it, so
+that no diffusion lies more than 15 um from a tap.
+
+| Row | Devices |
+|---|---|
+| pair | xm1x; xd1b, xd1a, xm1a in one diffusion; the ten 5x units in one diffusion with d2 at both ends and r on five shared strips; xm1b, xd1c, xd1d in one diffusion; xm2x. The two m1 units sit symmetrically about the 5x block, with the dummy units at the row's ends. |
+| cascodes and copies | xn3 and xn4 at the two ends; xc1a and xc1b on one shared f1 strip, centred over the pair; xc1c, xc2e and xnbpc |
+| bias | xnbn, xnbp and xc2a to xc2d (W 0.6 L 20) |
+| pfet mirror | xp1a, xp2a, xp2b, xp1b in the order 1 2 2 1; xpbn1, xpbn2 and xpbp |
+| pfet cascodes | xp3, xp4 and xpbnc |
+| start-up and switches | xmst, xmsc and xmsd under the start-up capacitor; xs1 and xs2 under the C2 exit of the array |
+
+Above the rows stand the start-up capacitor xcst (5 x 5 um, bottom plate on vdda), the MIM array and
+the hold capacitor xch (44.7 x 44.7 um on its own bottom plate). The array is 5 x 5 units of
+7.9 x 7.9 um on one met3 bottom sheet on vssa: C1 in the centre, the four C2 units on its sides,
+and twenty dummies whose top plates tie to the sheet through their outer sides. A met4 ring in the
+lanes round C1 joins the C2 units and leaves down the lane east of the centre column; C1 leaves on
+met5. The ports are labelled on their met3 risers, and c1top on met4 below the array.
+
+xm1x cannot share xd1b's W 20 end strip, so its own source strip puts 4.93 um^2 more on d1 than the
+schematic gives; xm2x's drain strip is drawn twice as wide to put the same on d2. In Magic's
+extraction d1 and d2 each carry 50.46 um^2 of drain junction (45.53 um^2 in the schematic), and r
+34.1 um^2.
+
+The layout holds 46 transistors (36 nfet_01v8, 10 pfet_01v8) and 27 cap_mim_m3_1 units in
+181.8 x 177.8 um (32,327 um^2, the figure jt_ptat.area_um2).
+
+| Check | Result | Run |
+|---|---|---|
+| DRC, the kit's KLayout deck and Magic's full rules | no violation | `signoff run signoff/jt_ptat.toml --only drc` |
+| LVS, Magic and netgen | fails: the schematic holds its eight estimated wire-load capacitors (cwa to cwx), which LVS refuses as ideal elements | `signoff run signoff/jt_ptat.toml --only lvs` |
+| LVS against circuit/jt_ptat.sp without the eight wire loads | circuits match uniquely (38 devices after parallel units merge, 23 nets) | the same, on a copy of the project with those eight lines removed |
+| ptat_startup on the extraction, 0 and 70 C | tt 57.3, 59.8 us; ss_cold 36.5, 55.3 us; ff_hot 66.6, 71.7 us (limit 100 us) | `signoff run signoff/jt_ptat.toml --only spec`, same copy |
+
+The table gives the wiring capacitance that Magic extracts on the core's sensitive nets (sum of
+every capacitor on the net, MIM devices aside, same copy) against the schematic's estimates.
+
+| Net | Extracted (fF) | Schematic estimate (fF) |
+|---|---|---|
+| a | 165.9 | 5 |
+| b | 93.8 | 5 |
+| r | 240.5 | 5 |
+| c2top | 50.8 (44.5 to vssa, 4.8 to c1top) | 5 |
+| c1top | 16.1 (11.3 to vssa) | 3 |
+| vcn | 96.4 | 3 |
+| vcp | 67.5 | 3 |
+| x | 10.9 | 2 |
+
+Most of c2top's and c1top's load is the fringe of each unit's top plate over the bottom sheet,
+which every unit of the array sees alike. The loop benches have not been run on the extraction.
+
 ## Ports
 
 | Port | Direction | Level |
@@ -238,7 +301,8 @@ do all the set-up that they need:
     make conversion     # the trim at 30 C and 1.8 V on the whole loop at tt; prints f_ptat_mhz and reading_c
     make test           # the project's pytest cases
 
-`make signoff` runs the whole sign-off, `make sim BENCH=name CORNER=tt` one bench at one corner.
+`make signoff` runs the whole sign-off, `make sim BENCH=name CORNER=tt` one bench at one corner,
+and `make layout` draws jt_ptat into build/layout/jt_ptat.gds.
 Rows and parts that are not met or not built yet stand in signoff/pending with their reason.
 
 ## Whole-loop benches

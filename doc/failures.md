@@ -302,3 +302,11 @@ The same condition started from the ramp in the closed loop (startup, ss_cold, 7
 schematic) locked within 1 % at 276 us, so the stall belongs to the probe's held VCTRL. The probe
 now clocks the converter's phase generator from a source at the formula's lock frequency and
 leaves the ring out.
+
+## jt_ptat layout: taps only at the ends of the rows
+
+The first drawing put p-taps and n-taps only between the diffusion groups of each row. Magic's rules then found 17 n-diffusion and 10 p-diffusion points more than 15 um from a tap (LU.2, LU.3), in the middle of the pair's ten-unit diffusion and on the far edges of the W 20 units. Each row now has a tap stripe above and below it, joined to the taps between the groups, so no point of a W 20 unit is more than 10 um from a tap.
+
+## jt_ptat layout: start-up kick lost in the wiring on x
+
+The first drawing raised every net on a met3 riser at the layout's left edge and put the start-up capacitor at the far right of the MIM row, far from xmst, xmsc and xmsd. Magic extracted 75 fF of wiring on x against the 5 x 5 um start-up capacitor of about 50 fF, so the supply ramp's kick on x fell to less than half, and ptat_startup on the extraction (with the schematic's wire loads removed for LVS) read 139.9 us at ss_cold and 0 C against the 100 us row, and 95.7 us at tt and 0 C. The fix puts the start-up devices in a row of their own under the start-up capacitor and raises each net near the middle of its pins: x then carries 10.9 fF, and ptat_startup reads 36.5 to 71.7 us at the three corners.
