@@ -263,10 +263,12 @@ The layout holds 46 transistors (36 nfet_01v8, 10 pfet_01v8) and 27 cap_mim_m3_1
 | DRC, the kit's KLayout deck and Magic's full rules | no violation | `signoff run signoff/jt_ptat.toml --only drc` |
 | LVS, Magic and netgen | fails: the schematic holds its eight estimated wire-load capacitors (cwa to cwx), which LVS refuses as ideal elements | `signoff run signoff/jt_ptat.toml --only lvs` |
 | LVS against circuit/jt_ptat.sp without the eight wire loads | circuits match uniquely (38 devices after parallel units merge, 23 nets) | the same, on a copy of the project with those eight lines removed |
-| ptat_startup on the extraction, 0 and 70 C | tt 57.3, 59.8 us; ss_cold 36.5, 55.3 us; ff_hot 66.6, 71.7 us (limit 100 us) | `signoff run signoff/jt_ptat.toml --only spec`, same copy |
+| ptat_startup on the extraction, 0 and 70 C | tt 57.3, 59.8 us; ss_cold 36.5, 55.3 us; ff_hot 66.6, 71.7 us (limit 100 us) | the whole `signoff run signoff/jt_ptat.toml`, which gives the same figures on the copy |
 
-The table gives the wiring capacitance that Magic extracts on the core's sensitive nets (sum of
-every capacitor on the net, MIM devices aside, same copy) against the schematic's estimates.
+The whole run passes drc, pex, spec and lock and fails lvs alone. The table gives the wiring
+capacitance that Magic extracts on the core's sensitive nets (the sum of every capacitor on the net,
+MIM devices aside, on the copy: `signoff extract signoff/jt_ptat.toml jt_ptat`, then
+`python3 -m jewel_therm.netcap build/extracted/jt_ptat.spice`) against the schematic's estimates.
 
 | Net | Extracted (fF) | Schematic estimate (fF) |
 |---|---|---|
