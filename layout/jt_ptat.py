@@ -72,7 +72,6 @@ def column(y1, y2, size, space, edge):
     return [start + size / 2 + i * (size + space) for i in range(n)]
 
 
-# pins: (net, x, y, side); side "up" joins the channel above the row, "down" the one below
 class Row:
     def __init__(self, kind, height):
         self.kind = kind
@@ -119,7 +118,11 @@ def draw_strip_contacts(x1, x2, y1, y2):
 
 
 def draw_row(row, x0, y0, pins):
-    """Draws the row's islands from x0 with their diffusion bottoms at y0; returns the row's right end."""
+    """Draws the row's islands from x0 with their diffusion bottoms at y0; returns the row's right end.
+
+    Each pin is (net, x, contact's far end, row top, side): "up" joins the channel above the row,
+    "down" the one below.
+    """
     x = x0
     well = row.kind == "p"
     imp_dev, imp_tap = (L_PSDM, L_NSDM) if well else (L_NSDM, L_PSDM)
@@ -353,11 +356,10 @@ def reach(ch, net, x):
     pin_x.setdefault(net, []).append(x)
 
 
-right = x_dev
 for k, row in enumerate(ROWS):
     pins = []
-    right = max(right, draw_row(row, x_dev, row_y[k], pins))
-    for net, x, y_contact, y_edge, side in pins:
+    draw_row(row, x_dev, row_y[k], pins)
+    for net, x, y_contact, _, side in pins:
         if side == "up":
             ch = 2 * k + 1
             yt = track_y(ch, net)
