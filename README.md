@@ -29,46 +29,39 @@ kit's nfet_01v8, pfet_01v8 and cap_mim_m3_1.
 ## Results
 
 Every figure below comes from the schematic (hand-written netlists with junction areas and
-estimated wire loads), from the bench named beside it, in runs of `signoff sim` of that bench at
-each corner on the code of the closing sign-off run. The sign-off run of .ci/run on a clean clone
-judges the same rows. Rows that miss stand in signoff/pending with their figures.
+estimated wire loads) and from the clean-clone sign-off run of .ci/run on commit 1e860d5 (its
+spec/values.csv), with the bench named beside it. Rows that miss stand in signoff/pending with
+their figures. The core's layout (section Layout) is not yet simulated in these benches.
 
 | Figure | tt | ss_cold | ff_hot | Bench | Limit |
 |---|---|---|---|---|---|
-| f_PTAT at 30 C, 1.8 V (MHz) | 0.3577 | 0.3616 | 0.3534 | conversion | 0.31 to 0.41 at tt |
-| f_PTAT at 0 and 70 C (MHz) | 0.3223, 0.4054 | 0.3260, 0.4096 | 0.3182, 0.4008 | conversion | 0.25 to 0.50 |
-| trimmed error at 0 and 70 C, 1.8 V (trim at 30 C, 1.8 V) | -0.01, +0.43 C | +0.16, +0.25 C | -0.13, +0.74 C | conversion | ±2.0 C |
-| trimmed error at 0 C, 1.62 and 1.98 V | -0.27, +0.36 C | -0.06, +0.44 C | -0.50, +0.28 C | conversion_supply | ±2.0 C |
-| trimmed error at 70 C, 1.62 and 1.98 V | +0.27, +0.72 C | +0.00, +0.52 C | +0.44, +1.08 C | conversion_supply | ±2.0 C |
-| halves of the window at 0, 30 and 70 C | -0.032, -0.010, +0.065 C | +0.010, -0.001, +0.173 C (missed) | -0.046, -0.037, -0.060 C | conversion | ±0.1 C |
-| supply shift, 1.62 to 1.98 V at 30 C | +0.53 C | +0.49 C | +0.61 C | supply | ±1.0 C |
-| shift from 1.8 V to 1.62 V and to 1.98 V | -0.27, +0.26 C | -0.27, +0.22 C | -0.34, +0.27 C | supply | |
-| halves at 1.62 and 1.98 V | -0.038, -0.007 C | +0.026, -0.011 C | -0.035, -0.012 C | supply | ±0.1 C |
-| ripple shift, 100 mVpp at 12.5 MHz | +0.07 C | +0.09 C | +0.55 C (missed) | ripple | ±0.5 C |
+| f_PTAT at 30 C, 1.8 V (MHz) | 0.3781 | 0.3825 | 0.3732 | conversion | 0.31 to 0.41 at tt |
+| f_PTAT at 0 and 70 C (MHz) | 0.3407, 0.4286 | 0.3448, 0.4333 | 0.3360, 0.4233 | conversion | 0.25 to 0.50 |
+| trimmed error at 0 and 70 C, 1.8 V (trim at 30 C, 1.8 V) | -0.03, +0.45 C | +0.11, +0.25 C | -0.19, +0.68 C | conversion | ±2.0 C |
+| trimmed error at 0 C, 1.62 and 1.98 V | -0.32, +0.33 C | -0.12, +0.39 C | -0.57, +0.26 C | conversion_supply | ±2.0 C |
+| trimmed error at 70 C, 1.62 and 1.98 V | +0.22, +0.72 C | -0.06, +0.52 C | +0.28, +1.00 C | conversion_supply | ±2.0 C |
+| halves of the window at 0, 30 and 70 C | -0.036, -0.067, -0.015 C | +0.005, -0.015, +0.204 C (missed) | -0.051, -0.108 (missed), -0.017 C | conversion | ±0.1 C |
+| supply shift, 1.62 to 1.98 V at 30 C | +0.55 C | +0.44 C | +0.61 C | supply | ±1.0 C |
+| halves at 1.62 and 1.98 V | -0.033, -0.035 C | +0.010, -0.008 C | -0.082, -0.069 C | supply | ±0.1 C |
+| ripple shift, 100 mVpp at 12.5 MHz | +0.03 C | -0.04 C | -0.11 C | ripple | ±0.5 C |
 | FPTAT periods without a PHI1F pulse under ripple | 0 | 0 | 0 | ripple | 0 |
-| halves of the quiet run's window | -0.001 C | -0.054 C | +0.011 C | ripple | ±0.1 C |
-| start-up from the supply ramp, 0 and 70 C | 115, 245 us | 161, 199 us | 144, 139 us | startup | 400 us |
-| loop overshoot on a 40 mV step of VREF | 1.4 % | 2.4 % | 0.4 % | loop_step | 25 % |
-| analog core power, 27 C, 1.8 V | 0.893 uW | | | power | 1.1 uW at tt |
+| halves of the quiet run's window | -0.036 C | +0.009 C | +0.007 C | ripple | ±0.1 C |
+| start-up from the supply ramp, 0 and 70 C | 171, 225 us | 167, 181 us | 140, 169 us | startup | 400 us |
+| loop overshoot on a 40 mV step of VREF | 8.8 % | 9.5 % | 5.2 % | loop_step | 25 % |
+| analog core power, 27 C, 1.8 V | 0.927 uW | | | power | 1.1 uW at tt |
 | regulator overshoot | 3.1 % | 2.0 % | 4.1 % | regulator_step | 25 % |
-| PTAT start-up, 0 and 70 C | 69, 69 us | 61, 62 us | 80, 83 us | ptat_startup | 100 us |
-| V_R/(U_T ln 5) at 30 C | 1.188 | 1.192 | 1.183 | ptat_vr | |
-| V_R/T at 0 and 70 C against 30 C | +0.071, +0.046 % | +0.120 (missed), +0.013 % | +0.018, +0.085 % | ptat_vr | ±0.11, ±0.09 % |
-| ratio k (8/7 drawn) | 1.1418 | 1.1418 | 1.1417 | integrator | |
-| charge per period over C1 Vref, drift over 0.34 to 0.42 MHz and 0 to 70 C | 0.024 % | 0.023 % | 0.036 % | converter_charge | 0.1 % |
-| junction leakage at 70 C on r, VCTRL and X, of each node's current | 0.018, -0.004, -0.000 % | 0.016, -0.004, -0.000 % | 0.020, -0.005, -0.000 % | leakage | ±0.05 % |
+| PTAT start-up, 0 and 70 C | 64, 64 us | 58, 58 us | 74, 78 us | ptat_startup | 100 us |
+| V_R/T at 0 and 70 C against 30 C | +0.058, +0.039 % | +0.098, +0.009 % | +0.008, +0.079 % | ptat_vr | ±0.11, ±0.09 % |
+| charge per period over C1 Vref, drift over 0.34 to 0.42 MHz and 0 to 70 C | 0.054 % | 0.027 % | 0.091 % | converter_charge | 0.1 % |
+| junction leakage at 70 C on r, VCTRL and X, of each node's current | 0.021, -0.004, -0.000 % | 0.018, -0.004, -0.000 % | 0.024, -0.005, -0.000 % | leakage | ±0.05 % |
 | non-overlap gap | 4.9 ns | 8.5 ns | 3.2 ns | phases | 3 to 50 ns |
 | ring top frequency at 0 C | 1.18 MHz | 1.10 MHz | 1.27 MHz | vco_curve | 0.6 to 2.0 MHz |
+| untrimmed spread at 30 C, sigma over mean of 30 samples | 3.06 % | | | spread | 4 % |
+| trimmed error of 30 samples at 0 and 70 C | -1.83 to +2.70 C (missed) | | | spread | ±2.0 C |
 
-The rows of the conversion, conversion_supply, supply, ripple, startup, loop_step and power
-benches come from runs of `signoff sim` of each bench at each corner on the whole-loop benches'
-present code (DC supply, every node of jt_ptat preset, 70 us settle, the ripple run started at
-the mean supply), on the circuits with the converter's exchanged pass and copy pairs and with the
-integrator's copy units before they grew; the section Simulation time gives their CPU time.
-
-Block currents in lock at tt, 27 C and 1.8 V (power): the FREF phase generator 124 nA, jt_ptat
-66 nA, jt_integrator 41 nA, jt_vco 113 nA, the FPTAT phase generator 50 nA and jt_converter 102 nA
-with the 28 nA of bias that it takes from jt_ptat.
+Block currents in lock at tt, 27 C and 1.8 V (power, in the same run): the FREF phase generator 124 nA,
+jt_ptat 70 nA, jt_integrator 43 nA, jt_vco 118 nA, the FPTAT phase generator 52 nA and jt_converter
+108 nA with the 28 nA of bias that it takes from jt_ptat.
 
 ## Design
 
@@ -475,55 +468,48 @@ scratch, about 50 CPU s a sweep against 4 s without it.
 
 ## Simulation time
 
-CPU time of each bench at each corner on this machine, one thread an ngspice run (gear, reltol
-1e-3), as GNU time gave it (user and system) for `signoff sim` of that bench at that corner, the
-sum of the three launches for the conversion. The whole-loop runs without ripple have a DC supply
-and a 10 ns ceiling on the time step, the open-loop probe a 100 ns ceiling, and the ripple bench's
-two runs the pulsed supply with 100 and 20 ns ceilings. The block benches' times come from the
-closing sign-off's code. The whole-loop benches' times come from the benches' present code on the
-circuits with the converter's exchanged pass and copy pairs and the integrator's copy units before
-they grew, run two at a time while other sims kept the machine's 8 cores at a load of 7 to 9, so
-they stand above those of a quiet machine; the figures in brackets are those of the pulsed benches
-in the closing sign-off.
+Time of each bench at each corner on this machine, one thread an ngspice run (gear, reltol 1e-3),
+in the clean-clone sign-off run of .ci/run on commit 1e860d5: the span from the first to the last
+file that the bench wrote in its run folder, the sum of the three launches for the conversion.
+The sign-off kept the machine's 8 cores at a load near 8 through that run, so each bench held one
+core and its span stands close to its CPU time; the span leaves out the .lib call before the
+first file. The whole-loop runs without ripple have a DC supply and a 10 ns ceiling on the time
+step, the open-loop probe a 100 ns ceiling, and the ripple bench's two runs the pulsed supply with
+100 and 20 ns ceilings.
 
 | Bench | tt | ss_cold | ff_hot | Runs a corner |
 |---|---|---|---|---|
-| ptat_vr | 182 s | 185 s | 185 s | one deck, 0, 30 and 70 C and both supply ends |
-| ptat_startup | 21 s | 20 s | 18 s | 0 and 70 C |
-| phases | 16 s | 17 s | 15 s | |
-| vco_curve | 39 s | 37 s | 42 s | |
-| integrator | 3 s | 3 s | 2 s | |
-| converter_charge | 31 s | 30 s | 32 s | |
-| regulator_step | 11 s | 9 s | 10 s | |
-| leakage | 2 s | 3 s | 2 s | |
-| conversion | 654 s (819 s) | 683 s (824 s) | 675 s (858 s) | 0, 30 and 70 C, each with the trim |
-| conversion_supply | 652 s (834 s) | 609 s (800 s) | 690 s (845 s) | the trim and four points in one launch |
-| supply | 406 s (505 s) | 347 s (486 s) | 447 s (504 s) | 1.62 and 1.98 V (the figures are for the earlier three runs with 1.8 V) |
-| ripple | 278 s (273 s) | 230 s (258 s) | 308 s (292 s) | quiet, and under ripple at a 2 ns step |
-| loop_step | 176 s (176 s) | 120 s (156 s) | 155 s (178 s) | |
-| startup | 513 s (372 s) | 358 s (310 s) | 534 s (379 s) | 0 and 70 C, 330 us each from the ramp (the figures are for 450 us) |
-| power | 139 s (174 s) | | | |
+| ptat_vr | 190 s | 188 s | 194 s | one deck, 0, 30 and 70 C and both supply ends |
+| ptat_startup | 18 s | 19 s | 19 s | 0 and 70 C |
+| phases | 16 s | 16 s | 17 s | |
+| vco_curve | 38 s | 36 s | 38 s | |
+| integrator | 2 s | 2 s | 2 s | |
+| converter_charge | 115 s | 111 s | 111 s | |
+| regulator_step | 29 s | 26 s | 29 s | |
+| leakage | 3 s | 4 s | 3 s | |
+| conversion | 510 s | 523 s | 553 s | 0, 30 and 70 C, each with the trim |
+| conversion_supply | 523 s | 492 s | 541 s | the trim and four points in one launch |
+| supply | 214 s | 214 s | 217 s | 1.62 and 1.98 V |
+| ripple | 261 s | 223 s | 263 s | quiet, and under ripple at a 2 ns step |
+| loop_step | 140 s | 111 s | 134 s | |
+| startup | 363 s | 291 s | 355 s | 0 and 70 C, 330 us each from the ramp |
+| power | 126 s | | | |
+| spread | 1066 s | | | 30 samples, 35.5 s a sample |
 
-The whole-loop benches add up to 133 CPU minutes for the three corners, against 151 for the
-pulsed benches of the closing sign-off. A conversion point (a fifth of the conversion's five runs
-with their probes) costs 131 s at tt, 137 s at ss_cold and 135 s at ff_hot, 2.2 to 2.3 CPU
-minutes, against the 1.8 aimed at. Side by side under the same load, the conversion's launch at tt
-and 70 C cost 242 s against 349 s for the pulsed code (the document Loop findings, under Run
-cost), so at the load of the closing sign-off's own runs a point would cost about 1.9 CPU minutes.
-A point now splits into about 15 s for the ring's curve, 50 s for the 160 us open loop and 55 s
-for the 120 us loop. startup, whose deck did not change, ran 15 to 41 % above its earlier times,
-which measures the load and the converter's exchange rather than the benches; ripple keeps its
-pulse, and loop_step's 160 us run is set by its step at 40 us and its final value over the last
-25 us.
+The whole sign-off took 138.6 CPU minutes (GNU time over .ci/run, user and system, which adds the
+package install, the tests and the .lib call of every launch) and 20.8 minutes of wall time on 8
+cores, about 70 minutes on 2 cores.
 
-The open loop's 160 us is set by X, which the supply ramp leaves 0.33 V above VREF, which packets
-drain at about 6 mV/us until it crosses VREF near 78 us, and which then rings with its regulator
-until about 160 us (tt, 30 C). A start at the lock would save a further 30 us of the settle, but
-the lock prediction that would give it needs a second open-loop run of 100 us.
+A whole-loop point with its probes cost, in the same run, 98 to 108 s as a fifth of
+conversion_supply's launch (1.64 to 1.80 CPU minutes), 99 to 106 s for the conversion at 30 C,
+whose launch holds the trim alone, and 103 to 116 s for the conversion's launches at 0 and 70 C,
+which hold two. On a quiet machine the conversion at ff_hot and 70 C took 218 CPU s (GNU time over
+`signoff sim`), 1.82 CPU minutes a point, above the 1.8 aimed at; ff_hot, where the ring runs
+fastest, is the dearest corner. A point splits into about 12 s for the ring's curve (eight VCTRL
+values), 34 s for the 140 us open loop and 55 to 63 s for the 120 us loop.
 
-The closing sign-off, .ci/run on a clean clone with CI=true and an empty HOME, took 30.7 minutes
-of wall time on this machine's 8 cores and 186 CPU minutes on the pulsed benches (GNU time over
-.ci/run, which adds the package install, the tests and the .lib call of every launch to the
-benches' own time), about 93 minutes on 2 cores. With the whole-loop benches' 133 minutes in
-place of 151 and the same run's other parts, it would come to about 168 CPU minutes before the
-mismatch spread's 30 samples; .ci/run has not been run on this code.
+The open loop's 140 us is set by X, which the supply ramp leaves 0.33 V above VREF, which packets
+drain until it crosses VREF, and which then rings with its regulator; at 140 us X is within about
+1 mV of its final value (tt, 30 C). The core's own nodes are within 0.1 mV from about 80 us. A start
+at the lock would save a further 30 us of the settle, but the lock prediction that would give it
+needs a second open-loop run of 100 us.
