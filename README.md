@@ -504,8 +504,8 @@ A whole-loop point with its probes cost, in the same run, 98 to 108 s as a fifth
 conversion_supply's launch (1.64 to 1.80 CPU minutes), 99 to 106 s for the conversion at 30 C,
 whose launch holds the trim alone, and 103 to 116 s for the conversion's launches at 0 and 70 C,
 which hold two. On a quiet machine the conversion at ff_hot and 70 C took 218 CPU s (GNU time over
-`signoff sim`), 1.82 CPU minutes a point, above the 1.8 aimed at; ff_hot, where the ring runs
-fastest, is the dearest corner. A point splits into about 12 s for the ring's curve (eight VCTRL
+`signoff sim`), 1.82 CPU minutes a point, above the 1.8 aimed at, and conversion_supply at ff_hot
+524 CPU s, 1.75 CPU minutes a point; ff_hot, where the ring runs fastest, is the dearest corner. A point splits into about 12 s for the ring's curve (eight VCTRL
 values), 34 s for the 140 us open loop and 55 to 63 s for the 120 us loop.
 
 The open loop's 140 us is set by X, which the supply ramp leaves 0.33 V above VREF, which packets
