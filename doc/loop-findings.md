@@ -413,3 +413,16 @@ size. The machine's load stood near 7 on its 8 cores through these runs, and a p
 of CPU, against 175 s for the pulsed code under the same load. A point's CPU now splits into about
 15 s for the ring's curve, 50 s for the 160 us open loop and 55 s for the 120 us loop.
 
+
+## First conversion on the extracted core
+
+One conversion at tt and 70 C with jt_ptat taken from its Magic extraction (a copy of the project
+whose configuration gave jt_ptat its layout and whose jt_ptat schematic lost its eight wire-load
+capacitors; `signoff sim` of conversion) read a trimmed error of -1.41 C against +0.45 C on the
+schematic, with the window's halves at -1.21 C on the point and +0.30 C on the trim. f_PTAT
+swings by about ±1 C with a period near 40 us through the whole run, on the trim and on the
+point, where the schematic settles within 0.1 C. That period is the beat of 8 f_PTAT against
+3 f_ref at 0.378 MHz (25 kHz), and the extraction puts 4.8 fF between c2top and c1top, where the
+met4 ring that joins the C2 units runs in the lanes round C1 and C1 leaves on met5 above them. The
+coupling is the likely path for f_ref's C2 packets into C1's, not yet shown by a run with it
+removed. The loop benches stay on the schematic core until the layout separates the two nets.
