@@ -420,7 +420,7 @@ for c in range(5):
             box(L_M4, xm - 0.5, y2, xm + 0.5, y2 + 1.2)
             via3(xm, y2 + 0.9)
 
-# c2 ring in the lanes round c1, and its exit down the lane east of column 2
+# vssa shield in the lanes round c1, tied to the sheet below
 cx1, cy1, cx2, cy2 = unit_box(2, 2)
 half = LANE / 2
 rw = 0.3
@@ -429,35 +429,55 @@ box(L_M4, ring[0] - rw, ring[1] - rw, ring[2] + rw, ring[1] + rw)
 box(L_M4, ring[0] - rw, ring[3] - rw, ring[2] + rw, ring[3] + rw)
 box(L_M4, ring[0] - rw, ring[1] - rw, ring[0] + rw, ring[3] + rw)
 box(L_M4, ring[2] - rw, ring[1] - rw, ring[2] + rw, ring[3] + rw)
-for (c, r) in [(2, 1), (2, 3), (1, 2), (3, 2)]:
+for xv in (ring[0], (ring[0] + ring[2]) / 2, ring[2]):
+    for yv_ in (ring[1], (ring[1] + ring[3]) / 2, ring[3]):
+        if (xv, yv_) != ((ring[0] + ring[2]) / 2, (ring[1] + ring[3]) / 2):
+            via3(xv, yv_)
+# fill the south-west crossing, which c1 leaves over
+box(L_M4, cx1 - LANE + 0.3, cy1 - LANE + 0.3, cx1 - 0.3, cy1 - 0.3)
+
+# c2 units joined on met5 over the other three corner dummies, open at the south-west
+centre = {}
+for (c, r) in [(2, 1), (3, 1), (3, 2), (3, 3), (2, 3), (1, 3), (1, 2)]:
     x1, y1, x2, y2 = unit_box(c, r)
-    xm, ym = (x1 + x2) / 2, (y1 + y2) / 2
-    if r == 1:
-        box(L_M4, xm - 0.5, y2, xm + 0.5, ring[1])
-    elif r == 3:
-        box(L_M4, xm - 0.5, ring[3], xm + 0.5, y1)
-    elif c == 1:
-        box(L_M4, x2, ym - 0.5, ring[0], ym + 0.5)
-    else:
-        box(L_M4, ring[2], ym - 0.5, x1, ym + 0.5)
-ex = ring[2]
+    centre[(c, r)] = ((x1 + x2) / 2, (y1 + y2) / 2)
+path = [(2, 1), (3, 1), (3, 3), (1, 3), (1, 2)]
+for p0, p1 in zip(path, path[1:]):
+    (xa, ya), (xb, yb) = centre[p0], centre[p1]
+    box(L_M5, min(xa, xb) - 0.8, min(ya, yb) - 0.8, max(xa, xb) + 0.8, max(ya, yb) + 0.8)
+for key in [(2, 1), (3, 2), (2, 3), (1, 2)]:
+    sq(L_VIA4, centre[key][0], centre[key][1], 0.8)
+
+# c2 exit down the lane east of column 2
+ex = cx2 + half
+ey = centre[(2, 1)][1]
+sq(L_VIA4, ex, ey, 0.8)
+box(L_M4, ex - 0.59, ey - 0.59, ex + 0.59, ey + 0.59)
 cap_ch = len(channels) - 1
 yc2 = track_y(cap_ch, "c2top")
-box(L_M4, ex - rw, yc2 - 0.2, ex + rw, ring[1])
+box(L_M4, ex - 0.3, yc2 - 0.2, ex + 0.3, ey)
 via3(ex, yc2)
 via2(ex, yc2)
 reach(cap_ch, "c2top", ex)
 blocked.append((ex, yc2, yc2))
 
-# c1 leaves on met5 over the units south of it
+# c1 exit on met5 over dummies
+# Take c1 out at 45 degrees through the south-west crossing: every straight exit from the
+# centre passes over or beside a c2 unit.
 c1x = (cx1 + cx2) / 2
 c1y = (cy1 + cy2) / 2
 sq(L_VIA4, c1x, c1y, 0.8)
-ylow = sheet[1] - 3.0
-box(L_M5, c1x - 0.8, ylow - 0.8, c1x + 0.8, c1y + 0.8)
-sq(L_VIA4, c1x, ylow, 0.8)
-box(L_M4, c1x - 0.8, ylow - 0.8, c1x + 0.8, ylow + 0.8)
-label(L_M4, "c1top", c1x, ylow)
+dx = centre[(1, 2)][0]
+dy = c1y - (c1x - dx)
+a5 = 1.2  # half the run's horizontal width, 1.7 um across the 45-degree run
+x0, y0, d, w = g(c1x), g(c1y), g(c1x) - g(dx), g(a5)
+top.shapes(lay(L_M5)).insert(db.Polygon([
+    db.Point(x0 - w, y0), db.Point(x0 + w, y0),
+    db.Point(x0 - d + w, y0 - d), db.Point(x0 - d - w, y0 - d)]))
+box(L_M5, c1x - a5, c1y - 0.8, c1x + a5, c1y + 0.8)
+ylow = sheet[1]
+box(L_M5, dx - a5, ylow, dx + a5, dy + 0.8)
+label(L_M5, "c1top", dx, ylow + 0.8)
 
 # sheet to the vssa track
 yv = track_y(cap_ch, "vssa")

@@ -239,9 +239,14 @@ that no diffusion lies more than 15 um from a tap.
 Above the rows stand the start-up capacitor xcst (5 x 5 um, bottom plate on vdda), the MIM array and
 the hold capacitor xch (44.7 x 44.7 um on its own bottom plate). The array is 5 x 5 units of
 7.9 x 7.9 um on one met3 bottom sheet on vssa: C1 in the centre, the four C2 units on its sides,
-and twenty dummies whose top plates tie to the sheet through their outer sides. A met4 ring in the
-lanes round C1 joins the C2 units and leaves down the lane east of the centre column; C1 leaves on
-met5. The ports are labelled on their met3 risers, and c1top on met4 below the array.
+and twenty dummies whose top plates tie to the sheet through their outer sides. A met4 ring on vssa
+fills the lanes round C1 and ties to the sheet through via3, and a met4 square fills the lanes'
+crossing at C1's south-west corner. The C2 units join on met5 over the corner dummies to the
+south-east, north-east and north-west, a path open at the south-west, and c2top leaves on met4 down
+the lane east of the centre column from the south unit. C1 leaves on met5 at 45 degrees through the
+shielded south-west crossing, 0.57 um clear of the two C2 corners beside it, and runs down over
+the two dummies of the west column below it. No c2top wire passes under, over or beside c1top's.
+The ports are labelled on their met3 risers, and c1top on its met5 at the array's lower edge.
 
 xm1x cannot share xd1b's W 20 end strip, so its own source strip puts 4.93 um^2 more on d1 than the
 schematic gives; xm2x's drain strip is drawn twice as wide to put the same on d2. In Magic's
@@ -255,10 +260,11 @@ The layout holds 46 transistors (36 nfet_01v8, 10 pfet_01v8) and 27 cap_mim_m3_1
 |---|---|---|
 | DRC, the kit's KLayout deck and Magic's full rules | no violation | `signoff run signoff/jt_ptat.toml --only drc` |
 | LVS, Magic and netgen | fails: the schematic holds its eight estimated wire-load capacitors (cwa to cwx), which LVS refuses as ideal elements | `signoff run signoff/jt_ptat.toml --only lvs` |
-| LVS against circuit/jt_ptat.sp without the eight wire loads | circuits match uniquely (38 devices after parallel units merge, 23 nets) | the same, on a copy of the project with those eight lines removed |
-| ptat_startup on the extraction, 0 and 70 C | tt 57.3, 59.8 us; ss_cold 36.5, 55.3 us; ff_hot 66.6, 71.7 us (limit 100 us) | the whole `signoff run signoff/jt_ptat.toml`, which gives the same figures on the copy |
+| LVS against circuit/jt_ptat.sp without the eight wire loads | circuits match uniquely (38 devices after parallel units merge, 23 nets; 73 devices and 7 ports) | `signoff run signoff/jt_ptat.toml --only lvs` on a copy of the project with those eight lines removed |
+| ptat_startup on the extraction, 0 and 70 C | tt 57.3, 59.8 us; ss_cold 36.5, 55.3 us; ff_hot 66.6, 71.7 us (limit 100 us) | the whole `signoff run signoff/jt_ptat.toml` on the drawing before C1 and C2 were separated |
 
-The whole run passes drc, pex, spec and lock and fails lvs alone. The table gives the wiring
+The whole run on the drawing before C1 and C2 were separated passed drc, pex, spec and lock and
+failed lvs alone; on the present drawing drc, lvs on the copy and the extraction were run. The table gives the wiring
 capacitance that Magic extracts on the core's sensitive nets (the sum of every capacitor on the net,
 MIM devices aside, on the copy: `signoff extract signoff/jt_ptat.toml jt_ptat`, then
 `python3 -m jewel_therm.netcap build/extracted/jt_ptat.spice`) against the schematic's estimates.
@@ -268,14 +274,33 @@ MIM devices aside, on the copy: `signoff extract signoff/jt_ptat.toml jt_ptat`, 
 | a | 165.9 | 5 |
 | b | 93.8 | 5 |
 | r | 240.5 | 5 |
-| c2top | 50.8 (44.5 to vssa, 4.8 to c1top) | 5 |
-| c1top | 16.1 (11.3 to vssa) | 3 |
+| c2top | 52.9 (51.2 to vssa, 1.0 to r, 0.27 to c1top) | 5 |
+| c1top | 17.5 (17.3 to vssa, 0.27 to c2top) | 3 |
 | vcn | 96.4 | 3 |
 | vcp | 67.5 | 3 |
 | x | 10.9 | 2 |
 
 Most of c2top's and c1top's load is the fringe of each unit's top plate over the bottom sheet,
-which every unit of the array sees alike. The loop benches have not been run on the extraction.
+which every unit of the array sees alike. The 0.27 fF left between c1top and c2top is the fringe
+of C1's 45-degree met5 to the corners of the west and south C2 units; it fell to 0.25 fF when that
+wire was drawn 1.6 um wide instead of 1.7 um, and did not move when the vssa ring was widened from
+0.6 to 1.4 um (a variant that broke DRC). The
+first drawing, with a met4 ring of c2top in the lanes round C1 and c1top on met5 over the south
+C2 unit, put 4.8 fF between the two nets.
+
+One conversion at tt and 70 C with jt_ptat taken from this extraction (the copy above, its
+configuration giving jt_ptat its layout; `signoff sim signoff/jewel_therm.toml conversion`) reads:
+
+| Figure | Extracted, present drawing | Extracted, first drawing | Schematic |
+|---|---|---|---|
+| trimmed error at 70 C | +0.39 C | -1.41 C | +0.45 C |
+| halves of the window, point (70 C) | -0.011 C | -1.21 C | -0.015 C |
+| halves of the window, trim (30 C) | -0.073 C | +0.30 C | -0.067 C |
+
+On the present drawing f_PTAT reads 0.4245 MHz at 70 C and 0.3746 MHz on the trim. Its means over
+two periods stay within -0.10 to +0.14 C on the point and -0.13 to +0.18 C on the trim through the
+window (70 to 120 us), where the first drawing swung by about ±1 C with a 40 us period. The other
+loop benches have not been run on the extraction.
 
 ## Ports
 

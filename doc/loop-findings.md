@@ -420,9 +420,17 @@ One conversion at tt and 70 C with jt_ptat taken from its Magic extraction (a co
 whose configuration gave jt_ptat its layout and whose jt_ptat schematic lost its eight wire-load
 capacitors; `signoff sim` of conversion) read a trimmed error of -1.41 C against +0.45 C on the
 schematic, with the window's halves at -1.21 C on the point and +0.30 C on the trim. f_PTAT
-swings by about ±1 C with a period near 40 us through the whole run, on the trim and on the
+swung by about ±1 C with a period near 40 us through the whole run, on the trim and on the
 point, where the schematic settles within 0.1 C. That period is the beat of 8 f_PTAT against
-3 f_ref at 0.378 MHz (25 kHz), and the extraction puts 4.8 fF between c2top and c1top, where the
-met4 ring that joins the C2 units runs in the lanes round C1 and C1 leaves on met5 above them. The
-coupling is the likely path for f_ref's C2 packets into C1's, not yet shown by a run with it
-removed. The loop benches stay on the schematic core until the layout separates the two nets.
+3 f_ref at 0.378 MHz (25 kHz). The extraction put 4.8 fF between c2top and c1top, where the met4
+ring that joined the C2 units ran in the lanes round C1 and C1 left on met5 above them: C1 takes
+a packet at every FPTAT period and C2 at every f_ref period, so the coupling put f_ref's charge
+into the FPTAT loop.
+
+The layout now keeps the two nets apart (jewel-therm overview, section Layout): a vssa ring fills
+the lanes round C1, the C2 units join on met5 over three corner dummies, and C1 leaves at
+45 degrees through the fourth corner. The extraction leaves 0.27 fF between c1top and c2top. The same conversion on it
+reads a trimmed error of +0.39 C, with halves of -0.011 C on the point and -0.073 C on the trim
+(schematic: +0.45 C, -0.015 C and -0.067 C). f_PTAT's means over two periods stay within -0.10 to
++0.14 C on the point through the window (70 to 120 us), and the 40 us swing is gone, so the
+coupling was the path. The other loop benches still run on the schematic core.
