@@ -310,3 +310,7 @@ The first drawing put p-taps and n-taps only between the diffusion groups of eac
 ## jt_ptat layout: start-up kick lost in the wiring on x
 
 The first drawing raised every net on a met3 riser at the layout's left edge and put the start-up capacitor at the far right of the MIM row, far from xmst, xmsc and xmsd. Magic extracted 75 fF of wiring on x against the 5 x 5 um start-up capacitor of about 50 fF, so the supply ramp's kick on x fell to less than half, and ptat_startup on the extraction (with the schematic's wire loads removed for LVS) read 139.9 us at ss_cold and 0 C against the 100 us row, and 95.7 us at tt and 0 C. The fix puts the start-up devices in a row of their own under the start-up capacitor and raises each net near the middle of its pins: x then carries 10.9 fF, and ptat_startup reads 36.5 to 71.7 us at the three corners.
+
+## jt_ptat layout: C2's ring round C1 beat against the FPTAT loop
+
+The first drawing joined the four C2 units by a met4 ring of c2top in the lanes round C1 and took c1top out on met5 over the south C2 unit. Magic extracted 4.8 fF between c1top and c2top, and conversion at tt and 70 C on the extraction swung by about ±1 C with the 40 us beat of 8 f_PTAT against 3 f_ref, reading -1.41 C with halves of -1.21 C. The fix fills the lanes round C1 with a vssa ring, joins the C2 units on met5 over three corner dummies and takes C1 out at 45 degrees through the fourth corner: 0.27 fF remains, and the same run reads +0.39 C with halves of -0.011 C.
