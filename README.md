@@ -245,7 +245,7 @@ crossing at C1's south-west corner. The C2 units join on met5 over the corner du
 south-east, north-east and north-west, a path open at the south-west, and c2top leaves on met4 down
 the lane east of the centre column from the south unit. C1 leaves on met5 at 45 degrees through the
 shielded south-west crossing, 0.57 um clear of the two C2 corners beside it, and runs down over
-the two dummies of the west column below it. No c2top wire passes under, over or beside c1top's.
+the two dummies of the west column below it. No c2top wire runs under, over or along c1top's.
 The ports are labelled on their met3 risers, and c1top on its met5 at the array's lower edge.
 
 xm1x cannot share xd1b's W 20 end strip, so its own source strip puts 4.93 um^2 more on d1 than the
@@ -261,10 +261,11 @@ The layout holds 46 transistors (36 nfet_01v8, 10 pfet_01v8) and 27 cap_mim_m3_1
 | DRC, the kit's KLayout deck and Magic's full rules | no violation | `signoff run signoff/jt_ptat.toml --only drc` |
 | LVS, Magic and netgen | fails: the schematic holds its eight estimated wire-load capacitors (cwa to cwx), which LVS refuses as ideal elements | `signoff run signoff/jt_ptat.toml --only lvs` |
 | LVS against circuit/jt_ptat.sp without the eight wire loads | circuits match uniquely (38 devices after parallel units merge, 23 nets; 73 devices and 7 ports) | `signoff run signoff/jt_ptat.toml --only lvs` on a copy of the project with those eight lines removed |
-| ptat_startup on the extraction, 0 and 70 C | tt 57.3, 59.8 us; ss_cold 36.5, 55.3 us; ff_hot 66.6, 71.7 us (limit 100 us) | the whole `signoff run signoff/jt_ptat.toml` on the drawing before C1 and C2 were separated |
+| ptat_startup on the extraction, 0 and 70 C | tt 57.1, 59.6 us; ss_cold 36.0, 55.2 us; ff_hot 66.3, 71.5 us (limit 100 us) | `signoff sim signoff/jt_ptat.toml ptat_startup` at each corner and temperature on the copy |
 
-The whole run on the drawing before C1 and C2 were separated passed drc, pex, spec and lock and
-failed lvs alone; on the present drawing drc, lvs on the copy and the extraction were run. The table gives the wiring
+On the present drawing drc, lvs on the copy, the extraction and the six ptat_startup points were
+run, not the whole `signoff run signoff/jt_ptat.toml`; on the drawing before C1 and C2 were
+separated that run passed drc, pex, spec and lock and failed lvs alone. The table gives the wiring
 capacitance that Magic extracts on the core's sensitive nets (the sum of every capacitor on the net,
 MIM devices aside, on the copy: `signoff extract signoff/jt_ptat.toml jt_ptat`, then
 `python3 -m jewel_therm.netcap build/extracted/jt_ptat.spice`) against the schematic's estimates.
@@ -281,12 +282,11 @@ MIM devices aside, on the copy: `signoff extract signoff/jt_ptat.toml jt_ptat`, 
 | x | 10.9 | 2 |
 
 Most of c2top's and c1top's load is the fringe of each unit's top plate over the bottom sheet,
-which every unit of the array sees alike. The 0.27 fF left between c1top and c2top is the fringe
-of C1's 45-degree met5 to the corners of the west and south C2 units; it fell to 0.25 fF when that
-wire was drawn 1.6 um wide instead of 1.7 um, and did not move when the vssa ring was widened from
-0.6 to 1.4 um (a variant that broke DRC). The
-first drawing, with a met4 ring of c2top in the lanes round C1 and c1top on met5 over the south
-C2 unit, put 4.8 fF between the two nets.
+which every unit of the array sees alike. The 0.27 fF left between c1top and c2top is likely the
+fringe of C1's 45-degree met5 to the corners of the west and south C2 units: it fell to 0.25 fF
+when that wire was drawn 1.6 um wide instead of 1.7 um, and did not move when the vssa ring was
+widened from 0.6 to 1.4 um (a variant that broke DRC). The first drawing, with a met4 ring of c2top
+in the lanes round C1 and c1top on met5 over the south C2 unit, put 4.8 fF between the two nets.
 
 One conversion at tt and 70 C with jt_ptat taken from this extraction (the copy above, its
 configuration giving jt_ptat its layout; `signoff sim signoff/jewel_therm.toml conversion`) reads:
