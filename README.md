@@ -523,7 +523,9 @@ step, the open-loop probe a 100 ns ceiling, and the ripple bench's two runs the 
 
 The whole sign-off took 138.6 CPU minutes (GNU time over .ci/run, user and system, which adds the
 package install, the tests and the .lib call of every launch) and 20.8 minutes of wall time on 8
-cores, about 70 minutes on 2 cores.
+cores, about 70 minutes on 2 cores. The same benches in the clean-clone run on commit bf21511,
+which changed only documents, took 166.1 CPU minutes and 26.2 minutes of wall time, while a layout
+job and one further conversion ran beside them and held the load above 8.
 
 A whole-loop point with its probes cost, in the same run, 98 to 108 s as a fifth of
 conversion_supply's launch (1.64 to 1.80 CPU minutes), 99 to 106 s for the conversion at 30 C,
