@@ -288,19 +288,26 @@ when that wire was drawn 1.6 um wide instead of 1.7 um, and did not move when th
 widened from 0.6 to 1.4 um (a variant that broke DRC). The first drawing, with a met4 ring of c2top
 in the lanes round C1 and c1top on met5 over the south C2 unit, put 4.8 fF between the two nets.
 
-One conversion at tt and 70 C with jt_ptat taken from this extraction (the copy above, its
-configuration giving jt_ptat its layout; `signoff sim signoff/jewel_therm.toml conversion`) reads:
+Conversion at tt, at 70 C and in a second run at 0 C, with jt_ptat taken from this extraction (the
+copy above, its configuration giving jt_ptat its layout; `signoff sim signoff/jewel_therm.toml
+conversion`), reads:
 
 | Figure | Extracted, present drawing | Extracted, first drawing | Schematic |
 |---|---|---|---|
 | trimmed error at 70 C | +0.39 C | -1.41 C | +0.45 C |
 | halves of the window, point (70 C) | -0.011 C | -1.21 C | -0.015 C |
 | halves of the window, trim (30 C) | -0.073 C | +0.30 C | -0.067 C |
+| trimmed error at 0 C (separate run) | +0.19 C | | -0.03 C |
+| halves of the window, point (0 C) | +0.34 C (missed) | | -0.036 C |
 
 On the present drawing f_PTAT reads 0.4245 MHz at 70 C and 0.3746 MHz on the trim. Its means over
 two periods stay within -0.10 to +0.14 C on the point and -0.13 to +0.18 C on the trim through the
-window (70 to 120 us), where the first drawing swung by about ±1 C with a 40 us period. The other
-loop benches have not been run on the extraction.
+window (70 to 120 us), where the first drawing swung by about ±1 C with a 40 us period. At 0 C
+the point still swings by ±0.25 C with the 75 us beat of 3 f_PTAT against f_ref, which the
+0.27 fF left between c1top and c2top accounts for (Loop findings, First conversion on the
+extracted core); C1's exit has to move further from the C2 corners. The schematic column at 0 C
+comes from the same commit's schematic core. The other loop benches have not been run on the
+extraction.
 
 ## Ports
 

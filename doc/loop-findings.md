@@ -433,4 +433,18 @@ the lanes round C1, the C2 units join on met5 over three corner dummies, and C1 
 reads a trimmed error of +0.39 C, with halves of -0.011 C on the point and -0.073 C on the trim
 (schematic: +0.45 C, -0.015 C and -0.067 C). f_PTAT's means over two periods stay within -0.10 to
 +0.14 C on the point through the window (70 to 120 us), and the 40 us swing is gone, so the
-coupling was the path. The other loop benches still run on the schematic core.
+coupling was the path.
+
+At 0 C a smaller beat stays. The same conversion at tt and 0 C on the extraction reads +0.19 C,
+with halves of +0.34 C on the point, which misses conversion_settled's ±0.1 C; the schematic core
+on the same commit reads -0.03 C with halves of -0.036 C on the point. The point's means over two
+periods swing between -0.23 and +0.26 C through the window with a period near 75 us, the beat of
+3 f_PTAT against f_ref at 0.338 MHz (13 kHz), where the schematic stays within -0.04 to +0.05 C.
+The 0.27 fF left between c1top and c2top accounts for it: the schematic core with a 0.27 fF
+capacitor added from c1top to c2top (an experiment, not a circuit change) swings between -0.14 and
++0.14 C with the same beat at its 0.340 MHz (a 49 us period), and reads halves of -0.156 C on the
+point. Inside jt_ptat's extraction c1top couples to nothing else but vssa and 4 aF of vdda; c2top's
+other couplings (1.0 fF to r, about 0.1 fF each to a, b, vcn and vdda) all carry f_ref alone. The
+beat at 1/3 of f_ref is the lowest-order product, and the loop filters its 75 us period less than
+70 C's 7-against-3 product, so the coupling has to fall well below 0.1 fF for the 0 C point.
+The other loop benches still run on the schematic core.
