@@ -4,7 +4,7 @@ Each condition (temperature, supply) gets two probes before the loop runs. The r
 from short runs of jt_vco alone at fixed VCTRL, and gives the VCTRL at which the ring runs at the
 formula's lock frequency. In the open loop, a source clocks the converter's phase generator at
 that frequency in place of the ring, the integrator's output is held at that VCTRL, and the
-converter, core and integrator run for 140 us from a supply ramp, with the top level's wire
+converter, core and integrator run for 125 us from a supply ramp, with the top level's wire
 loads. The open loop gives the settled voltages of the nodes that the operating point can't find:
 every node inside jt_ptat (the core's current level is free while the C2 switches are open), and
 the converter's X and pass gate G (no packets flow at DC). The loop starts with VCTRL at the held
@@ -31,11 +31,12 @@ FIXTURE = ROOT / "benches" / "loop_fixture.sp"
 # 0.60 V fall on the ring's flat top, where they cost the most, and no lock needs them.
 PROBE_VCTRL = tuple(round(0.425 + 0.025 * n, 3) for n in range(8))
 PROBE_START_US = 4
-PROBE_US = 20
+PROBE_US = 16
 # X, which the ramp leaves 0.33 V above VREF, still moves by 0.4 mV between the averages over 130
-# to 140 and 150 to 160 us (tt, 30 C), and X and G at the loop's own means changed nothing, so
-# the probe ends at 140 us.
-OPEN_US = 140
+# to 140 and 150 to 160 us (tt, 30 C), and X and G at the loop's own means changed nothing. Ending
+# at 125 us moved the conversion's halves by 0.05 C at most and none the worse (ff_hot, ss_cold
+# and tt at 70 C), and cut a point's cost by about 6 %.
+OPEN_US = 125
 OPEN_AVERAGE_US = 10
 SETTLE_US = 70
 AVERAGE_US = 50

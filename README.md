@@ -336,7 +336,7 @@ Rows and parts that are not met or not built yet stand in signoff/pending with t
 
 Each whole-loop bench except startup begins with two probes at each of its conditions, at the
 corner that the sign-off gives: the ring's curve from eight short runs of jt_vco alone, at VCTRL
-from 0.425 to 0.600 V, and a 140 us run of the open loop from the supply ramp. In the open loop a
+from 0.425 to 0.600 V, each 16 us long, and a 125 us run of the open loop from the supply ramp. In the open loop a
 source through 200 ohm clocks the converter's phase generator at the formula's lock frequency in
 place of the ring, the integrator's output is held at the VCTRL where the ring's curve puts that
 frequency, and the top level's wire loads are in place. The loop then starts from the open loop's
@@ -537,12 +537,26 @@ job and one further conversion ran beside them and held the load above 8.
 A whole-loop point with its probes cost, in the same run, 98 to 108 s as a fifth of
 conversion_supply's launch (1.64 to 1.80 CPU minutes), 99 to 106 s for the conversion at 30 C,
 whose launch holds the trim alone, and 103 to 116 s for the conversion's launches at 0 and 70 C,
-which hold two. On a quiet machine the conversion at ff_hot and 70 C took 218 CPU s (GNU time over
-`signoff sim`), 1.82 CPU minutes a point, above the 1.8 aimed at, and conversion_supply at ff_hot
-524 CPU s, 1.75 CPU minutes a point; ff_hot, where the ring runs fastest, is the dearest corner. A point splits into about 12 s for the ring's curve (eight VCTRL
-values), 34 s for the 140 us open loop and 55 to 63 s for the 120 us loop.
+which hold two. ff_hot, where the ring runs fastest, is the dearest corner: on a quiet machine its
+conversion at 70 C took 214 CPU s (GNU time over `signoff sim`, 1.78 CPU minutes a point), split
+into 23 s for the two rings' curves (eight VCTRL values of 20 us), 73 s for the two 140 us open
+loops and 117 s for the two 120 us loops. The probes were then cut to 16 us a ring point and
+125 us of open loop. The same conversion took 221 CPU s beside seven other runs on the 8 cores
+(ring 18 s, open loop 75 s, loop 128 s, against the loop's 117 s on the quiet machine), which puts
+it near 202 CPU s on a quiet machine, 1.69 CPU minutes a point. The cut moved the figures at 70 C
+as follows (all beside the same load):
 
-The open loop's 140 us is set by X, which the supply ramp leaves 0.33 V above VREF, which packets
+| Corner, 70 C | trimmed error, 140 us | trimmed error, 125 us | halves (trim, point), 140 us | halves, 125 us |
+|---|---|---|---|---|
+| tt | +0.446 C | +0.445 C | -0.067, -0.015 C | -0.075, +0.022 C |
+| ss_cold | +0.251 C | +0.198 C | -0.015, +0.204 C | -0.043, +0.160 C |
+| ff_hot | +0.676 C | +0.612 C | -0.108, -0.017 C | -0.053, -0.008 C |
+
+The supply bench at ff_hot read halves of -0.082 and -0.069 C before the cut and -0.076 and
+-0.046 C after it. A start that moves the trimmed error by 0.05 C is the wander after lock
+(conversion_settled) seen from another start, not the probe's error.
+
+The open loop's length is set by X, which the supply ramp leaves 0.33 V above VREF, which packets
 drain until it crosses VREF, and which then rings with its regulator; at 140 us X is within about
 1 mV of its final value (tt, 30 C). The core's own nodes are within 0.1 mV from about 80 us. A start
 at the lock would save a further 30 us of the settle, but the lock prediction that would give it
