@@ -43,12 +43,23 @@ def net_caps(netlist):
     return dict(total), dict(pairs)
 
 
+def shares(pairs, net):
+    """Each other net's share of the capacitance on net, in fF, largest first."""
+    found = [(b if a == net else a, value) for (a, b), value in pairs.items() if net in (a, b)]
+    if not found:
+        raise MeasureError("no wiring capacitor on net " + net)
+    return sorted(found, key=lambda item: -item[1])
+
+
 def main(argv):
     path = argv[1] if len(argv) > 1 else "build/extracted/jt_ptat.spice"
     with open(path) as handle:
-        total, _ = net_caps(handle.read())
+        total, pairs = net_caps(handle.read())
     for net, value in sorted(total.items(), key=lambda item: -item[1]):
         print("%s = %.1f" % (net, value))
+    for net in argv[2:]:
+        for other, value in shares(pairs, net):
+            print("%s to %s = %.4f" % (net, other, value))
 
 
 if __name__ == "__main__":

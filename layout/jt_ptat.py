@@ -374,15 +374,19 @@ for k, row in enumerate(ROWS):
 # mim array, 5 x 5 units: c1 in the centre, c2 on its four sides, dummies around
 U = 7.9
 LANE = 2.0
-P = U + LANE
+# Widen the four lanes beside c1 so that its 45-degree exit clears the c2 corners.
+LANE_C1 = 6.0
+LANES = [LANE, LANE_C1, LANE_C1, LANE]
+STEP = [sum(LANES[:k]) + k * U for k in range(5)]
+SIDE = STEP[4] + U
 sx1 = x_dev + 2.0
 ax0 = sx1 + 11.0
 ay0 = y_cap_base + 2.0
 
 
 def unit_box(c, r):
-    x1 = ax0 + c * P
-    y1 = ay0 + r * P
+    x1 = ax0 + STEP[c]
+    y1 = ay0 + STEP[r]
     return x1, y1, x1 + U, y1 + U
 
 
@@ -396,7 +400,7 @@ def mim(x1, y1, x2, y2, vias=True):
 
 
 # bottom sheet on vssa under the array
-sheet = (ax0 - 2.0, ay0 - 2.0, ax0 + 5 * P - LANE + 2.0, ay0 + 5 * P - LANE + 2.0)
+sheet = (ax0 - 2.0, ay0 - 2.0, ax0 + SIDE + 2.0, ay0 + SIDE + 2.0)
 box(L_M3, *sheet)
 roles = {(2, 2): "c1", (2, 1): "c2", (2, 3): "c2", (1, 2): "c2", (3, 2): "c2"}
 for c in range(5):
@@ -422,7 +426,7 @@ for c in range(5):
 
 # vssa shield in the lanes round c1, tied to the sheet below
 cx1, cy1, cx2, cy2 = unit_box(2, 2)
-half = LANE / 2
+half = LANE_C1 / 2
 rw = 0.3
 ring = (cx1 - half, cy1 - half, cx2 + half, cy2 + half)
 box(L_M4, ring[0] - rw, ring[1] - rw, ring[2] + rw, ring[1] + rw)
@@ -434,7 +438,7 @@ for xv in (ring[0], (ring[0] + ring[2]) / 2, ring[2]):
         if (xv, yv_) != ((ring[0] + ring[2]) / 2, (ring[1] + ring[3]) / 2):
             via3(xv, yv_)
 # fill the south-west crossing, which c1 leaves over
-box(L_M4, cx1 - LANE + 0.3, cy1 - LANE + 0.3, cx1 - 0.3, cy1 - 0.3)
+box(L_M4, cx1 - LANE_C1 + 0.3, cy1 - LANE_C1 + 0.3, cx1 - 0.3, cy1 - 0.3)
 
 # c2 units joined on met5 over the other three corner dummies, open at the south-west
 centre = {}
