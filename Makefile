@@ -2,7 +2,7 @@ CONFIG := signoff/jewel_therm.toml
 PYTHON := python3
 LAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 
-.PHONY: setup test conversion signoff sim layout clean
+.PHONY: setup test conversion signoff sim layout trim counter-bench counter-flow clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
@@ -22,6 +22,15 @@ sim: setup
 
 layout:
 	$(LAYOUT_PYTHON) layout/jt_ptat.py build/layout/jt_ptat.gds
+
+trim:
+	$(PYTHON) -m jewel_therm.trim --code "$(CODE)" --temp "$(TEMP)" $(if $(WINDOW),--window $(WINDOW)) $(if $(FREF),--fref $(FREF))
+
+counter-bench:
+	sh benches/counter_bench.sh
+
+counter-flow:
+	sh flow/run.sh
 
 clean:
 	rm -rf build spec
