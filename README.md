@@ -239,14 +239,17 @@ that no diffusion lies more than 15 um from a tap.
 Above the rows stand the start-up capacitor xcst (5 x 5 um, bottom plate on vdda), the MIM array and
 the hold capacitor xch (44.7 x 44.7 um on its own bottom plate). The array is 5 x 5 units of
 7.9 x 7.9 um on one met3 bottom sheet on vssa: C1 in the centre, the four C2 units on its sides,
-and twenty dummies whose top plates tie to the sheet through their outer sides. A met4 ring on vssa
-fills the lanes round C1 and ties to the sheet through via3, and a met4 square fills the lanes'
-crossing at C1's south-west corner. The C2 units join on met5 over the corner dummies to the
-south-east, north-east and north-west, a path open at the south-west, and c2top leaves on met4 down
-the lane east of the centre column from the south unit. C1 leaves on met5 at 45 degrees through the
-shielded south-west crossing, 0.57 um clear of the two C2 corners beside it, and runs down over
-the two dummies of the west column below it. No c2top wire runs under, over or along c1top's.
-The ports are labelled on their met3 risers, and c1top on its met5 at the array's lower edge.
+and twenty dummies whose top plates tie to the sheet through their outer sides. The lanes between
+units are 2.0 um wide, except the two rows and two columns of lanes beside C1, which are 6.0 um
+wide, so that every C2 unit faces C1 across 6.0 um and the dummies across 2.0 um. A 0.6 um met4 ring
+on vssa runs down the middle of the lanes round C1 and ties to the sheet through via3, and a met4
+square fills the lanes' crossing at C1's south-west corner. The C2 units join on met5 over the
+corner dummies to the south-east, north-east and north-west, a path open at the south-west, and
+c2top leaves on met4 down the lane east of the centre column from the south unit. C1 leaves on met5
+at 45 degrees through the shielded south-west crossing, 3.4 um clear of the two C2 corners beside
+it, and runs down over the two dummies of the west column below it. No c2top wire runs under, over
+or along c1top's. The ports are labelled on their met3 risers, and c1top on its met5 at the
+array's lower edge.
 
 xm1x cannot share xd1b's W 20 end strip, so its own source strip puts 4.93 um^2 more on d1 than the
 schematic gives; xm2x's drain strip is drawn twice as wide to put the same on d2. In Magic's
@@ -254,45 +257,54 @@ extraction d1 and d2 each carry 50.46 um^2 of drain junction (45.53 um^2 in the 
 34.1 um^2.
 
 The layout holds 46 transistors (36 nfet_01v8, 10 pfet_01v8) and 27 cap_mim_m3_1 units in
-181.8 x 177.8 um (32,327 um^2, the figure jt_ptat.area_um2).
+181.8 x 185.8 um (33,781 um^2, the figure jt_ptat.area_um2).
 
 | Check | Result | Run |
 |---|---|---|
-| DRC, the kit's KLayout deck and Magic's full rules | no violation | `signoff run signoff/jt_ptat.toml --only drc` |
-| LVS, Magic and netgen | fails: the schematic holds its eight estimated wire-load capacitors (cwa to cwx), which LVS refuses as ideal elements | `signoff run signoff/jt_ptat.toml --only lvs` |
-| LVS against circuit/jt_ptat.sp without the eight wire loads | circuits match uniquely (38 devices after parallel units merge, 23 nets; 73 devices and 7 ports) | `signoff run signoff/jt_ptat.toml --only lvs` on a copy of the project with those eight lines removed |
-| ptat_startup on the extraction, 0 and 70 C | tt 57.1, 59.6 us; ss_cold 36.0, 55.2 us; ff_hot 66.3, 71.5 us (limit 100 us) | `signoff sim signoff/jt_ptat.toml ptat_startup` at each corner and temperature on the copy |
+| DRC, the kit's KLayout deck and Magic's full rules | no violation | `signoff run signoff/jt_ptat.toml` |
+| LVS, Magic and netgen | circuits match uniquely (38 devices after parallel units merge, 23 nets; 73 devices and 7 ports) | as above |
+| ptat_startup on the extraction, 0 and 70 C | tt 57.0, 59.4 us; ss_cold 35.9, 55.1 us; ff_hot 66.1, 71.2 us (limit 100 us) | as above |
+| planted layout fault: two 5x pair units drain into d1 (signoff/faults/pair_drain_on_d1.patch) | caught by lvs | as above |
 
-On the present drawing drc, lvs on the copy, the extraction and the six ptat_startup points were
-run, not the whole `signoff run signoff/jt_ptat.toml`; on the drawing before C1 and C2 were
-separated that run passed drc, pex, spec and lock and failed lvs alone. The table gives the wiring
-capacitance that Magic extracts on the core's sensitive nets (the sum of every capacitor on the net,
-MIM devices aside, on the copy: `signoff extract signoff/jt_ptat.toml jt_ptat`, then
-`python3 -m jewel_therm.netcap build/extracted/jt_ptat.spice`) against the schematic's estimates.
+The whole `signoff run signoff/jt_ptat.toml` passes (drc, lvs, pex, spec, lock and faults) in
+17 s on the machine, 79 s of CPU. The table below gives the wiring capacitance that Magic extracts
+on the core's sensitive nets (the sum of every capacitor on the net, MIM devices aside:
+`signoff extract signoff/jt_ptat.toml jt_ptat`, then `python3 -m jewel_therm.netcap
+build/extracted/jt_ptat.spice c1top c2top`, which also lists the shares of the nets named) against
+the schematic's estimates, which circuit/jt_ptat.sp no longer holds.
 
 | Net | Extracted (fF) | Schematic estimate (fF) |
 |---|---|---|
-| a | 165.9 | 5 |
-| b | 93.8 | 5 |
-| r | 240.5 | 5 |
-| c2top | 52.9 (51.2 to vssa, 1.0 to r, 0.27 to c1top) | 5 |
-| c1top | 17.5 (17.3 to vssa, 0.27 to c2top) | 3 |
+| a | 165.4 | 5 |
+| b | 93.9 | 5 |
+| r | 240.8 | 5 |
+| c2top | 54.9 (53.4 to vssa, 1.1 to r, 0.005 to c1top) | 5 |
+| c1top | 18.3 (18.3 to vssa, 0.005 to c2top) | 3 |
 | vcn | 96.4 | 3 |
 | vcp | 67.5 | 3 |
 | x | 10.9 | 2 |
 
 Most of c2top's and c1top's load is the fringe of each unit's top plate over the bottom sheet,
-which every unit of the array sees alike. The 0.27 fF left between c1top and c2top is likely the
-fringe of C1's 45-degree met5 to the corners of the west and south C2 units: it fell to 0.25 fF
-when that wire was drawn 1.6 um wide instead of 1.7 um, and did not move when the vssa ring was
-widened from 0.6 to 1.4 um (a variant that broke DRC). The first drawing, with a met4 ring of c2top
-in the lanes round C1 and c1top on met5 over the south C2 unit, put 4.8 fF between the two nets.
+which every unit of the array sees alike. What couples c1top to c2top is the fringe of C1's
+45-degree met5 to the corners of the west and south C2 units. With the drawing's lanes beside C1
+set to each width in turn, Magic's extraction gives:
+
+| Lanes beside C1 (um) | Run's clearance to the C2 corners (um) | c1top to c2top (fF) | Core height (um) |
+|---|---|---|---|
+| 2.0 | 0.57 | 0.27 | 177.8 |
+| 4.0 | 1.98 | 0.039 | 181.8 |
+| 5.0 | 2.69 | 0.0095 | 183.8 |
+| 6.0 (drawn) | 3.39 | 0.0053 | 185.8 |
+| 7.0 | 4.10 | 0.0036 | 187.8 |
+
+The first drawing, with a met4 ring of c2top in the lanes round C1 and c1top on met5 over the south
+C2 unit, put 4.8 fF between the two nets.
 
 Conversion at tt, at 70 C and in a second run at 0 C, with jt_ptat taken from this extraction (the
 copy above, its configuration giving jt_ptat its layout; `signoff sim signoff/jewel_therm.toml
 conversion`), reads:
 
-| Figure | Extracted, present drawing | Extracted, first drawing | Schematic |
+| Figure | Extracted, 2.0 um lanes beside C1 | Extracted, first drawing | Schematic |
 |---|---|---|---|
 | trimmed error at 70 C | +0.39 C | -1.41 C | +0.45 C |
 | halves of the window, point (70 C) | -0.011 C | -1.21 C | -0.015 C |
@@ -300,14 +312,14 @@ conversion`), reads:
 | trimmed error at 0 C (separate run) | +0.19 C | | -0.03 C |
 | halves of the window, point (0 C) | +0.34 C (missed) | | -0.036 C |
 
-On the present drawing f_PTAT reads 0.4245 MHz at 70 C and 0.3746 MHz on the trim. Its means over
+With the 2.0 um lanes f_PTAT reads 0.4245 MHz at 70 C and 0.3746 MHz on the trim. Its means over
 two periods stay within -0.10 to +0.14 C on the point and -0.13 to +0.18 C on the trim through the
 window (70 to 120 us), where the first drawing swung by about ±1 C with a 40 us period. At 0 C
 the point still swings by ±0.25 C with the 75 us beat of 3 f_PTAT against f_ref, which the
-0.27 fF left between c1top and c2top accounts for (Loop findings, First conversion on the
-extracted core); C1's exit has to move further from the C2 corners. The schematic column at 0 C
-comes from the same commit's schematic core. The other loop benches have not been run on the
-extraction.
+0.27 fF then left between c1top and c2top accounts for (Loop findings, First conversion on the
+extracted core); the 6.0 um lanes now drawn take that coupling to 0.005 fF. The schematic column
+at 0 C comes from the same commit's schematic core. The loop benches have not been run on the
+extraction of the present drawing.
 
 ## Ports
 
