@@ -138,14 +138,4 @@ xdm18 vssa vssa sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
 xdm19 vssa vssa sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
 xdm20 vssa vssa sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
 
-* wire loads
-cwa a vssa 5f
-cwb b vssa 5f
-cwr r vssa 5f
-cwc2 c2top vssa 5f
-cwc1 c1top vssa 3f
-cwcn vcn vssa 3f
-cwcp vcp vssa 3f
-cwx x vssa 2f
-
 .ends jt_ptat
