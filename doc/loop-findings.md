@@ -447,4 +447,16 @@ point. Inside jt_ptat's extraction c1top couples to nothing else but vssa and 4 
 other couplings (1.0 fF to r, about 0.1 fF each to a, b, vcn and vdda) all carry f_ref alone. The
 beat at 1/3 of f_ref is the lowest-order product, and the loop filters its 75 us period less than
 70 C's 7-against-3 product, so the coupling has to fall well below 0.1 fF for the 0 C point.
-The other loop benches still run on the schematic core.
+
+The lanes beside C1 were widened from 2 to 6 um, which leaves 0.005 fF between c1top and c2top
+(jewel-therm overview, section Layout). On that extraction (`signoff sim` of conversion on commit
+4ba7810, where every bench that holds jt_ptat takes its extraction) the runs read:
+
+| Corner and point | trimmed error | halves, trim | halves, point |
+|---|---|---|---|
+| tt, 0 C | -0.030 C | -0.045 C | -0.026 C |
+| ss_cold, 70 C | +0.029 C | +0.026 C | +0.102 C |
+
+The beat at 0 C is gone. The point at ss_cold and 70 C still misses conversion_settled by 0.002 C,
+where the schematic core read +0.160 C with the same probes; that is the wander after lock, not
+the coupling.
