@@ -212,6 +212,131 @@ part of the displacement charge of the ripple's edges, and the integration metho
 0.001 %. The copy ratio's own answer to the ripple is therefore bounded by the loop's figure
 rather than by this deck.
 
+## Window counter and trim
+
+jt_window_counter (rtl/jt_window_counter.sv) is synthesisable SystemVerilog on sky130_fd_sc_hd in
+two clock domains. A start request latches the window and the gain word, and after 16 FREF
+cycles of arming the gate opens for exactly WINDOW FREF cycles. The gate crosses into the FPTAT
+domain on a two-flop synchroniser, where a 13-bit counter clocked on the rising FPTAT edge counts
+while it is open and saturates at 8191. Once the gate has closed, the counting domain toggles an
+acknowledgement, and the FREF domain reads the count only when that toggle arrives through its own
+synchroniser, so the count is static while it is sampled. The code is therefore the number of
+rising FPTAT edges between the FREF edge that opens the gate and the one that closes it. A
+shift-and-add multiplier then forms the reading from the code and the gain word in 13 FREF cycles
+and raises DONE. If no acknowledgement arrives within 32 FREF cycles of the gate's close, as with
+a stalled ring, DONE rises with a count of zero and the reading flagged invalid, and the counting
+domain is held in reset until the next start.
+
+At the full window and 0.36 MHz the code is about 1475, and one count is about 0.2 C.
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| fref | input | 1 | reference clock, 1 MHz |
+| fptat | input | 1 | FPTAT from the macro |
+| rst_n | input | 1 | asynchronous reset, low active, released on each domain's clock |
+| start | input | 1 | starts a conversion when sampled high by fref in the idle or done state |
+| window | input | 12 | FREF cycles in the gate, 4095 at the full window |
+| gain_word | input | 32 | window at trim (bits 31:20) and gain (bits 19:0) |
+| done | output | 1 | the outputs below hold a finished conversion |
+| valid | output | 1 | high when no flag is set |
+| flags | output | 3 | time-out (bit 0), window other than the gain word's or zero (bit 1), f_PTAT outside 0.25 to 0.50 MHz (bit 2) |
+| count | output | 13 | code, the rising FPTAT edges in the gate |
+| reading | output | 16 | absolute temperature in 1/64 K steps |
+
+| Register | Domain | Width | Contents |
+|---|---|---|---|
+| window_held, gain_held | fref | 12, 32 | latched at start |
+| gate | fref | 1 | high for exactly WINDOW cycles |
+| ptat_count | fptat | 13 | saturating count, cleared as the gate opens |
+| ack | fptat | 1 | toggled one FPTAT edge after the last count |
+| count_held, product | fref | 13, 33 | code read on the acknowledgement, and the product being formed |
+| done, valid, flags, count, reading | fref | 1, 1, 3, 13, 16 | outputs, held until the next finished conversion |
+
+| Step | Duration |
+|---|---|
+| start sampled to gate open | 16 FREF cycles |
+| gate | WINDOW FREF cycles |
+| gate close to acknowledgement | 3 FPTAT periods and 3 FREF cycles at most |
+| acknowledgement to DONE | 14 FREF cycles |
+| time-out after the gate's close | 32 FREF cycles |
+
+A full-window conversion at 0.36 MHz takes about 4.14 ms. The reading is
+(count × gain + 2048) / 4096, rounded down and saturated at 65535, where the gain is an unsigned
+number with 12 fractional bits in 1/64 K a count. The range flag takes f_ref as 1 MHz: the code
+must lie between WINDOW/4 and WINDOW/2. A gain word trimmed at 4095 and used at a window of 1024
+is flagged, and a gain word trimmed at 1024 and used at 4095 saturates the reading and is flagged.
+
+### Trim
+
+The trim takes one code counted at a known temperature, the window, and the f_ref that the counter
+ran on, and returns the gain word that makes the reading exact at that temperature:
+
+    make trim CODE=1475 TEMP=30                         # prints gain_word = 0xfff0d275
+    make trim CODE=369 TEMP=30 WINDOW=1024 FREF=1e6
+
+The gain is (T + 273.15) × 64 × 4096 / code, rounded to the nearest integer, and the gain word
+carries the window in its top 12 bits. The trim refuses a code whose implied f_PTAT (code × f_ref /
+window) lies outside the band that the design allows at that temperature: 0.2728 to 0.4592 MHz at
+30 C, which is the specification's typical band of 0.31 to 0.41 MHz widened by three sigma of its
+4 % untrimmed spread, scaled as absolute temperature and held within 0.25 to 0.50 MHz. A
+temperature outside 0 to 70 C, a window outside 1 to 4095, and a missing, empty or garbled code
+(anything but one whole number up to 8191) are refused with a message and a non-zero exit, and
+never give a gain word.
+
+A code counted with the gate on both FREF edges, or against a doubled f_ref, is half the true code
+(737 against 1475 at 0.36 MHz) and is refused by the band. A count on the falling FPTAT edge
+differs by one count where the gate opens or closes inside a high phase, which no band can see,
+so it is caught by the exact answers of the edge-level cases.
+
+### Verification
+
+jewel_therm/counter.py models the counter edge by edge in integer picoseconds. The cases in
+tests/cases/counter_cases.txt give exact codes, flags and readings, and both the model (pytest)
+and the RTL (counter_bench in Icarus) must reproduce every one of them.
+
+| Case | Window | f_PTAT | Code | Flags |
+|---|---|---|---|---|
+| both windows with one gain word | 4095, 1024 | 0.36 MHz | 1475, 369 | 0, window |
+| the range | 4095 | 0.20, 0.25, 0.50 MHz | 819, 1024, 2047 | range, 0, 0 |
+| the range's top across a carry | 4095 | 0.50 MHz | 2048 | range |
+| a ring stuck at its top | 4095 | 1.63 MHz | 6675 | range |
+| a read across the carry into bit 12 | 4095 | 1.0003 MHz | 4096 | range |
+| saturation | 4095 | 2.5 MHz | 8191 | range |
+| FPTAT dead, then running again | 4095 | none, 0.36 MHz | 0, 1475 | time-out and range, 0 |
+| a gain word trimmed at 1024 | 4095 | 0.36 MHz | 1475 | window, reading 65535 |
+| 25 % duty, high when the gate opens | 4095 | 0.36 MHz | 1474 | 0 |
+| 25 % duty, the gate closing inside a high phase | 4095 | 0.36 MHz | 1475 | 0 |
+| 25 % duty, both | 4095 | 0.36 MHz | 1474 | 0 |
+
+The bench also checks that the gate opens on the expected FREF edge, resets the counter inside a
+gate, and counts every unknown output bit on each FREF edge from the first reset on. The trim's
+pytest cases (tests/test_trim_counter.py) check the gain words of tests/cases/trim_cases.csv, the
+refusals, and that a reading trimmed at 30 C reads exactly 19402 (303.15 K). They also apply two
+planted model faults to a copy of the model (a count on the falling FPTAT edge, and a gate half as
+long) and require that the exact cases catch both. The planted logic fault of the sign-off clocks
+the RTL's counting domain on the falling FPTAT edge, and counter_bench reports 10 failures on it.
+
+The flow (flow/run.sh) runs the stock OpenROAD flow on sky130hd with CORNERS = slow fast
+(ss_100C_1v60 and ff_n40C_1v95), a 5 % derate and a hold margin of 0.1 ns. FREF is constrained at
+800 ns and FPTAT at 500 ns, the ring's 2.0 MHz top row, above its measured top near 1.3 MHz. The
+two clocks are asynchronous groups, because every crossing goes through a synchroniser or a bus
+that is static when read. Figures are read from the routed database with the extracted
+parasitics, with the slow and fast Liberty loaded as the flow's two corners.
+
+| Figure | Value | Row |
+|---|---|---|
+| bench failures | 0 of 16 cases | counter_bench_failures |
+| unknown output bits after reset | 0 | counter_reset_unknowns |
+| worst setup slack, slow corner | 493.1 ns | counter_setup_slack |
+| worst hold slack, fast corner | 0.139 ns | counter_hold_slack |
+| routing markers and antenna violations | 0 | counter_route_violations |
+| synthesised cell area | 8905 um^2 | |
+| die | 151 um square at 40 % utilisation | |
+
+The figures come from `signoff sim` of counter_bench and counter_flow on commit 6083e40. The bench
+took 4 CPU s, and the flow 4.1 CPU minutes (GNU time over `signoff sim`, user and system) on one
+thread, of which detailed routing took 2.0 minutes and global routing 1.1 minutes.
+
 ## Layout
 
 layout/jt_ptat.py draws the core with klayout.db, each device of circuit/jt_ptat.sp as its own
