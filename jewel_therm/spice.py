@@ -18,14 +18,29 @@ def signoff_paths():
         raise MeasureError(f"{missing} is not set: run this bench through signoff") from None
 
 
-def run(deck_text, folder, name):
-    """Write the deck, run ngspice in batch mode in folder, and return the log; any error raises."""
+STEPPED = re.compile(r"^Warning: singular matrix:.*$", re.M)
+STEPPING_DONE = re.compile(r"^Note: (source|true gmin|dynamic gmin) stepping completed", re.I | re.M)
+
+
+def run(deck_text, folder, name, stepping=False):
+    """Write the deck, run ngspice in batch mode in folder, and return the log; any error raises.
+
+    With stepping, a singular matrix met inside gmin or source stepping passes where a stepping
+    completes after the last such warning: an operating point at a gmin of 1e-18 meets them on
+    the way and still converges.
+    """
     folder = Path(folder)
     deck, log = folder / f"{name}.sp", folder / f"{name}.log"
     deck.write_text(deck_text)
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    log.write_text(done.stdout + done.stderr)
-    found = ERROR.search(done.stdout + done.stderr)
+    text = done.stdout + done.stderr
+    log.write_text(text)
+    if stepping:
+        warnings = list(STEPPED.finditer(text))
+        if warnings and not STEPPING_DONE.search(text, warnings[-1].end()):
+            raise MeasureError(f"ngspice met a singular matrix on {deck} and no stepping completed after it; see {log}")
+        text = STEPPED.sub("", text)
+    found = ERROR.search(text)
     if done.returncode or found:
         raise MeasureError(f"ngspice failed on {deck}: {found[0] if found else f'exit code {done.returncode}'}; see {log}")
     return done.stdout

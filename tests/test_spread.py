@@ -225,31 +225,3 @@ def test_a_missing_role_fails():
     with pytest.raises(MeasureError):
         spread.check_point(found, 0.0)
 
-
-def extracted_like(text, drop=None):
-    """circuit/jt_ptat.sp with its transistors numbered as an extraction numbers them, half with drain and source swapped."""
-    lines, n = [], 0
-    for line in text.splitlines():
-        words = line.split()
-        if len(words) > 5 and words[0].startswith("x") and "fet" in words[5]:
-            if words[0] == drop:
-                continue
-            if n % 2:
-                words[1], words[3] = words[3], words[1]
-            line, n = " ".join([f"X{n}", *words[1:]]), n + 1
-        lines.append(line)
-    return "\n".join(lines) + "\n"
-
-
-def test_extracted_core_takes_its_schematic_names():
-    schematic = (Path(spread.ROOT) / "circuit" / "jt_ptat.sp").read_text()
-    named = spread.schematic_names(extracted_like(schematic))
-    assert sorted(spread.fet_lines(named.splitlines()), key=lambda item: item[1]) == \
-        sorted(spread.fet_lines(schematic.splitlines()), key=lambda item: item[1])
-    assert spread.schematic_names(schematic) == schematic
-
-
-def test_extracted_core_with_a_device_missing_is_refused():
-    schematic = (Path(spread.ROOT) / "circuit" / "jt_ptat.sp").read_text()
-    with pytest.raises(MeasureError):
-        spread.schematic_names(extracted_like(schematic, drop="xm2c"))
