@@ -34,3 +34,12 @@ counter-flow:
 
 clean:
 	rm -rf build spec
+
+.PHONY: sweep
+sweep: setup
+	status=0; for corner in tt ss_cold ff_hot; do \
+		rm -rf build/sweep/$$corner; \
+		signoff sim $(CONFIG) model_sweep --corner $$corner --at vdd=1.8 --out build/sweep/$$corner || status=1; \
+	done; \
+	$(PYTHON) -m jewel_therm.model table build/sweep doc/model_sweep.csv || status=1; \
+	exit $$status

@@ -324,23 +324,23 @@ def characterise_alone(header, netlist, folder, temperatures, supply):
     return characterise(header, netlist, folder, near, supply)
 
 
-def conversions(points, folder, name):
+def conversions(points, folder, name, temperatures=SWEEP_C):
     """Per draw, the trimmed averages and counted readings at each temperature: two Icarus runs, the
     second with each draw's gain word from its code at 30 C."""
     jobs = [Job(draw[trim.TRIM_C], window=trim.WINDOW_TOP) for draw in points]
-    jobs += [Job(draw[celsius]) for draw in points for celsius in SWEEP_C]
+    jobs += [Job(draw[celsius]) for draw in points for celsius in temperatures]
     first = simulate(jobs, folder, name)
     trims, averages = first[:len(points)], first[len(points):]
     words = [trim.gain_word(str(result.count), trim.TRIM_C) for result in trims]
-    counted = simulate([Job(draw[celsius], window=trim.WINDOW_TOP, gain_word=word) for draw, word in zip(points, words) for celsius in SWEEP_C],
+    counted = simulate([Job(draw[celsius], window=trim.WINDOW_TOP, gain_word=word) for draw, word in zip(points, words) for celsius in temperatures],
                        folder, f"{name}_count")
     rows = []
     for n, draw in enumerate(points):
-        for m, celsius in enumerate(SWEEP_C):
-            average = averages[n * len(SWEEP_C) + m]
+        for m, celsius in enumerate(temperatures):
+            average, reading = averages[n * len(temperatures) + m], counted[n * len(temperatures) + m]
             rows.append({"draw": n, "celsius": celsius, "f_ptat_mhz": average.f_hz / 1e6,
                          "error_c": trim.trimmed_error_c(average.f_hz, celsius, trims[n].f_hz),
-                         "code": counted[n * len(SWEEP_C) + m].count, "counted_error_c": counted_c(counted[n * len(SWEEP_C) + m]) - celsius,
+                         "code": reading.count, "counted_error_c": counted_c(reading) - celsius,
                          "halves_c": average.halves_c, "trim_code": trims[n].count})
     return rows
 
@@ -361,16 +361,32 @@ def sweep():
     print(f"worst_counted_error_c = {max(rows, key=lambda row: abs(row['counted_error_c']))['counted_error_c']:.4f}")
 
 
+def table(runs, out, corners=("tt", "ss_cold", "ff_hot")):
+    """The sweep's tables of each corner under runs, in one file."""
+    lines = []
+    for corner in corners:
+        found = sorted(Path(runs).glob(f"{corner}/spec/model_sweep/*/model_sweep.csv"))
+        if len(found) != 1:
+            raise MeasureError(f"{len(found)} sweep tables for {corner} under {runs}")
+        rows = found[0].read_text().splitlines()
+        if len(rows) != len(SWEEP_C) + 1 or not all(row.startswith(f"{corner},") for row in rows[1:]):
+            raise MeasureError(f"{found[0]} is not a whole sweep of {corner}")
+        lines += rows if not lines else rows[1:]
+    Path(out).write_text("\n".join(lines) + "\n")
+
+
 def main(argv):
     if argv[1:] == []:
         bench()
+    elif argv[1:2] == ["table"] and len(argv) == 4:
+        table(argv[2], argv[3])
     elif argv[1:] == ["sweep"]:
         sweep()
     elif argv[1:] == ["mismatch"]:
         from . import model_mismatch
         model_mismatch.main()
     else:
-        sys.exit("usage: python3 -m jewel_therm.model [sweep | mismatch]")
+        sys.exit("usage: python3 -m jewel_therm.model [sweep | mismatch | table RUNS OUT]")
 
 
 if __name__ == "__main__":

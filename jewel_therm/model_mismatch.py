@@ -20,6 +20,8 @@ from .waveform import KELVIN, MeasureError
 
 DRAWS = 200
 SEED = 15
+# Every full conversion costs about 50 ms in Icarus, so the draws are read every 10 C.
+TEMPERATURES_C = tuple(float(celsius) for celsius in range(0, 71, 10))
 # Each element's share of the 70 C trimmed error at one sigma, in C, and the untrimmed sigma/mean
 # of f_PTAT at 30 C over the spread bench's 30 samples (spread_shares and spread at tt, schematic).
 SHARES_C = {"pair": 0.283, "m2x": 0.004, "ptat_mirror": 0.907, "iptat_copy": 0.167, "integrator_pfet": 0.186,
@@ -83,13 +85,13 @@ def main():
     header, netlist, folder = spice.signoff_paths()
     supply = float(os.environ["SIGNOFF_VDD"])
     characterised = model.characterise_alone(header, netlist, folder, model.CHARACTERISED_C, supply)
-    nominal = {celsius: model.interpolate(characterised, celsius) for celsius in model.SWEEP_C}
+    nominal = {celsius: model.interpolate(characterised, celsius) for celsius in TEMPERATURES_C}
     sigma = sigmas(characterised[trim.TRIM_C].vr, characterised[SHARE_C].vr)
     samples = [{celsius: apply(blocks, draw, sigma) for celsius, blocks in nominal.items()} for draw in draws(DRAWS)]
-    rows = model.conversions(samples, folder, "mismatch")
+    rows = model.conversions(samples, folder, "mismatch", TEMPERATURES_C)
 
     worst, worst_average = 0.0, 0.0
-    for celsius in model.SWEEP_C:
+    for celsius in TEMPERATURES_C:
         at = [row for row in rows if row["celsius"] == celsius]
         counted, averaged = three_sigma([row["counted_error_c"] for row in at]), three_sigma([row["error_c"] for row in at])
         print(f"* {celsius:g} C: 3-sigma counted {counted:.3f} C, averaged {averaged:.3f} C")

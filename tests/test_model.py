@@ -106,3 +106,25 @@ def test_three_sigma_about_the_mean():
         model_mismatch.three_sigma([1.0])
     with pytest.raises(MeasureError):
         model_mismatch.three_sigma([1.0, float("nan")])
+
+
+def sweep_rows(corner, count=len(model.SWEEP_C)):
+    rows = ["corner,celsius,f_ptat_mhz,trimmed_error_c,code,counted_error_c,halves_c"]
+    return "\n".join(rows + [f"{corner},{5 * n},0.35,0.1,1400,0.2,0.0" for n in range(count)]) + "\n"
+
+
+def test_sweep_table_joins_the_corners_and_fails_on_a_missing_one(tmp_path):
+    for corner in ("tt", "ss_cold", "ff_hot"):
+        folder = tmp_path / corner / "spec" / "model_sweep" / "run"
+        folder.mkdir(parents=True)
+        (folder / "model_sweep.csv").write_text(sweep_rows(corner))
+    model.table(tmp_path, tmp_path / "all.csv")
+    lines = (tmp_path / "all.csv").read_text().splitlines()
+    assert len(lines) == 1 + 3 * len(model.SWEEP_C)
+    assert [line.split(",")[0] for line in lines[1::len(model.SWEEP_C)]] == ["tt", "ss_cold", "ff_hot"]
+    (tmp_path / "ff_hot" / "spec" / "model_sweep" / "run" / "model_sweep.csv").write_text(sweep_rows("ff_hot", 3))
+    with pytest.raises(MeasureError):
+        model.table(tmp_path, tmp_path / "all.csv")
+    (tmp_path / "ff_hot" / "spec" / "model_sweep" / "run" / "model_sweep.csv").unlink()
+    with pytest.raises(MeasureError):
+        model.table(tmp_path, tmp_path / "all.csv")
