@@ -1,0 +1,117 @@
+"""Writes doc/datasheet.md from doc/datasheet.in.md and one sign-off run's spec/values.csv and spec/table.md.
+
+    python3 doc/datasheet.py RUN_FOLDER RUN_NAME
+
+RUN_FOLDER is the sign-off's build/signoff/jewel_therm of the run, RUN_NAME the words that name
+that run in the datasheet (for example "the clean-clone run of .ci/run on commit 1234567").
+"""
+import csv
+import re
+import statistics
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNERS = ("tt", "ss_cold", "ff_hot")
+# the benches whose netlist holds jt_ptat, which the sign-off takes from its extraction
+EXTRACTED = {"conversion", "conversion_supply", "supply", "ripple", "startup", "loop_step", "power", "spread",
+             "ptat_vr", "ptat_startup", "leakage", "converter_charge", "phases", "model"}
+VIEWS = {"model_mismatch": "model", "counter_bench": "RTL", "counter_flow": "routed counter"}
+
+
+def specs():
+    """[spec] of the locked limits and the project's own rows, in that order."""
+    found = []
+    for path in (ROOT / "signoff" / "jewel_therm.limits.toml", ROOT / "signoff" / "jewel_therm.toml"):
+        found += tomllib.loads(path.read_text()).get("spec", [])
+    return found
+
+
+def view(spec):
+    bench = spec["figure"].split(".")[0]
+    if bench in VIEWS:
+        return VIEWS[bench]
+    if bench == "model":
+        return "model against the extracted core"
+    return "extracted core" if bench in EXTRACTED else "schematic"
+
+
+def limit(spec):
+    low, high = spec.get("min"), spec.get("max")
+    if low is not None and high is not None:
+        return f"{low:g} to {high:g}"
+    return f"at least {low:g}" if low is not None else f"at most {high:g}"
+
+
+def number(value):
+    return f"{value:.4g}"
+
+
+def rows_table(folder):
+    values = {}
+    with open(folder / "spec" / "values.csv") as handle:
+        for row in csv.DictReader(handle):
+            try:
+                value = float(row["value"])
+            except ValueError:
+                continue
+            corner = row["where"].split()[0]
+            values.setdefault((row["row"], corner), []).append(value)
+    status = {}
+    for line in (folder / "spec" / "table.md").read_text().splitlines()[2:]:
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        if len(cells) >= 8:
+            status[cells[0]] = cells[7]
+    lines = ["| Row | Corner | Min | Typical | Max | Limit | Unit | Status | View |", "|---|---|---|---|---|---|---|---|---|"]
+    for spec in specs():
+        about = spec.get("about", spec["name"])
+        # The sign-off says "on the schematic" wherever a bench holds an undrawn block; the view column says what was drawn.
+        overall = next((text for key, text in status.items() if key.startswith(about)), "not run").replace(" on the schematic", "")
+        corners = ["tt"] if "samples" in spec else spec.get("corners", CORNERS)
+        for corner in corners:
+            found = values.get((spec["name"], corner))
+            low, typical, high = (number(min(found)), number(statistics.median(found)), number(max(found))) if found else ("", "", "")
+            if found and "statistic" not in spec:
+                inside = all(spec.get("min", -float("inf")) <= value <= spec.get("max", float("inf")) for value in found)
+                verdict = "met" if inside else "missed"
+            else:
+                verdict = overall
+            if spec.get("stretch"):
+                verdict += " (stretch)"
+            lines.append(f"| {spec['name']} | {corner} | {low} | {typical} | {high} | {limit(spec)} | {spec.get('unit', '')} | {verdict} | {view(spec)} |")
+    return "\n".join(lines)
+
+
+def bench_figures(folder, bench, corner="tt"):
+    """{name: value} that one bench printed at a corner, from its run folder's command log."""
+    found = {}
+    for log in sorted((folder / "spec" / bench).glob(f"{corner}*/command.log")):
+        for name, text in re.findall(r"(?m)^(\w+) = (\S+)", log.read_text()):
+            found.setdefault(name, text)
+    return found
+
+
+def main(argv):
+    if len(argv) != 3:
+        sys.exit(__doc__)
+    folder, run = Path(argv[1]), argv[2]
+    shares = bench_figures(folder, "spread_shares")
+    power = bench_figures(folder, "power")
+    if not shares or not power:
+        sys.exit(f"datasheet: {folder} holds no spread_shares or power log at tt")
+    share_lines = ["| Element | C at one sigma |", "|---|---|"] + [
+        f"| {name[len('share_'):-2].replace('_', ' ')} | {float(value):.3f} |" for name, value in shares.items() if name.startswith("share_")]
+    power_lines = ["| Block | Current (nA) |", "|---|---|"] + [
+        f"| {name[:-3]} | {float(value):.1f} |" for name, value in power.items() if name.endswith("_na")]
+    text = (ROOT / "doc" / "datasheet.in.md").read_text()
+    for key, value in {"{{run}}": run, "{{rows}}": rows_table(folder), "{{shares}}": "\n".join(share_lines),
+                       "{{power}}": "\n".join(power_lines), "{{core_uw}}": f"{float(power['core_uw']):.3f}"}.items():
+        if key not in text:
+            sys.exit(f"datasheet: doc/datasheet.in.md has no {key}")
+        text = text.replace(key, value)
+    (ROOT / "doc" / "datasheet.md").write_text(text)
+
+
+if __name__ == "__main__":
+    main(sys.argv)
