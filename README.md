@@ -425,26 +425,28 @@ set to each width in turn, Magic's extraction gives:
 The first drawing, with a met4 ring of c2top in the lanes round C1 and c1top on met5 over the south
 C2 unit, put 4.8 fF between the two nets.
 
-Conversion at tt, at 70 C and in a second run at 0 C, with jt_ptat taken from this extraction (the
-copy above, its configuration giving jt_ptat its layout; `signoff sim signoff/jewel_therm.toml
-conversion`), reads:
+Conversion with jt_ptat taken from its extraction (`signoff sim signoff/jewel_therm.toml
+conversion` at one corner and point, 125 us open-loop probe) reads, on the present drawing with
+6.0 um lanes beside C1 (commit 4ba7810), on the drawing with 2.0 um lanes and on the first drawing
+(140 us probe), against the schematic core:
 
-| Figure | Extracted, 2.0 um lanes beside C1 | Extracted, first drawing | Schematic |
-|---|---|---|---|
-| trimmed error at 70 C | +0.39 C | -1.41 C | +0.45 C |
-| halves of the window, point (70 C) | -0.011 C | -1.21 C | -0.015 C |
-| halves of the window, trim (30 C) | -0.073 C | +0.30 C | -0.067 C |
-| trimmed error at 0 C (separate run) | +0.19 C | | -0.03 C |
-| halves of the window, point (0 C) | +0.34 C (missed) | | -0.036 C |
+| Figure | Extracted, 6.0 um lanes | Extracted, 2.0 um lanes | Extracted, first drawing | Schematic |
+|---|---|---|---|---|
+| trimmed error at tt, 70 C | +0.146 C | +0.39 C | -1.41 C | +0.45 C |
+| halves of the window, point (tt, 70 C) | +0.040 C | -0.011 C | -1.21 C | -0.015 C |
+| halves of the window, trim (tt, 30 C) | -0.026 C | -0.073 C | +0.30 C | -0.067 C |
+| trimmed error at tt, 0 C (separate run) | -0.030 C | +0.19 C | | -0.03 C |
+| halves of the window, point (tt, 0 C) | -0.026 C | +0.34 C (missed) | | -0.036 C |
+| trimmed error at ss_cold, 70 C | +0.029 C | | | +0.20 C |
+| halves of the window, point (ss_cold, 70 C) | +0.102 C (missed) | | | +0.160 C (missed) |
 
-With the 2.0 um lanes f_PTAT reads 0.4245 MHz at 70 C and 0.3746 MHz on the trim. Its means over
-two periods stay within -0.10 to +0.14 C on the point and -0.13 to +0.18 C on the trim through the
-window (70 to 120 us), where the first drawing swung by about ±1 C with a 40 us period. At 0 C
-the point still swings by ±0.25 C with the 75 us beat of 3 f_PTAT against f_ref, which the
-0.27 fF then left between c1top and c2top accounts for (Loop findings, First conversion on the
-extracted core); the 6.0 um lanes now drawn take that coupling to 0.005 fF. The schematic column
-at 0 C comes from the same commit's schematic core. The loop benches have not been run on the
-extraction of the present drawing.
+With the 2.0 um lanes the point at 0 C swung by ±0.25 C with the 75 us beat of 3 f_PTAT against
+f_ref, which the 0.27 fF then left between c1top and c2top accounts for (Loop findings, First
+conversion on the extracted core); the 6.0 um lanes take that coupling to 0.005 fF and the beat
+is gone. The extraction reads 0.3 C lower than the schematic at tt and 70 C: f_PTAT is 0.3746 MHz
+on the trim and 0.4242 MHz at 70 C, against 0.3781 and 0.4286 MHz. The schematic column comes
+from the same probes on the schematic core. The whole sign-off (section Results) runs every loop
+bench on this extraction.
 
 ## Ports
 
@@ -556,6 +558,12 @@ exchange and the integrator's larger units, with the benches' pulsed supply and 
 | FPTAT's duty at 0, 30 and 70 C | 44.72, 43.24, 41.69 % | 44.90, 43.35, 41.75 % | |
 | f_PTAT at 30 C, before the exchange | 0.358083 MHz | 0.358092 MHz | -0.003 % |
 | trimmed error at 0 and 70 C, before the exchange | +0.026, +0.547 C | +0.054, +0.452 C | -0.028, +0.095 C |
+
+On the extracted core (`signoff sim` at tt; the spread bench as committed in 34659ef, which reads
+the extraction under its schematic device names, and the conversion on 4ba7810, the same circuit
+and drawing) the nominal draw reads f_PTAT
+0.374714 MHz at 30 C and trimmed errors of +0.000 C at 0 C and +0.178 C at 70 C, against the
+conversion's 0.374570 MHz (+0.04 %), -0.030 C and +0.146 C: within 0.03 C at both points.
 
 The loop's own f_PTAT moved by -0.1 % with the benches' change of supply and time step, and its
 trimmed error at 70 C moves by about 0.1 C over the solver settings that the document Loop
