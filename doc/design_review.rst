@@ -99,21 +99,24 @@ at the corner named; the fixes of cases 20 to 41 name the run of `signoff sim` t
        75.8 K at 1024, a gain trimmed at 1024 overflows 16 bits at 4095, and a loop stuck at
        1.63 MHz reads 25 C.
      - major
-     - None yet, because the counter is not built. The design to build is a 13-bit saturating
-       count and product, a gain word that carries its trim window, and a reading flagged
-       invalid at another window or outside 0.25 to 0.50 MHz.
-     - counter_bench_failures, with cases at windows 1024 and 4095 under one gain word and with
-       FPTAT at 1.63 MHz (not built; counter_rtl)
+     - The window counter has a 13-bit saturating count and a saturating 16-bit reading, a gain
+       word that carries its trim window in its top 12 bits, and flags for another window than
+       the gain word's and for a code outside WINDOW/4 to WINDOW/2 (0.25 to 0.50 MHz).
+     - counter_bench_failures (counter_bench), with both windows under one gain word, a gain
+       word trimmed at 1024 read at 4095, and FPTAT at 0.20, 0.25, 0.50 and 1.63 MHz
    * - 8
      - A range check on the code alone catches neither fault that the specification names. The
        code is ratiometric in f_ref, so a doubled f_ref still passes, and an inverted count edge
        moves the code by one.
      - major
-     - None yet. The trim procedure is to take the f_ref that the counter ran on and check the
-       implied f_PTAT, with exact edge-level cases (FPTAT at 25 % duty, the gate closing inside
-       a high phase). The project's tests of the one-point trim arithmetic do not cover this.
-     - pytest cases of the trim procedure and counter, each planted case failing (not built;
-       trim_procedure, counter_rtl and fault_logic)
+     - The trim procedure takes the f_ref that the counter ran on and refuses a code whose
+       implied f_PTAT lies outside the band allowed at the trim temperature, which catches the
+       doubled f_ref and the gate on both FREF edges. The inverted edge moves the code by one,
+       which the exact edge-level cases (FPTAT at 25 % duty, high when the gate opens, the gate
+       closing inside a high phase) catch, in the edge model and in the RTL alike.
+     - the trim's pytest cases, which apply the inverted-edge and the half-gate faults to a copy
+       of the edge model; counter_bench_failures, whose planted logic fault clocks the RTL's
+       counter on the falling FPTAT edge
    * - 9
      - A model reading counted once at the trim point and once at 70 C carries up to 0.42 C of
        quantisation, most of the 0.5 C agreement row.
@@ -336,8 +339,12 @@ at the corner named; the fixes of cases 20 to 41 name the run of `signoff sim` t
      - A counter read after a fixed delay can sample a count that is still moving, and a stalled
        ring leaves no acknowledgement.
      - major
-     - Not taken yet. It belongs to the window counter, which is not built.
-     - counter_bench_failures (pending)
+     - The counting domain toggles an acknowledgement once its gate has closed, and the FREF
+       domain reads the count only when that toggle arrives through its synchroniser. A
+       FREF-domain time-out 32 cycles after the gate's close raises DONE with the reading flagged
+       invalid.
+     - counter_bench_failures (counter_bench), with FPTAT dead and then running again, and a
+       read across the carry into bit 12
    * - 33
      - With the feedforward unit the ripple bench read -0.85 C at ff_hot against 0.5 C, and four
        single changes did not bring it back.
