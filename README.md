@@ -337,6 +337,104 @@ The figures come from `signoff sim` of counter_bench and counter_flow on commit 
 took 4 CPU s, and the flow 4.1 CPU minutes (GNU time over `signoff sim`, user and system) on one
 thread, of which detailed routing took 2.0 minutes and global routing 1.1 minutes.
 
+## Loop model
+
+The loop model (model/jt_loop_model.sv) is SystemVerilog with real-valued state, written as the
+loop's equations. The core's current is I_PTAT = c_p C2 f_ref V_R. Between FPTAT edges VCTRL
+rises as C_int dVCTRL/dt = k_up I_PTAT, and each rising edge draws one packet, which lowers VCTRL
+by k_down C1 X_e / C_int with X_e = X + X_DIP (D - 1/2), the charge per period of the converter at
+FPTAT's duty D. The ring's frequency and duty against VCTRL come from a table, with ln f linear
+between its points, and the time to the next edge is solved exactly within each segment while
+VCTRL ramps. The loop therefore locks at f = k I_PTAT / (C1 X_e) with k = k_up / k_down, and the
+ring's curve sets only the settling and the duty. The model's FPTAT clocks the window counter's
+own RTL (rtl/jt_window_counter.sv), with FREF at 1 MHz, in model/jt_model_bench.sv, which runs a
+list of jobs in one Icarus launch and prints for each the model's average of f_PTAT over whole
+periods from 70 to 120 us, the two halves of that window, and the code, reading and flags of one
+full conversion.
+
+The parameters come from block runs at the corner that the sign-off gives, through its header and
+netlist, at each temperature that the run needs (jewel_therm/model.py):
+
+| Parameter | Block run |
+|---|---|
+| C2, C1 | ramps of C2TOP to V_R and of C1TOP to VREF, with every switch, wire and junction that switches with them |
+| V_R, c_p | operating point of jt_ptat with r loaded by 1/(C2 f_ref), I_PTAT through a meter in its line |
+| k_up, k_down, X | operating points of the integrator and the converter with a sink of f C1 X on X at the lock, in both roles of the exchanged pairs, as in the spread bench |
+| C_int | a 50 mV step of VCTRL on the integrator's output, the feedforward unit and the ring's input |
+| ring's f and duty against VCTRL | the ring probe of the whole-loop runs, 16 us at each of eight VCTRL values |
+| X_DIP, duty added in the loop | the spread bench's constants (converter_charge and conversion at tt) |
+
+Between characterised temperatures the model takes V_R/T and every other figure on a quadratic
+through 0, 30 and 70 C, and ln f and duty at each probe point in the same way.
+
+### Benches
+
+| Bench | Runs | Figures |
+|---|---|---|
+| model | the ring probe, the open loop and the trim at 30 C with the point on transistors in one launch (conversion), the block runs at 30 C and at the point, then the model | agreement_c (row model_agreement), f_ptat_30_mhz (row model_f_ptat_30), the model's and the transistors' trimmed readings, the model's counted reading and codes |
+| model_mismatch | block runs and ring probe at 0, 30 and 70 C at tt, then 200 draws in the model, each trimmed at 30 C by its own code | error_3sigma_c (row model_3sigma_error), untrimmed_sigma_pct |
+| model_sweep | block runs and ring probe at 0, 30 and 70 C, then the model from 0 to 70 C in 5 C steps with full conversions | the table of `make sweep` |
+
+agreement_c is the model's trimmed reading minus the transistors', each from its own 50 us
+average of f_PTAT, because one count at the trim point and one at the point can differ by 0.4 C.
+The counted reading is printed beside it. `make sweep` runs model_sweep at the three corners at
+1.8 V and writes doc/model_sweep.csv (python3 -m jewel_therm.model table).
+
+The mismatch draws act where the loop's equation puts each element of the spread bench's shares
+(Shares at tt). The pair, the compensation device and jt_ptat's pfet mirror add a constant
+voltage to V_R. The I_PTAT copy, the integrator's copies and the converter change a ratio by
+their offset times gm/I, which falls as 1/T. C2/C1 is a gain. Each element's sigma is set so that
+its trimmed error at 70 C equals its share, and a gain draw brings the untrimmed sigma/mean at
+30 C to the 2.83 % of the spread bench's 30 samples. The figure is the largest |mean| + 3 sigma
+of the counted trimmed errors at 0, 10, ..., 70 C.
+
+### Results
+
+The model against the transistors, each trimmed at 30 C from its own 50 us average, with jt_ptat
+from its extraction and the other blocks schematic (`signoff sim ... model` at each corner and
+point, at 1.8 V). The counted reading is the model's code through the counter's RTL and the gain
+word that the trim procedure returns for its code at 30 C.
+
+| Corner | Point | Model (C) | Transistors (C) | agreement_c (limit 0.5 C) | Model, counted (C) | Model's f_PTAT at 30 C |
+|---|---|---|---|---|---|---|
+| tt | 0 C | -0.000 | -0.030 | +0.030 | -0.041 | 0.37474 MHz |
+| tt | 70 C | 70.165 | 70.146 | +0.019 | 70.319 | 0.37474 MHz |
+| ss_cold | 0 C | 0.118 | 0.117 | +0.001 | 0.147 | 0.37938 MHz |
+| ss_cold | 70 C | 70.102 | 70.029 | +0.073 | 69.991 | 0.37938 MHz |
+| ff_hot | 0 C | -0.129 | -0.145 | +0.016 | -0.056 | 0.36953 MHz |
+| ff_hot | 70 C | 70.263 | 70.296 | -0.033 | 70.272 | 0.36953 MHz |
+
+The transistors' f_PTAT at 30 C in the same launches was 0.37457, 0.37910 and 0.36953 MHz, within
+0.08 % of the model's. The block figures at tt were I_PTAT 30.37 and 34.38 nA, V_R 52.84 and
+59.82 mV at 30 and 70 C, C2 574.3 fF, C1 154.6 fF, k 1.1428 and C_int 1.095 pF.
+
+The sweep (doc/model_sweep.csv, model, from `make sweep`) gives the trimmed error from the model's
+average between -0.13 C (ff_hot, 0 C) and +0.26 C (ff_hot, 65 C) over 0 to 70 C at the three
+corners, and the counted error between -0.24 and +0.43 C, which adds the quantisation of one
+count (about 0.2 C) at the trim and at the point. The halves of every window lie within 0.004 C.
+
+model_mismatch at tt reads error_3sigma_c = 3.53 C against the stretch row's 1.5 C, at 70 C, with
+an untrimmed sigma/mean of 2.88 % at 30 C and the worst of the 200 draws at +2.60 C. The averaged
+figure is 3.47 C. It follows from the shares, whose total of 1.12 C at one sigma is 3.35 C at
+3 sigma before the mean and the counts.
+
+The C2 fault (signoff/faults/missing_c2_unit.patch) draws the west C2 unit as a dummy in the
+layout script and the schematic, which keeps LVS matched, and is rebuilt by `make layout`. The
+model's f_PTAT at 30 C then reads 0.2836 MHz against the row model_f_ptat_30 (0.31 to 0.41 MHz at
+tt), while agreement_c still reads -0.26 C at 70 C. The second circuit fault
+(signoff/faults/copy_cascode_on_mirror_gate.patch) puts the gate of the integrator's nfet copy
+cascode on IOUT in place of ncb, and the integrator bench at tt reads k at 70 C 0.24 % below its
+30 C value, against the 0.05 % of integrator_k_70.
+
+| Run | CPU time |
+|---|---|
+| model, one corner and point | 222 to 299 s, of which the conversion's launch is all but about 25 s |
+| model_mismatch | 160 s, about 60 s of block runs and ring probe and 53 ms a full conversion in Icarus |
+| make sweep, three corners | 146 s |
+
+These figures come from runs on the circuit of commit 4ba7810 with the model of commit 764c47e
+(at 70 C on tt and ss_cold, of commit deb2863, whose equations are the same).
+
 ## Layout
 
 layout/jt_ptat.py draws the core with klayout.db, each device of circuit/jt_ptat.sp as its own
