@@ -17,7 +17,8 @@ the reason, so a miss does not fail the sign-off. Every whole-loop bench (conver
 conversion_supply, supply, ripple, power, loop_step and startup) runs at tt, ss_cold and ff_hot.
 The spread bench runs 30 samples at tt. A part that is not built yet is
 named by its key in the pending list. Figures are from the schematic, with estimated wire loads,
-at the corner named; the fixes of cases 20 to 41 name the run of `signoff sim` that gave them.
+at the corner named, from runs before the core was drawn; the fixes of cases 20 to 41 name the
+run of `signoff sim` that gave them. Every bench that holds jt_ptat now simulates its extraction.
 
 .. list-table::
    :header-rows: 1
@@ -121,9 +122,12 @@ at the corner named; the fixes of cases 20 to 41 name the run of `signoff sim` t
      - A model reading counted once at the trim point and once at 70 C carries up to 0.42 C of
        quantisation, most of the 0.5 C agreement row.
      - major
-     - None yet, because the model is not built. Agreement is to be judged on the model's own
-       50 us average of f_PTAT, and counted readings kept for the counter and the stretch row.
-     - model_agreement, printing quantised and unquantised readings (not built; model)
+     - Agreement is judged on the model's own 50 us average of f_PTAT against the transistors',
+       each trimmed at 30 C from its own average; the model's counted reading, through the
+       counter's RTL and the trim procedure's gain word, is printed beside it and feeds the
+       stretch row.
+     - model_agreement (model), which prints the averaged and the counted readings;
+       model_3sigma_error (model_mismatch, stretch)
    * - 10
      - Separate trim runs, 450 us start-up runs, model reruns and planted faults at every corner
        take about twice the 90 CPU minutes first planned, which can pass 120 minutes on 2 cores.
