@@ -413,10 +413,10 @@ average between -0.13 C (ff_hot, 0 C) and +0.26 C (ff_hot, 65 C) over 0 to 70 C 
 corners, and the counted error between -0.24 and +0.43 C, which adds the quantisation of one
 count (about 0.2 C) at the trim and at the point. The halves of every window lie within 0.004 C.
 
-model_mismatch at tt reads error_3sigma_c = 3.53 C against the stretch row's 1.5 C, at 70 C, with
-an untrimmed sigma/mean of 2.88 % at 30 C and the worst of the 200 draws at +2.60 C. The averaged
-figure is 3.47 C. It follows from the shares, whose total of 1.12 C at one sigma is 3.35 C at
-3 sigma before the mean and the counts.
+model_mismatch at tt reads error_3sigma_c = 3.53 C at 70 C (2.52 C at 0 C) against the stretch
+row's 1.5 C, with an untrimmed sigma/mean of 2.88 % at 30 C and the worst of the 200 draws at
++2.60 C. The averaged figure is 3.47 C. It follows from the shares, whose total of 1.12 C at one
+sigma is 3.35 C at 3 sigma before the mean and the counts.
 
 The C2 fault (signoff/faults/missing_c2_unit.patch) draws the west C2 unit as a dummy in the
 layout script and the schematic, which keeps LVS matched, and is rebuilt by `make layout`. The
@@ -429,7 +429,7 @@ cascode on IOUT in place of ncb, and the integrator bench at tt reads k at 70 C 
 | Run | CPU time |
 |---|---|
 | model, one corner and point | 222 to 299 s, of which the conversion's launch is all but about 25 s |
-| model_mismatch | 160 s, about 60 s of block runs and ring probe and 53 ms a full conversion in Icarus |
+| model_mismatch | 160 s, about 65 s of block runs and ring probe and 53 ms a full conversion in Icarus |
 | make sweep, three corners | 146 s |
 
 These figures come from runs on the circuit of commit 4ba7810 with the model of commit 764c47e
