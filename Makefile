@@ -11,13 +11,15 @@ setup:
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-conversion: setup
-	signoff sim $(CONFIG) conversion --corner tt --at temp=30 --at vdd=1.8 --out build/conversion
+# every bench that holds jt_ptat simulates the drawn core's extraction, so the layout comes first
+conversion: setup layout
+	signoff sim $(CONFIG) conversion --corner $(or $(CORNER),tt) --at temp=$(or $(TEMP),30) --at vdd=1.8 --out build/conversion
 
-signoff: setup
+signoff: setup layout
+	signoff run signoff/jt_ptat.toml
 	signoff run $(CONFIG)
 
-sim: setup
+sim: setup layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(or $(CORNER),tt)
 
 layout:
@@ -36,7 +38,7 @@ clean:
 	rm -rf build spec
 
 .PHONY: sweep
-sweep: setup
+sweep: setup layout
 	status=0; for corner in tt ss_cold ff_hot; do \
 		rm -rf build/sweep/$$corner; \
 		signoff sim $(CONFIG) model_sweep --corner $$corner --at vdd=1.8 --out build/sweep/$$corner || status=1; \
