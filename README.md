@@ -558,16 +558,23 @@ bench on this extraction.
 
 ## Set-up and use
 
-The project needs ngspice and `signoff`, the sign-off command installed on the design machine.
-Only a run whose last line is SIGNOFF PASS is signed off. On a fresh machine these two commands
-do all the set-up that they need:
+The project needs the design machine's tools where they lie: ngspice, Magic, Netgen and KLayout
+for the core, Icarus Verilog, Yosys and OpenROAD with the stock flow in $FLOW_HOME for the
+counter, the kit in $PDK_ROOT, and `signoff`, the sign-off command installed on the machine. Only
+a run whose last line is SIGNOFF PASS is signed off. On a fresh machine these two commands do all
+the set-up that they need:
 
-    make conversion     # the trim at 30 C and 1.8 V on the whole loop at tt; prints f_ptat_mhz and reading_c
-    make test           # the project's pytest cases
+    make conversion TEMP=70   # draws the core, then the trim at 30 C and the point at 70 C, 1.8 V, on the whole loop at tt
+    make test                 # the project's pytest cases
 
-`make signoff` runs the whole sign-off, `make sim BENCH=name CORNER=tt` one bench at one corner,
-and `make layout` draws jt_ptat into build/layout/jt_ptat.gds.
-Rows and parts that are not met or not built yet stand in signoff/pending with their reason.
+`make conversion` prints f_ptat_mhz, reading_c and trimmed_error_c at the temperature it is given
+(30 C by default, where the reading equals the trim point by construction). `make signoff` runs
+the sign-off of the drawn core (signoff/jt_ptat.toml) and of the macro, `make sim BENCH=name
+CORNER=tt` one bench at one corner, `make layout` draws jt_ptat into build/layout/jt_ptat.gds,
+`make sweep` runs the model over temperature, and `make trim CODE=... TEMP=...` gives a gain word.
+.ci/run checks the tools, runs `make test`, draws the core and runs both sign-offs; it fails
+unless both end in SIGNOFF PASS or SIGNOFF OPEN. Rows and parts that are not met or not built
+yet stand in signoff/pending with their reason.
 
 ## Whole-loop benches
 
