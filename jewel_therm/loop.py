@@ -31,11 +31,13 @@ FIXTURE = ROOT / "benches" / "loop_fixture.sp"
 # 0.60 V fall on the ring's flat top, where they cost the most, and no lock needs them.
 PROBE_VCTRL = tuple(round(0.425 + 0.025 * n, 3) for n in range(8))
 PROBE_START_US = 4
-PROBE_US = 16
+# The slowest useful point needs three edges after the ring's start: at 16 us the 0.500 V point at
+# tt, 0 C and 1.62 V gave none, and the lock at 0.344 MHz fell below the curve's first point.
+PROBE_US = 20
 # X, which the ramp leaves 0.33 V above VREF, still moves by 0.4 mV between the averages over 130
 # to 140 and 150 to 160 us (tt, 30 C), and X and G at the loop's own means changed nothing. Ending
 # at 125 us moved the conversion's halves by 0.05 C at most and none the worse (ff_hot, ss_cold
-# and tt at 70 C), and cut a point's cost by about 6 %.
+# and tt at 70 C), and cut a point's cost by about 4 %.
 OPEN_US = 125
 OPEN_AVERAGE_US = 10
 SETTLE_US = 70

@@ -580,7 +580,7 @@ yet stand in signoff/pending with their reason.
 
 Each whole-loop bench except startup begins with two probes at each of its conditions, at the
 corner that the sign-off gives: the ring's curve from eight short runs of jt_vco alone, at VCTRL
-from 0.425 to 0.600 V, each 16 us long, and a 125 us run of the open loop from the supply ramp. In the open loop a
+from 0.425 to 0.600 V, each 20 us long, and a 125 us run of the open loop from the supply ramp. In the open loop a
 source through 200 ohm clocks the converter's phase generator at the formula's lock frequency in
 place of the ring, the integrator's output is held at the VCTRL where the ring's curve puts that
 frequency, and the top level's wire loads are in place. The loop then starts from the open loop's
@@ -793,8 +793,11 @@ into 23 s for the two rings' curves (eight VCTRL values of 20 us), 73 s for the 
 loops and 117 s for the two 120 us loops. The probes were then cut to 16 us a ring point and
 125 us of open loop. The same conversion took 221 CPU s beside seven other runs on the 8 cores
 (ring 18 s, open loop 75 s, loop 128 s, against the loop's 117 s on the quiet machine), which puts
-it near 202 CPU s on a quiet machine, 1.69 CPU minutes a point. The cut moved the figures at 70 C
-as follows (all beside the same load):
+it near 202 CPU s on a quiet machine, 1.69 CPU minutes a point. The ring's 16 us then lost the
+0.500 V point at tt, 0 C and 1.62 V in the clean-clone run on commit 4c952aa, where the lock at
+0.344 MHz fell below the curve's first point and conversion_supply failed, so the ring points are
+back at 20 us and only the open loop's cut stays: about 1.73 CPU minutes a point at ff_hot. The
+cut moved the figures at 70 C as follows (all beside the same load, both cuts together):
 
 | Corner, 70 C | trimmed error, 140 us | trimmed error, 125 us | halves (trim, point), 140 us | halves, 125 us |
 |---|---|---|---|---|

@@ -314,3 +314,11 @@ The first drawing raised every net on a met3 riser at the layout's left edge and
 ## jt_ptat layout: C2's ring round C1 beat against the FPTAT loop
 
 The first drawing joined the four C2 units by a met4 ring of c2top in the lanes round C1 and took c1top out on met5 over the south C2 unit. Magic extracted 4.8 fF between c1top and c2top, and conversion at tt and 70 C on the extraction swung by about ±1 C with the 40 us beat of 8 f_PTAT against 3 f_ref, reading -1.41 C with halves of -1.21 C. The fix fills the lanes round C1 with a vssa ring, joins the C2 units on met5 over three corner dummies and takes C1 out at 45 degrees through the fourth corner: 0.27 fF remains, and the same run reads +0.39 C with halves of -0.011 C. That residue still beat at 0 C, where 3 f_PTAT lies 13 kHz from f_ref: halves of +0.34 C on the point, against -0.036 C on the schematic core. The lanes beside C1 were then widened from 2 to 6 um, which clears C1's exit from the C2 corners by 3.4 um and leaves 0.005 fF between the two nets. Conversion at tt and 0 C on that extraction reads -0.03 C with halves of -0.045 C on the trim and -0.026 C on the point (`signoff sim` on commit 4ba7810).
+
+## Whole-loop benches: the ring probe cut to 16 us a point
+
+The ring's curve was probed for 16 us at each VCTRL value, in place of 20 us, to cut a point's
+cost. At tt, 0 C and 1.62 V the 0.500 V point then held too few edges after the ring's start to
+give a frequency, the curve began at 0.525 V and 0.359 MHz, and the lock at 0.344 MHz fell below
+it, so conversion_supply failed at tt in the clean-clone run on commit 4c952aa. The probe is back
+at 20 us a point; the open loop's cut from 140 to 125 us stays.
