@@ -709,24 +709,28 @@ sample's own ring: a fixed duty from the nominal draw would have put seed 1's 70
 
 Each element's share of the 70 C trimmed error, at one sigma: the sensitivity of the 70 C error to
 a 1 mV gate offset on each of the element's devices in turn (a DC sweep on a copy of the netlist at
-the nominal draw, in both roles of the exchanged pairs, on the same circuit as the check), times the kit's vth0 sigma for that
-device's W and L, summed in quadrature over the element's devices (spread_shares at tt,
-schematic). The kit's sigma is 3.356 mV um for nfet_01v8 times the card's geometry factor on
-delvto (0.98 to 1.21 for these sizes), and 5.856 mV um for pfet_01v8, over the square root of W L.
+the nominal draw, in both roles of the exchanged pairs), times the kit's vth0 sigma for that
+device's W and L, summed in quadrature over the element's devices. The kit's sigma is 3.356 mV um
+for nfet_01v8 times the card's geometry factor on delvto (0.98 to 1.21 for these sizes), and
+5.856 mV um for pfet_01v8, over the square root of W L. The first column comes from spread_shares
+at tt on the extracted core (`signoff sim` on commit 4ba7810 with the spread bench of commit
+34659ef, which the sign-off does not run because no row reads it), the second from the schematic
+core with the integrator's pfet units at W 8 (commit 08591d0, since returned to W 2 in e966c23),
+the third from the schematic before the converter's exchange.
 
-| Element | Devices | Share (C, 1 sigma) | 3 sigma | Before the exchange |
+| Element | Devices | Share (C, 1 sigma), extracted | Schematic, pfet copy at W 8 | Before the exchange |
 |---|---|---|---|---|
-| the pair | 2 + 10 units, W 20 L 9.5 | 0.283 | 0.85 | 0.283 |
-| compensation device m2x | W 3.9 L 2 | 0.004 | 0.01 | 0.003 |
-| jt_ptat's pfet mirror | 2 + 2 units, W 2 L 20 | 0.907 | 2.72 | 0.907 |
-| I_PTAT copy | 2 units, W 20 L 9.5 | 0.167 | 0.50 | 0.168 |
-| integrator's pfet copy | 7 + 1 units, W 8 L 20 (W 2 before) | 0.186 | 0.56 | 0.509 |
-| integrator's nfet copy | 8 + 1 units, W 2 L 20 (W 1 before) | 0.533 | 1.60 | 0.769 |
-| converter's pass and copy units | 2 + 2 units, W 12 L 1, exchanged every period | 0.004 | 0.01 | 0.441 |
-| converter's amplifier | pair W 10 L 4, loads W 1 L 8 | 0.042 | 0.13 | 0.042 |
-| C2/C1 | 4 + 1 MIM units of 7.9 um | 0.0001 | 0.000 | 0.0002 |
-| all mirrors together (mirror, copies, converter) | | 1.081 | 3.24 | 1.377 |
-| all elements | | 1.118 | 3.35 | 1.406 |
+| the pair | 2 + 10 units, W 20 L 9.5 | 0.273 | 0.283 | 0.283 |
+| compensation device m2x | W 17 L 4 (W 3.9 L 2 before) | 0.021 | 0.004 | 0.003 |
+| jt_ptat's pfet mirror | 2 + 2 units, W 2 L 20 | 0.876 | 0.907 | 0.907 |
+| I_PTAT copy | 2 units, W 20 L 9.5 | 0.166 | 0.167 | 0.168 |
+| integrator's pfet copy | 7 + 1 units, W 2 L 20 | 0.525 | 0.186 | 0.509 |
+| integrator's nfet copy | 8 + 1 units, W 2 L 20 | 0.526 | 0.533 | 0.769 |
+| converter's pass and copy units | 2 + 2 units, W 12 L 1, exchanged every period | 0.003 | 0.004 | 0.441 |
+| converter's amplifier | pair W 10 L 4, loads W 1 L 8 | 0.038 | 0.042 | 0.042 |
+| C2/C1 | 4 + 1 MIM units of 7.9 um | 0.0001 | 0.0001 | 0.0002 |
+| all mirrors together (mirror, copies, converter) | | 1.161 | 1.081 | 1.377 |
+| all elements | | 1.193 | 1.118 | 1.406 |
 
 The mirrors' line in the budget is 0.3 C at 3 sigma for all of them together. jt_ptat's pfet
 mirror, the integrator's nfet and pfet copies and the I_PTAT copy are each above it alone; the
