@@ -83,6 +83,27 @@ def rows_table(folder):
     return "\n".join(lines)
 
 
+def error_at_70(folder):
+    """Trimmed error at 70 C at each corner and supply, from the conversion benches and the model's sweep."""
+    found = {}
+    with open(folder / "spec" / "values.csv") as handle:
+        for row in csv.DictReader(handle):
+            corner = row["where"].split()[0]
+            found.setdefault((row["row"], corner, row["where"]), []).append(float(row["value"]))
+    sweep = {row["corner"]: float(row["trimmed_error_c"]) for row in csv.DictReader(open(ROOT / "doc" / "model_sweep.csv"))
+             if float(row["celsius"]) == 70}
+    lines = ["| Corner | 1.62 V | 1.8 V | 1.98 V | model, 1.8 V |", "|---|---|---|---|---|"]
+    for corner in CORNERS:
+        nominal = next((values[0] for (row, where_corner, where), values in found.items()
+                        if row == "trimmed_error" and where_corner == corner and "temp=70" in where), None)
+        # conversion_supply prints its four points in the order 0 C at 1.62 and 1.98 V, then 70 C at 1.62 and 1.98 V
+        ends = next((values for (row, where_corner, _), values in found.items() if row == "trimmed_error_supply" and where_corner == corner), [])
+        if nominal is None or len(ends) != 4 or corner not in sweep:
+            sys.exit(f"datasheet: the run or the sweep lacks the trimmed error at 70 C at {corner}")
+        lines.append(f"| {corner} | {ends[2]:+.2f} C | {nominal:+.2f} C | {ends[3]:+.2f} C | {sweep[corner]:+.2f} C |")
+    return "\n".join(lines)
+
+
 def bench_figures(folder, bench, corner="tt"):
     """{name: value} that one bench printed at a corner, from its run folder's command log."""
     found = {}
@@ -106,7 +127,7 @@ def main(argv):
         f"| {name[:-3]} | {float(value):.1f} |" for name, value in power.items() if name.endswith("_na")]
     text = (ROOT / "doc" / "datasheet.in.md").read_text()
     for key, value in {"{{run}}": run, "{{rows}}": rows_table(folder), "{{shares}}": "\n".join(share_lines),
-                       "{{power}}": "\n".join(power_lines), "{{core_uw}}": f"{float(power['core_uw']):.3f}"}.items():
+                       "{{power}}": "\n".join(power_lines), "{{error70}}": error_at_70(folder), "{{core_uw}}": f"{float(power['core_uw']):.3f}"}.items():
         if key not in text:
             sys.exit(f"datasheet: doc/datasheet.in.md has no {key}")
         text = text.replace(key, value)

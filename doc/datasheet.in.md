@@ -74,6 +74,15 @@ met stand in signoff/pending with their reasons.
 
 {{rows}}
 
+## Trimmed error at 70 C
+
+The trimmed error at 70 C, trimmed at 30 C and 1.8 V, at each corner and supply end: the
+transistors from the conversion and conversion_supply benches (extracted core, {{run}}) and the
+model's sweep at 1.8 V (doc/model_sweep.csv). The terms behind it, block by block, are in the
+README, section Trimmed error at 70 C.
+
+{{error70}}
+
 ## Power
 
 The analog core draws {{core_uw}} uW at tt, 27 C and 1.8 V in lock (power bench, extracted core,
