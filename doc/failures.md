@@ -322,3 +322,12 @@ cost. At tt, 0 C and 1.62 V the 0.500 V point then held too few edges after the 
 give a frequency, the curve began at 0.525 V and 0.359 MHz, and the lock at 0.344 MHz fell below
 it, so conversion_supply failed at tt in the clean-clone run on commit 4c952aa. The probe is back
 at 20 us a point; the open loop's cut from 140 to 125 us stays.
+
+## ripple: the quiet run's halves at ff_hot follow the probe
+
+On the extracted core the ripple bench's quiet run at ff_hot read halves of -0.129 C with the
+ring probed for 16 us a point and the open loop for 125 us, and -0.140 C with 20 and 140 us, both
+beyond 0.1 C, so ripple_settled was listed as pending. With 20 and 125 us, the probes that stand
+now, the clean-clone run on commit 598c391 met it, and the sign-off failed on the pending row that
+nothing failed under. The row is out of the pending list again. The quiet run starts about 6 %
+above lock, and how much of the wander after lock falls into its window depends on that start.
