@@ -28,40 +28,49 @@ kit's nfet_01v8, pfet_01v8 and cap_mim_m3_1.
 
 ## Results
 
-Every figure below comes from the schematic (hand-written netlists with junction areas and
-estimated wire loads) and from the clean-clone sign-off run of .ci/run on commit 1e860d5 (its
-spec/values.csv), with the bench named beside it. Rows that miss stand in signoff/pending with
-their figures. The core's layout (section Layout) is not yet simulated in these benches.
+Every figure below comes from the clean-clone sign-off run of .ci/run on commit aab3cee (its
+spec/values.csv), with the bench named beside it. The view says which netlist made it: in a bench
+that holds jt_ptat the core is its Magic extraction (section Layout) and the other blocks are
+hand-written schematics with junction areas and estimated wire loads ("extracted core"); the
+other benches run schematics alone. The model's rows compare the model with the extracted core.
+Rows that miss stand in signoff/pending with their figures; the datasheet (doc/datasheet.md)
+gives every row at each corner.
 
-| Figure | tt | ss_cold | ff_hot | Bench | Limit |
-|---|---|---|---|---|---|
-| f_PTAT at 30 C, 1.8 V (MHz) | 0.3781 | 0.3825 | 0.3732 | conversion | 0.31 to 0.41 at tt |
-| f_PTAT at 0 and 70 C (MHz) | 0.3407, 0.4286 | 0.3448, 0.4333 | 0.3360, 0.4233 | conversion | 0.25 to 0.50 |
-| trimmed error at 0 and 70 C, 1.8 V (trim at 30 C, 1.8 V) | -0.03, +0.45 C | +0.11, +0.25 C | -0.19, +0.68 C | conversion | ±2.0 C |
-| trimmed error at 0 C, 1.62 and 1.98 V | -0.32, +0.33 C | -0.12, +0.39 C | -0.57, +0.26 C | conversion_supply | ±2.0 C |
-| trimmed error at 70 C, 1.62 and 1.98 V | +0.22, +0.72 C | -0.06, +0.52 C | +0.28, +1.00 C | conversion_supply | ±2.0 C |
-| halves of the window at 0, 30 and 70 C | -0.036, -0.067, -0.015 C | +0.005, -0.015, +0.204 C (missed) | -0.051, -0.108 (missed), -0.017 C | conversion | ±0.1 C |
-| supply shift, 1.62 to 1.98 V at 30 C | +0.55 C | +0.44 C | +0.61 C | supply | ±1.0 C |
-| halves at 1.62 and 1.98 V | -0.033, -0.035 C | +0.010, -0.008 C | -0.082, -0.069 C | supply | ±0.1 C |
-| ripple shift, 100 mVpp at 12.5 MHz | +0.03 C | -0.04 C | -0.11 C | ripple | ±0.5 C |
-| FPTAT periods without a PHI1F pulse under ripple | 0 | 0 | 0 | ripple | 0 |
-| halves of the quiet run's window | -0.036 C | +0.009 C | +0.007 C | ripple | ±0.1 C |
-| start-up from the supply ramp, 0 and 70 C | 171, 225 us | 167, 181 us | 140, 169 us | startup | 400 us |
-| loop overshoot on a 40 mV step of VREF | 8.8 % | 9.5 % | 5.2 % | loop_step | 25 % |
-| analog core power, 27 C, 1.8 V | 0.927 uW | | | power | 1.1 uW at tt |
-| regulator overshoot | 3.1 % | 2.0 % | 4.1 % | regulator_step | 25 % |
-| PTAT start-up, 0 and 70 C | 64, 64 us | 58, 58 us | 74, 78 us | ptat_startup | 100 us |
-| V_R/T at 0 and 70 C against 30 C | +0.058, +0.039 % | +0.098, +0.009 % | +0.008, +0.079 % | ptat_vr | ±0.11, ±0.09 % |
-| charge per period over C1 Vref, drift over 0.34 to 0.42 MHz and 0 to 70 C | 0.054 % | 0.027 % | 0.091 % | converter_charge | 0.1 % |
-| junction leakage at 70 C on r, VCTRL and X, of each node's current | 0.021, -0.004, -0.000 % | 0.018, -0.004, -0.000 % | 0.024, -0.005, -0.000 % | leakage | ±0.05 % |
-| non-overlap gap | 4.9 ns | 8.5 ns | 3.2 ns | phases | 3 to 50 ns |
-| ring top frequency at 0 C | 1.18 MHz | 1.10 MHz | 1.27 MHz | vco_curve | 0.6 to 2.0 MHz |
-| untrimmed spread at 30 C, sigma over mean of 30 samples | 3.06 % | | | spread | 4 % |
-| trimmed error of 30 samples at 0 and 70 C | -1.83 to +2.70 C (missed) | | | spread | ±2.0 C |
+| Figure | tt | ss_cold | ff_hot | Bench | View | Limit |
+|---|---|---|---|---|---|---|
+| f_PTAT at 30 C, 1.8 V (MHz) | 0.3746 | 0.3791 | 0.3695 | conversion | extracted core | 0.31 to 0.41 at tt |
+| f_PTAT at 0 and 70 C (MHz) | 0.3375, 0.4242 | 0.3417, 0.4292 | 0.3328, 0.4186 | conversion | extracted core | 0.25 to 0.50 |
+| trimmed error at 0 and 70 C, 1.8 V (trim at 30 C, 1.8 V) | -0.04, +0.14 C | +0.13, +0.08 C | -0.15, +0.30 C | conversion | extracted core | ±2.0 C (±1.0 C stretch) |
+| trimmed error at 0 C, 1.62 and 1.98 V | -0.32, +0.33 C | -0.10, +0.42 C | -0.50, +0.25 C | conversion_supply | extracted core | ±2.0 C |
+| trimmed error at 70 C, 1.62 and 1.98 V | -0.11, +0.35 C | -0.25, +0.33 C | +0.01, +0.61 C | conversion_supply | extracted core | ±2.0 C |
+| halves of the window at 0, 30 and 70 C | -0.062, -0.028, -0.042 C | -0.033, -0.038, +0.036 C | -0.103 (missed), -0.084, -0.033 C | conversion | extracted core | ±0.1 C |
+| supply shift, 1.62 to 1.98 V at 30 C | +0.53 C | +0.46 C | +0.58 C | supply | extracted core | ±1.0 C |
+| halves at 1.62 and 1.98 V | -0.048, -0.016 C | -0.028, -0.012 C | -0.068, -0.092 C | supply | extracted core | ±0.1 C |
+| ripple shift, 100 mVpp at 12.5 MHz | +0.03 C | +0.01 C | -0.14 C | ripple | extracted core | ±0.5 C |
+| FPTAT periods without a PHI1F pulse under ripple | 0 | 0 | 0 | ripple | extracted core | 0 |
+| halves of the quiet run's window | -0.054 C | -0.036 C | -0.057 C | ripple | extracted core | ±0.1 C |
+| start-up from the supply ramp, 0 and 70 C | 160, 200 us | 159, 172 us | 128, 165 us | startup | extracted core | 400 us |
+| loop overshoot on a 40 mV step of VREF | 9.2 % | 9.8 % | 6.0 % | loop_step | extracted core | 25 % |
+| analog core power, 27 C, 1.8 V | 0.961 uW | | | power | extracted core | 1.1 uW at tt |
+| regulator overshoot | 3.1 % | 2.0 % | 4.1 % | regulator_step | schematic | 25 % |
+| PTAT start-up, 0 and 70 C | 57, 59 us | 36, 55 us | 66, 71 us | ptat_startup | extracted core | 100 us |
+| V_R/T at 0 and 70 C against 30 C | +0.067, -0.000 % | +0.104, -0.027 % | +0.019, +0.032 % | ptat_vr | extracted core | ±0.11, ±0.09 % |
+| V_R at 1.62 and 1.98 V against 1.8 V | -0.042, +0.040 % | -0.038, +0.033 % | -0.051, +0.046 % | ptat_vr | extracted core | ±0.1 % |
+| charge per period over C1 Vref, drift over 0.34 to 0.42 MHz and 0 to 70 C | 0.054 % | 0.027 % | 0.091 % | converter_charge | extracted core | 0.1 % |
+| junction leakage at 70 C on r, VCTRL and X, of each node's current | 0.021, -0.004, -0.000 % | 0.018, -0.004, -0.000 % | 0.024, -0.005, -0.000 % | leakage | extracted core | ±0.05 % |
+| non-overlap gap | 4.9 ns | 8.5 ns | 3.2 ns | phases | extracted core | 3 to 50 ns |
+| ring top frequency at 0 C | 1.18 MHz | 1.10 MHz | 1.27 MHz | vco_curve | schematic | 0.6 to 2.0 MHz |
+| untrimmed spread at 30 C, sigma over mean of 30 samples | 3.27 % | | | spread | extracted core | 4 % |
+| trimmed error of 30 samples at 0 and 70 C | -3.35 to +2.71 C (missed, 3 of 60) | | | spread | extracted core | ±2.0 C |
+| model's trimmed reading less the transistors', 0 and 70 C | +0.044, +0.022 C | -0.012, +0.028 C | +0.018, -0.030 C | model | model against the extracted core | ±0.5 C |
+| model's f_PTAT at 30 C | 0.3747 MHz | | | model | model | 0.31 to 0.41 MHz (project row) |
+| 3-sigma trimmed error over 200 draws | 3.53 C (missed, stretch) | | | model_mismatch | model | 1.5 C |
+| counter bench failures, unknown outputs after reset | 0, 0 | | | counter_bench | RTL | 0, 0 |
+| setup slack at slow, hold slack at fast, violations | 493.1 ns, 0.139 ns, 0 | | | counter_flow | routed counter | ≥ 0, ≥ 0, 0 |
 
-Block currents in lock at tt, 27 C and 1.8 V (power, in the same run): the FREF phase generator 124 nA,
-jt_ptat 70 nA, jt_integrator 43 nA, jt_vco 118 nA, the FPTAT phase generator 52 nA and jt_converter
-108 nA with the 28 nA of bias that it takes from jt_ptat.
+Block currents in lock at tt, 27 C and 1.8 V (power, in the same run): the FREF phase generator
+124 nA, jt_ptat 76 nA, jt_integrator 48 nA, jt_vco 117 nA, the FPTAT phase generator 52 nA and
+jt_converter 117 nA with the bias that it takes from jt_ptat.
 
 ## Design
 
@@ -738,19 +747,19 @@ exchanged converter units are not. The pair is above its own 0.5 C line.
 
 ### Thirty samples
 
-The spread bench at tt on the sign-off's 30 samples, on the same circuit as the check (schematic): f_PTAT at
-30 C has a sigma/mean of 2.83 % against the 4 % of untrimmed_spread. The trimmed error at 70 C has
-a mean of +0.56 C and a sigma of 1.01 C, from -1.44 to +2.69 C, and samples 7 and 14 read beyond
-2.0 C; at 0 C the mean is +0.03 C and the sigma 0.77 C, from -1.59 to +1.54 C. The 70 C sigma
-agrees with the shares' 1.12 C. untrimmed_spread is met, and mismatch_trimmed_error stands in
-signoff/pending. On the circuit before the exchange the same 30
-samples gave 5.85 % for f_PTAT and a sigma of 1.37 C at 70 C, with three samples beyond 2.0 C (at
-worst +3.24 C).
+The spread bench at tt on the sign-off's 30 samples, on the extracted core (the clean-clone run on
+commit aab3cee): f_PTAT at 30 C has a sigma/mean of 3.27 % against the 4 % of untrimmed_spread. The
+trimmed error at 70 C has a mean of -0.18 C and a sigma of 1.16 C, from -3.35 to +2.39 C; at 0 C
+the mean is +0.28 C and the sigma 0.90 C, from -1.62 to +2.71 C. Sample 11 reads +2.71 C at 0 C
+and -3.35 C at 70 C, and sample 5 +2.39 C at 70 C, beyond 2.0 C. The 70 C sigma agrees with the
+shares' 1.19 C. untrimmed_spread is met, and mismatch_trimmed_error stands in signoff/pending. On
+the schematic core (the clean-clone run on commit 1e860d5) the same seeds gave 2.83 % and a sigma
+of 1.01 C at 70 C, with two samples beyond 2.0 C; the seeds draw the extracted devices in the
+extraction's order, so a sample number does not name the same draw on both netlists.
 
-The 30 samples took 1170 CPU s, 39.0 s a sample, as GNU time gave it for one run of `signoff
-sim` with one sample at a time on the loaded machine, just inside the 40 s aimed at; the shares take a launch of their own (361
-CPU s), because under the kit's HSPICE compatibility mode each point of the DC sweep solves from
-scratch, about 50 CPU s a sweep against 4 s without it.
+The shares take a launch of their own (spread_shares, 361 CPU s on the schematic), because under
+the kit's HSPICE compatibility mode each point of the DC sweep solves from scratch, about 50 CPU s
+a sweep against 4 s without it.
 
 ## Simulation time
 
