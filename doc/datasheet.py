@@ -1,9 +1,11 @@
 """Writes doc/datasheet.md from doc/datasheet.in.md and one sign-off run's spec/values.csv and spec/table.md.
 
-    python3 doc/datasheet.py RUN_FOLDER RUN_NAME
+    python3 doc/datasheet.py RUN_FOLDER RUN_NAME SHARES_FOLDER SHARES_NAME
 
 RUN_FOLDER is the sign-off's build/signoff/jewel_therm of the run, RUN_NAME the words that name
 that run in the datasheet (for example "the clean-clone run of .ci/run on commit 1234567").
+SHARES_FOLDER is the --out folder of `signoff sim ... spread_shares --corner tt`, which the
+sign-off does not run because no row reads it, and SHARES_NAME names that run.
 """
 import csv
 import re
@@ -114,10 +116,10 @@ def bench_figures(folder, bench, corner="tt"):
 
 
 def main(argv):
-    if len(argv) != 3:
+    if len(argv) != 5:
         sys.exit(__doc__)
-    folder, run = Path(argv[1]), argv[2]
-    shares = bench_figures(folder, "spread_shares")
+    folder, run, shares_folder, shares_run = Path(argv[1]), argv[2], Path(argv[3]), argv[4]
+    shares = bench_figures(shares_folder, "spread_shares")
     power = bench_figures(folder, "power")
     if not shares or not power:
         sys.exit(f"datasheet: {folder} holds no spread_shares or power log at tt")
@@ -127,7 +129,7 @@ def main(argv):
         f"| {name[:-3]} | {float(value):.1f} |" for name, value in power.items() if name.endswith("_na")]
     text = (ROOT / "doc" / "datasheet.in.md").read_text()
     for key, value in {"{{run}}": run, "{{rows}}": rows_table(folder), "{{shares}}": "\n".join(share_lines),
-                       "{{power}}": "\n".join(power_lines), "{{error70}}": error_at_70(folder), "{{core_uw}}": f"{float(power['core_uw']):.3f}"}.items():
+                       "{{power}}": "\n".join(power_lines), "{{error70}}": error_at_70(folder), "{{core_uw}}": f"{float(power['core_uw']):.3f}", "{{shares_run}}": shares_run}.items():
         if key not in text:
             sys.exit(f"datasheet: doc/datasheet.in.md has no {key}")
         text = text.replace(key, value)

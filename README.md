@@ -754,8 +754,8 @@ the mean is +0.28 C and the sigma 0.90 C, from -1.62 to +2.71 C. Sample 11 reads
 and -3.35 C at 70 C, and sample 5 +2.39 C at 70 C, beyond 2.0 C. The 70 C sigma agrees with the
 shares' 1.19 C. untrimmed_spread is met, and mismatch_trimmed_error stands in signoff/pending. On
 the schematic core (the clean-clone run on commit 1e860d5) the same seeds gave 2.83 % and a sigma
-of 1.01 C at 70 C, with two samples beyond 2.0 C; the seeds draw the extracted devices in the
-extraction's order, so a sample number does not name the same draw on both netlists.
+of 1.01 C at 70 C, with two samples beyond 2.0 C; the extraction lists the core's devices in
+another order than the schematic, so a seed need not give a device the same draw on both.
 
 The shares take a launch of their own (spread_shares, 361 CPU s on the schematic), because under
 the kit's HSPICE compatibility mode each point of the DC sweep solves from scratch, about 50 CPU s
@@ -764,40 +764,53 @@ a sweep against 4 s without it.
 ## Simulation time
 
 Time of each bench at each corner on this machine, one thread an ngspice run (gear, reltol 1e-3),
-in the clean-clone sign-off run of .ci/run on commit 1e860d5: the span from the first to the last
-file that the bench wrote in its run folder, the sum of the three launches for the conversion.
-The sign-off kept the machine's 8 cores at a load near 8 through that run, so each bench held one
-core and its span stands close to its CPU time; the span leaves out the .lib call before the
-first file. The whole-loop runs without ripple have a DC supply and a 10 ns ceiling on the time
-step, the open-loop probe a 100 ns ceiling, and the ripple bench's two runs the pulsed supply with
-100 and 20 ns ceilings.
+in the clean-clone sign-off run of .ci/run on commit aab3cee, with jt_ptat from its extraction:
+the span from the first to the last file that the bench wrote in its run folder, the sum of the
+launches where a corner has several. The sign-off kept the machine's 8 cores busy through most of
+that run, so each bench held one core and its span stands close to its CPU time; the span leaves
+out the .lib call before the first file. The whole-loop runs without ripple have a DC supply and a
+10 ns ceiling on the time step, the open-loop probe a 100 ns ceiling, and the ripple bench's two
+runs the pulsed supply with 100 and 20 ns ceilings.
 
 | Bench | tt | ss_cold | ff_hot | Runs a corner |
 |---|---|---|---|---|
-| ptat_vr | 190 s | 188 s | 194 s | one deck, 0, 30 and 70 C and both supply ends |
-| ptat_startup | 18 s | 19 s | 19 s | 0 and 70 C |
-| phases | 16 s | 16 s | 17 s | |
-| vco_curve | 38 s | 36 s | 38 s | |
+| ptat_vr | 201 s | 206 s | 208 s | one deck, 0, 30 and 70 C and both supply ends |
+| ptat_startup | 19 s | 19 s | 20 s | 0 and 70 C |
+| phases | 15 s | 15 s | 16 s | |
+| vco_curve | 40 s | 38 s | 39 s | |
 | integrator | 2 s | 2 s | 2 s | |
-| converter_charge | 115 s | 111 s | 111 s | |
-| regulator_step | 29 s | 26 s | 29 s | |
-| leakage | 3 s | 4 s | 3 s | |
-| conversion | 510 s | 523 s | 553 s | 0, 30 and 70 C, each with the trim |
-| conversion_supply | 523 s | 492 s | 541 s | the trim and four points in one launch |
-| supply | 214 s | 214 s | 217 s | 1.62 and 1.98 V |
-| ripple | 261 s | 223 s | 263 s | quiet, and under ripple at a 2 ns step |
-| loop_step | 140 s | 111 s | 134 s | |
-| startup | 363 s | 291 s | 355 s | 0 and 70 C, 330 us each from the ramp |
-| power | 126 s | | | |
-| spread | 1066 s | | | 30 samples, 35.5 s a sample |
+| converter_charge | 117 s | 114 s | 116 s | |
+| regulator_step | 26 s | 26 s | 28 s | |
+| leakage | 4 s | 4 s | 3 s | |
+| conversion | 491 s | 484 s | 508 s | 0, 30 and 70 C, each with the trim |
+| conversion_supply | 518 s | 508 s | 535 s | the trim and four points in one launch |
+| supply | 198 s | 193 s | 193 s | 1.62 and 1.98 V |
+| ripple | 230 s | 212 s | 241 s | quiet, and under ripple at a 2 ns step |
+| loop_step | 119 s | 107 s | 120 s | |
+| startup | 325 s | 272 s | 312 s | 0 and 70 C, 330 us each from the ramp |
+| power | 101 s | | | |
+| spread | 980 s | | | 30 samples, 32.7 s a sample |
+| model | 419 s | 414 s | 437 s | 0 and 70 C, each with the trim on transistors |
+| model_mismatch | 133 s | | | 200 draws in the model |
+| counter_bench | 2 s | | | no corners |
+| counter_flow | 220 s | | | no corners; the slow and fast corners in one flow |
 
-The whole sign-off took 138.6 CPU minutes (GNU time over .ci/run, user and system, which adds the
-package install, the tests and the .lib call of every launch) and 20.8 minutes of wall time on 8
-cores, about 70 minutes on 2 cores. The same benches in the clean-clone run on commit bf21511,
-which changed only documents, took 166.1 CPU minutes and 26.2 minutes of wall time, while a layout
-job and one further conversion ran beside them and held the load above 8.
+The three faults of the macro's configuration took 243 s of wall time in the same run (the
+missing C2 unit reruns the model at tt and 70 C), and the drawn core's own sign-off (DRC, LVS,
+extraction, ptat_startup at three corners and its layout fault) about 30 s.
+The whole sign-off took 164.4 CPU minutes (GNU time over .ci/run on commit aab3cee, user and
+system, which adds the package install, the tests, the layout and the .lib call of every launch)
+and 27.4 minutes of wall time on 8 cores, within the 200 CPU minutes that a 2-core machine can run
+in CI's 120 minutes. The clean-clone runs on commits 4c952aa and 598c391, which held the same
+benches, took 167.2 and 184.2 CPU minutes (28.5 and 29.7 minutes of wall time); the first lost the
+loop of conversion_supply at tt to the probe fault in doc/failures.md, and the second ran while
+documents were being written beside it.
 
-A whole-loop point with its probes cost, in the same run, 98 to 108 s as a fifth of
+In the run on aab3cee a whole-loop point with its probes cost 102 to 107 s as a fifth of
+conversion_supply's launch (1.69 to 1.78 CPU minutes), under the 1.8 aimed at, with ff_hot the
+dearest.
+
+Before the open loop's cut, in the clean-clone run on commit 1e860d5 (schematic core), a point cost 98 to 108 s as a fifth of
 conversion_supply's launch (1.64 to 1.80 CPU minutes), 99 to 106 s for the conversion at 30 C,
 whose launch holds the trim alone, and 103 to 116 s for the conversion's launches at 0 and 70 C,
 which hold two. ff_hot, where the ring runs fastest, is the dearest corner: on a quiet machine its

@@ -93,7 +93,7 @@ The analog core draws {{core_uw}} uW at tt, 27 C and 1.8 V in lock (power bench,
 ## Mismatch
 
 Each element's share of the trimmed error at 70 C, in C at one sigma, from the spread bench's
-sensitivities at the nominal draw (spread_shares at tt, extracted core, {{run}}). The pair's and
+sensitivities at the nominal draw (spread_shares at tt, extracted core, {{shares_run}}). The pair's and
 the mirrors' threshold offsets dominate; the mirrors together stand above the budget's 0.1 C of
 sigma, which is why mismatch_trimmed_error stays pending.
 
