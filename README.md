@@ -761,6 +761,17 @@ The shares take a launch of their own (spread_shares, 361 CPU s on the schematic
 the kit's HSPICE compatibility mode each point of the DC sweep solves from scratch, about 50 CPU s
 a sweep against 4 s without it.
 
+## Release
+
+`signoff run signoff/jewel_therm.toml --release`, run in the project tree on commit b659270 (the
+circuits and benches of aab3cee), ends in SIGNOFF FAIL, because a release allows no pending row.
+It leaves open the two rows of signoff/pending, with the same figures as the clean-clone run:
+mismatch_trimmed_error (3 of the 60 readings of the spread's 30 samples beyond 2.0 C, at worst
+-3.35 C) and conversion_settled (-0.103 C at ff_hot and 0 C against 0.1 C). Its faults check
+caught all three planted faults, and the stretch row model_3sigma_error read 3.53 C against
+1.5 C, which a release prints and does not gate. The drawn core's configuration,
+signoff/jt_ptat.toml, passes as it stands.
+
 ## Simulation time
 
 Time of each bench at each corner on this machine, one thread an ngspice run (gear, reltol 1e-3),
