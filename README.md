@@ -770,7 +770,7 @@ mismatch_trimmed_error (3 of the 60 readings of the spread's 30 samples beyond 2
 -3.35 C) and conversion_settled (-0.103 C at ff_hot and 0 C against 0.1 C). Its faults check
 caught all three planted faults, and the stretch row model_3sigma_error read 3.53 C against
 1.5 C, which a release prints and does not gate. The drawn core's configuration,
-signoff/jt_ptat.toml, passes as it stands.
+signoff/jt_ptat.toml, ended in SIGNOFF PASS in the clean-clone run; it was not run with --release.
 
 ## Simulation time
 
