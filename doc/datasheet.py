@@ -8,13 +8,14 @@ SHARES_FOLDER is the --out folder of `signoff sim ... spread_shares --corner tt`
 sign-off does not run because no row reads it, and SHARES_NAME names that run.
 """
 import csv
-import re
 import statistics
 import sys
 import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from jewel_therm import spice  # noqa: E402
 CORNERS = ("tt", "ss_cold", "ff_hot")
 # the benches whose netlist holds jt_ptat, which the sign-off takes from its extraction
 EXTRACTED = {"conversion", "conversion_supply", "supply", "ripple", "startup", "loop_step", "power", "spread",
@@ -108,11 +109,10 @@ def error_at_70(folder):
 
 def bench_figures(folder, bench, corner="tt"):
     """{name: value} that one bench printed at a corner, from its run folder's command log."""
-    found = {}
-    for log in sorted((folder / "spec" / bench).glob(f"{corner}*/command.log")):
-        for name, text in re.findall(r"(?m)^(\w+) = (\S+)", log.read_text()):
-            found.setdefault(name, text)
-    return found
+    logs = sorted((folder / "spec" / bench).glob(f"{corner}*/command.log"))
+    if len(logs) != 1:
+        sys.exit(f"datasheet: {len(logs)} command logs of {bench} at {corner} in {folder}")
+    return spice.values(logs[0].read_text())
 
 
 def main(argv):
