@@ -13,8 +13,8 @@ cpin k 0 10f
 cw k 0 4f
 xphases al 0 k p1 p2 jt_phases
 
-* A DC operating point can hold the ring at its balanced state, so every run releases ring
-* node xvco.r1 from 0 V.
+* Every run releases ring node xvco.r1 from 0 V, so that the ring runs from the first
+* nanoseconds rather than growing out of its operating point.
 .ic v(xvco.r1)=0
 
 .option method=gear reltol=1e-3 noinit

@@ -68,11 +68,14 @@ xsbk sbk sx sba VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1
 xsbs VCTRL det sbk VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L 1 for low leakage when off
 
 * ring
-* Switches of L 0.5 keep a stage's gain above the 2 that three stages need at the top current
-* on ss at 0 C, where minimum switches let the ring settle at its balanced state.
+* The first stage takes CLKOUT, so the loop closes through the restoring stage. Three starved
+* stages closed on r3 have a stable balanced state at every VCTRL: each stage's current source
+* degenerates its switch, so near the ring's frequency a stage's gain falls below one. The
+* restoring stage's hysteresis leaves the loop no such state, and the ring starts from any
+* operating point under mismatch.
 xr1sp r1a bp VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of xc0p
-xr1p r1 r3 r1a VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ L 0.5 for stage gain at the top current, pfet twice as wide
-xr1n r1 r3 r1b VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xr1p r1 CLKOUT r1a VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ L 0.5: with the six-unit cap, the node load sets the top frequency; pfet twice as wide
+xr1n r1 CLKOUT r1b VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xr1sn r1b bn VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of xc1n
 xr2sp r2a bp VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xr2p r2 r1 r2a VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -1,15 +1,15 @@
 Design review
 =============
 
-This table holds the forty-one cases that design reviews found, with the fix taken in this
+This table holds the forty-two cases that design reviews found, with the fix taken in this
 project and the test or run that covers each. Cases 1 to 11 were found before any circuit existed,
 by reviewers who had only the requirements and the plan. Cases 12 to 14 were found on a second
 reading of the budgets after the first blocks landed, and cases 15 to 19 on one further review of
 the revised budgets. Cases 20 to 27 were found once the loop locked at tt, from the netlists and
 from runs of the whole-loop benches at ss_cold and ff_hot, and cases 28 to 32 on a reading of the
 landed netlists against the budgets. Cases 33 to 36 were found once every whole-loop bench ran
-at the three corners, and cases 37 to 41 on a reading of the landed files against the next work
-item's plan. No requirement was eased for any case.
+at the three corners, cases 37 to 41 on a reading of the landed files against the next work
+item's plan, and case 42 from whole-loop starts with mismatch on every block. No requirement was eased for any case.
 
 A row named plainly is run by the sign-off and gates it. A row marked pending is run and printed
 where its bench is in the configuration, but its key stands in the sign-off's pending list with
@@ -431,6 +431,11 @@ run of `signoff sim` that gave them. Every bench that holds jt_ptat now simulate
        without following the distance to it, so the shift was not a pull between the domains
        and no f_ref content was cut. Its cause was the ripple run's start (case 33).
      - the sweep in doc/loop-findings.md; ripple_shift at every corner
+   * - 42
+     - 3 of 22 mismatched parts never locked: the ring rested at a stable balanced state.
+     - blocker
+     - The first ring stage takes CLKOUT, so the restoring stage's hysteresis closes the loop.
+     - vco_start_top and vco_start_mid, 32 samples at 0 and 70 C
 
 Second review of the plan
 -------------------------

@@ -60,6 +60,7 @@ gives every row at each corner.
 | junction leakage at 70 C on r, VCTRL and X, of each node's current | 0.021, -0.004, -0.000 % | 0.018, -0.004, -0.000 % | 0.024, -0.005, -0.000 % | leakage | extracted core | ±0.05 % |
 | non-overlap gap | 4.9 ns | 8.5 ns | 3.2 ns | phases | extracted core | 3 to 50 ns |
 | ring top frequency at 0 C | 1.18 MHz | 1.10 MHz | 1.27 MHz | vco_curve | schematic | 0.6 to 2.0 MHz |
+| rail-to-rail ring periods from the operating point, 32 samples at 0 and 70 C, VCTRL at VDDA and 0.6 V | 7 to 16, 10 to 20 | | | vco_start | schematic | at least 3 |
 | untrimmed spread at 30 C, sigma over mean of 30 samples | 3.27 % | | | spread | extracted core | 4 % |
 | trimmed error of 30 samples at 0 and 70 C | -3.35 to +2.71 C (missed, 3 of 60) | | | spread | extracted core | ±2.0 C |
 | model's trimmed reading less the transistors', 0 and 70 C | +0.044, +0.022 C | -0.012, +0.028 C | +0.018, -0.030 C | model | model against the extracted core | ±0.5 C |
@@ -87,7 +88,7 @@ they match, so that
 | jt_ptat | beta multiplier with the 1:5 pair as 2:10 units in one block with dummy fingers, a compensation device (W 17 L 4) beside the 5x units that flattens V_R/T, cascoded mirror and copies, start-up, C2 switches and the MIM array of C2, C1 and dummies |
 | jt_phases | input buffer and non-overlapping two-phase clock, used on FREF and on FPTAT |
 | jt_integrator | current subtractor with the ratio k = 8/7 at one-eighth scale in cascoded units of 40 um^2 (pfet and nfet), and the 0.6 pF loop capacitor |
-| jt_vco | three-stage current-starved ring with its own reference, current-limited Schmitt restoring stage, and a start-up boost into VCTRL |
+| jt_vco | three-stage current-starved ring closed through its current-limited Schmitt restoring stage, so that it has no stable balanced state, with its own reference and a start-up boost into VCTRL |
 | jt_converter | C1 switches, node X held at Vref by an amplifier and a pfet pass device, 3.2 pF hold capacitor, cascoded output mirror whose pass and copy pairs exchange roles every FPTAT period, and a 0.53 pF feedforward unit from X to VCTRL |
 
 The top level, circuit/jewel_therm.sp, wires the blocks with estimated wire loads.
@@ -789,6 +790,7 @@ runs the pulsed supply with 100 and 20 ns ceilings.
 | ptat_startup | 19 s | 19 s | 20 s | 0 and 70 C |
 | phases | 15 s | 15 s | 16 s | |
 | vco_curve | 40 s | 38 s | 39 s | |
+| vco_start | 320 s | | | 32 samples at 0 and 70 C, two points each |
 | integrator | 2 s | 2 s | 2 s | |
 | converter_charge | 117 s | 114 s | 116 s | |
 | regulator_step | 26 s | 26 s | 28 s | |

@@ -331,3 +331,20 @@ beyond 0.1 C, so ripple_settled was listed as pending. With 20 and 125 us, the p
 now, the clean-clone run on commit 598c391 met it, and the sign-off failed on the pending row that
 nothing failed under. The row is out of the pending list again. The quiet run starts about 6 %
 above lock, and how much of the wander after lock falls into its window depends on that start.
+
+## jt_vco: the ring's balanced state was stable at every VCTRL
+
+Three of 22 mismatched whole-loop starts never locked: the ring did not run, so the converter drew
+no packets and the integrator held VCTRL at the top of the ring's range. Started from its
+operating point with a 2 fC kick on r1, the nominal ring itself settled back to its balanced
+state at every VCTRL from 0.52 V to VDDA (tt, 27 C), and vco_start at tt read no rail-to-rail
+period in any of 32 samples at either point. Each stage's current source degenerates its
+switch, so near the ring's frequency a stage passes only the ratio of its source node's
+capacitance to its load, 0.75 at 1 MHz against a DC gain of 110 (AC run at the top current).
+The ring ran only on a limit cycle that the start's large swing reached, and mismatch removed it.
+The earlier notes on a ring held at its balanced state and on short switches that stall saw the
+same state. Bypass capacitors of 10 to 40 fF on the current sources' drains made the balance
+unstable, but the ring then swung only 0.7 to 0.9 V and never crossed the restoring stage's
+thresholds. The first stage now takes CLKOUT in place of r3, so the restoring stage's
+hysteresis sits inside the loop and the loop has no stable balanced state. vco_start then reads
+5 to 16 periods at the top and 7 to 20 at 0.6 V over 32 samples at 0 and 70 C at each corner.
