@@ -37,9 +37,10 @@ xc1copy ramp 0 sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
 vc1size c1size 0 125
 
 .control
-save v(xf034.xdut.x) v(xf037.xdut.x) v(xf042.xdut.x) i(v.xf034.vammeter) i(v.xf037.vammeter) i(v.xf042.vammeter) i(v.xf037.vsupply) i(vramp)
+save v(xf034.xdut.x) v(xf037.xdut.x) v(xf042.xdut.x) v(xf034.xdut.ms) v(xf034.xdut.sl) v(xf034.xdut.sela) v(xf034.xdut.selb) v(xf034.vdda) i(v.xf034.vammeter) i(v.xf037.vammeter) i(v.xf042.vammeter) i(v.xf037.vsupply) i(vramp)
 let q = vector(9)
 let dip = vector(9)
+let mid = vector(12)
 let idd_na = 0
 let k = 0
 
@@ -71,6 +72,20 @@ foreach t 0 30 70
   let dip[k + 1] = dip037
   let dip[k + 2] = dip042
 
+  * exchange toggle's share of time between a quarter and three quarters of the supply, at 0.34 MHz
+  let tw = time[1,length(time)-1] - time[0,length(time)-2]
+  let inwin = time[0,length(time)-2] ge 60u
+  let span = mean(tw * inwin) * length(tw)
+  let rail = vecmax(v(xf034.vdda))
+  let j = 0
+  foreach node ms sl sela selb
+    let y = v(xf034.xdut.$node)
+    let y = y[0,length(y)-2]
+    let between = (y gt rail/4) * (y lt 3*rail/4)
+    let mid[k/3*4 + j] = 100 * mean(tw * inwin * between) * length(tw) / span
+    let j = j + 1
+  end
+
   * idd_na includes the 20 nA that jt_ptat sinks through the IBIAS diode
   if $t = 30
     meas tran isupply avg i(v.xf037.vsupply) from=59.4595u to=100u
@@ -89,9 +104,11 @@ let q_042_30 = q[5]
 let q_034_70 = q[6]
 let q_037_70 = q[7]
 let q_042_70 = q[8]
+let toggle_mid_pct = vecmax(mid)
 let q_drift_pct = 100 * (vecmax(q) - vecmin(q)) / mean(q)
 let dip_mv = 1e3 * vecmax(dip)
 print q_034_0 q_037_0 q_042_0 q_034_30 q_037_30 q_042_30 q_034_70 q_037_70 q_042_70
-print q_drift_pct dip_mv idd_na
+print q_drift_pct dip_mv idd_na toggle_mid_pct
+print mid
 .endc
 .end
