@@ -57,6 +57,7 @@ gives every row at each corner.
 | V_R/T at 0 and 70 C against 30 C | +0.067, -0.000 % | +0.104, -0.027 % | +0.019, +0.032 % | ptat_vr | extracted core | ±0.11, ±0.09 % |
 | V_R at 1.62 and 1.98 V against 1.8 V | -0.042, +0.040 % | -0.038, +0.033 % | -0.051, +0.046 % | ptat_vr | extracted core | ±0.1 % |
 | charge per period over C1 Vref, drift over 0.34 to 0.42 MHz and 0 to 70 C | 0.054 % | 0.027 % | 0.091 % | converter_charge | extracted core | 0.1 % |
+| exchange toggle's time between a quarter and three quarters of the supply, 0 to 70 C | 0.014 % | 0.019 % | 0.010 % | converter_charge | schematic | 1 % |
 | junction leakage at 70 C on r, VCTRL and X, of each node's current | 0.021, -0.004, -0.000 % | 0.018, -0.004, -0.000 % | 0.024, -0.005, -0.000 % | leakage | extracted core | ±0.05 % |
 | non-overlap gap | 4.9 ns | 8.5 ns | 3.2 ns | phases | extracted core | 3 to 50 ns |
 | ring top frequency at 0 C | 1.18 MHz | 1.10 MHz | 1.27 MHz | vco_curve | schematic | 0.6 to 2.0 MHz |
@@ -89,7 +90,7 @@ they match, so that
 | jt_phases | input buffer and non-overlapping two-phase clock, used on FREF and on FPTAT |
 | jt_integrator | current subtractor with the ratio k = 8/7 at one-eighth scale in cascoded units of 40 um^2 (pfet and nfet), and the 0.6 pF loop capacitor |
 | jt_vco | three-stage current-starved ring closed through its current-limited Schmitt restoring stage, so that it has no stable balanced state, with its own reference and a start-up boost into VCTRL |
-| jt_converter | C1 switches, node X held at Vref by an amplifier and a pfet pass device, 3.2 pF hold capacitor, cascoded output mirror whose pass and copy pairs exchange roles every FPTAT period, and a 0.53 pF feedforward unit from X to VCTRL |
+| jt_converter | C1 switches, node X held at Vref by an amplifier and a pfet pass device, 3.2 pF hold capacitor, cascoded output mirror whose pass and copy pairs exchange roles every FPTAT period under a static master-slave toggle, and a 0.53 pF feedforward unit from X to VCTRL |
 
 The top level, circuit/jewel_therm.sp, wires the blocks with estimated wire loads.
 

@@ -348,3 +348,17 @@ unstable, but the ring then swung only 0.7 to 0.9 V and never crossed the restor
 thresholds. The first stage now takes CLKOUT in place of r3, so the restoring stage's
 hysteresis sits inside the loop and the loop has no stable balanced state. vco_start then reads
 5 to 16 periods at the top and 7 to 20 at 0.6 V over 32 samples at 0 and 70 C at each corner.
+
+## jt_converter: the exchange toggle's dynamic nodes leaked to mid-supply at ff and 70 C
+
+Mismatched parts at ff, 70 C read 8 to 27 C low after the 30 C trim, and the nominal part drew
+104.7 uW in lock at ff, 70 C and 1.98 V. MS and SL were dynamic for half an FPTAT period, and the
+off transmission gates leaked them towards the opposite level within that time, so the master-slave
+stage rested near its trip point, SELA and SELB sat near mid-supply and all eight exchange switches
+were half on. Each unit's current then split between the pass and the copy side by the switches'
+own mismatch. converter_charge at ff_hot put MS and SL between a quarter and three quarters of the
+supply for 13.4 % of its window at 70 C (schematic). MS and SL now each have a weak keeper of
+L 4, an inverter back from MSB and from SELB, and the same run reads 0.010 %. Keepers of L 1 were
+too strong: the transmission gates could not write over them, and at ss_cold the stage stalled at
+mid-supply for half the window and drew 12.9 uA. The L 4 keepers' gates put about 19 nA more on the
+converter at tt in lock (power, schematic: 0.980 uW for the core).
