@@ -783,7 +783,7 @@ launches where a corner has several. The sign-off kept the machine's 8 cores bus
 that run, so each bench held one core and its span stands close to its CPU time; the span leaves
 out the .lib call before the first file. The whole-loop runs without ripple have a DC supply and a
 10 ns ceiling on the time step, the open-loop probe a 100 ns ceiling, and the ripple bench's two
-runs the pulsed supply with 100 and 20 ns ceilings.
+runs the pulsed supply with a 20 ns ceiling.
 
 | Bench | tt | ss_cold | ff_hot | Runs a corner |
 |---|---|---|---|---|
@@ -799,7 +799,7 @@ runs the pulsed supply with 100 and 20 ns ceilings.
 | conversion | 491 s | 484 s | 508 s | 0, 30 and 70 C, each with the trim |
 | conversion_supply | 518 s | 508 s | 535 s | the trim and four points in one launch |
 | supply | 198 s | 193 s | 193 s | 1.62 and 1.98 V |
-| ripple | 230 s | 212 s | 241 s | quiet, and under ripple at a 2 ns step |
+| ripple | 230 s | 212 s | 241 s | quiet and under ripple, each at a 2 ns step and a 20 ns ceiling |
 | loop_step | 119 s | 107 s | 120 s | |
 | startup | 325 s | 272 s | 312 s | 0 and 70 C, 330 us each from the ramp |
 | power | 101 s | | | |

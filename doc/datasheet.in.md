@@ -6,8 +6,9 @@ template, not this file.
 jewel-therm is a temperature-sensor macro for SKY130. A frequency-locked loop runs at f_PTAT,
 proportional to absolute temperature and near 0.37 MHz at 30 C, against a 1 MHz reference clock. A
 window counter counts f_PTAT over a pin-set number of reference cycles, and a gain word written
-once at 30 C in production scales the count to kelvin. The analog core draws under 1 uW and reads
-within 2 C from 0 to 70 C at 1.62 to 1.98 V after that one trim.
+once at 30 C in production scales the count to kelvin. The analog core draws {{core_uw}} uW at tt, 27 C
+and 1.8 V. After that one trim the nominal part reads within 2 C from 0 to 70 C at 1.62 to 1.98 V;
+mismatched samples miss that figure (the row mismatch_trimmed_error, section Mismatch).
 
 ## Design
 
