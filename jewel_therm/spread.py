@@ -75,7 +75,8 @@ DELTA_C2 = 1e-3
 X_DIP = 0.0201
 DUTY = 0.43
 DUTY_RIPPLE = 0.006
-RING_US = (2, 12)
+# the held ring's duty window in us, which holds two whole periods of the slowest samples (0.28 MHz at 0 C on tt)
+RING_US = (2, 16)
 RING = "option reltol=1e-3 abstol=1e-12 vntol=1e-6"
 # VCTRL near lock (the conversion's presets at tt); the cascoded copies move by about 0.02 % for 10 mV
 VCTRL = {0.0: 0.529, 30.0: 0.516, 70.0: 0.503}
@@ -99,7 +100,10 @@ ELEMENTS = {
 }
 MIRRORS = ("ptat_mirror", "iptat_copy", "integrator_pfet", "integrator_nfet", "converter")
 
-# The top level's blocks in its order; the ring and the phase generators run idle.
+# The top level's blocks in its order; the ring and the phase generators run idle. rhold holds FPTAT
+# low in every operating point, because the ring's one DC state lies on its restoring stage's
+# unstable branch, and gmin stepping towards it left the converter dead in one role at 0 C. The
+# spread bench opens it for the held ring's transient.
 CIRCUIT = """vsupply vdda 0 {vdd}
 vreference vref 0 0.6
 vfref fref 0 0
@@ -110,6 +114,7 @@ xvco vdda 0 vring fptat jt_vco
 xfeedback vdda 0 fptat idle1f idle2f jt_phases
 xconverter vdda 0 vref phi1f phi2f c1top ibias iout vfeed jt_converter
 cpin fptat 0 10f
+rhold fptat 0 1
 vphi1r phi1r 0 0
 vphi2r phi2r 0 0
 vphi1f phi1f 0 0
@@ -245,7 +250,7 @@ def deck(header, netlist, temperatures, supply, shares=()):
         vr = design.VR_OVER_IDEAL * design.thermal_voltage(celsius) * math.log(5)
         lines += [f"alterparam vr_ramp={vr:.5f}", f"alterparam vlock={VCTRL[celsius]}", "reset", f"option temp={celsius:g}",
                   # the held ring for FPTAT's duty, then the two ramps
-                  RING, f"tran 10n {RING_US[1]}u 0 10n", f"wrdata ring_{t}.data v(fptat)",
+                  "alter rhold = 1e15", RING, f"tran 10n {RING_US[1]}u 0 10n", f"wrdata ring_{t}.data v(fptat)", "alter rhold = 1",
                   TOLERANCES, "tran 10n 1.4u", "meas tran q2 integ i(vc2) from=0 to=1.4u", "meas tran q1 integ i(vc1) from=0 to=1.4u",
                   *keep(f"c2_{t}", f"-q2/{vr:.5f}"), *keep(f"c1_{t}", "-q1/0.6"),
                   *keep(f"rload_{t}", f"1/($c2_{t}*{design.F_REF:g})"), f"alter rr = $rload_{t}",
