@@ -38,8 +38,8 @@ percent of duty:
     X_e = X + X_DIP (D - 1/2),   D = D_held + DUTY_RIPPLE
 
 D_held is the sample's own ring's duty, run with VCTRL held near lock before the ramps, and
-DUTY_RIPPLE what VCTRL's ripple adds in the closed loop. The duty falls by about 1.6 % from 30 to
-70 C, which reads +0.2 C at 70 C.
+DUTY_RIPPLE what VCTRL's ripple adds in the closed loop. The duty falls by about 2.1 % from 30 to
+70 C (conversion at tt), which reads +0.25 C at 70 C.
 
 The blocks are instantiated in the top level's order, with the ring and both phase generators
 beside them, so that a seed gives each device the draw that it has in the whole-loop benches'
@@ -70,11 +70,11 @@ SHARE_C = 70.0
 DELTA_V = 1e-3
 DELTA_C2 = 1e-3
 # The packet's dip on X (converter_charge at tt, 0.37 MHz), FPTAT's duty that the sink is first set for, and
-# the duty that the closed loop adds to the held ring's through VCTRL's ripple (conversion and
-# this bench at tt, 30 C: 43.35 % against 42.75 %)
+# the duty that the closed loop adds to the held ring's through VCTRL's ripple (conversion at tt,
+# 30 C, against its ring probe at the lock's VCTRL: 50.0 % against 49.2 %)
 X_DIP = 0.0201
-DUTY = 0.43
-DUTY_RIPPLE = 0.006
+DUTY = 0.50
+DUTY_RIPPLE = 0.008
 # the held ring's duty window in us, which holds two whole periods of the slowest samples (0.28 MHz at 0 C on tt)
 RING_US = (2, 16)
 RING = "option reltol=1e-3 abstol=1e-12 vntol=1e-6"

@@ -362,3 +362,14 @@ L 4, an inverter back from MSB and from SELB, and the same run reads 0.010 %. Ke
 too strong: the transmission gates could not write over them, and at ss_cold the stage stalled at
 mid-supply for half the window and drew 12.9 uA. The L 4 keepers' gates put about 19 nA more on the
 converter at tt in lock (power, schematic: 0.980 uW for the core).
+
+## jt_vco: the ring closed through its restoring stage is sensitive to the time step
+
+With the first stage on CLKOUT, the fast restoring edge sits inside the ring, and the whole-loop
+runs' 10 ns ceiling on the time step leaves f_PTAT a period scatter of 0.21 % at ss_cold, 0 C and
+1.62 V (conversion_supply's point, by hand on its deck), against 0.035 % for the ring before. The
+scatter falls to 0.14 % at 5 ns and 0.05 % at 2 ns, and a separate supply for the FREF phase
+generator left it at 0.24 %, so it is numerical and not a pull from f_ref. Its low-frequency part
+moves 10 us averages by up to 0.4 %, and supply_settled at ff_hot read -0.124 C against 0.1 C.
+A ring of pfet-starved stages with nfet switches straight to VSSA also left its balanced state,
+but swung only 0.6 V at r3 and never crossed the restoring stage's thresholds.
