@@ -373,3 +373,8 @@ generator left it at 0.24 %, so it is numerical and not a pull from f_ref. Its l
 moves 10 us averages by up to 0.4 %, and supply_settled at ff_hot read -0.124 C against 0.1 C.
 A ring of pfet-starved stages with nfet switches straight to VSSA also left its balanced state,
 but swung only 0.6 V at r3 and never crossed the restoring stage's thresholds.
+The clean-clone run on commit 627a5df then missed ripple_shift at ss_cold (-0.589 C against 0.5 C,
+with -0.434 C at tt and -0.369 C at ff_hot), where the ripple bench's quiet run, now on the same
+2 ns step and 20 ns ceiling as the rippled one, read halves of +0.387 C. The row stands in the
+pending list: the shift holds the ring's numerical wander as well as the ripple's effect, and the
+two were not separated.
