@@ -19,7 +19,7 @@ from jewel_therm import spice  # noqa: E402
 CORNERS = ("tt", "ss_cold", "ff_hot")
 # the benches whose netlist holds jt_ptat, which the sign-off takes from its extraction
 EXTRACTED = {"conversion", "conversion_supply", "supply", "ripple", "startup", "loop_step", "power", "spread",
-             "ptat_vr", "ptat_startup", "leakage", "converter_charge", "phases", "model"}
+             "ptat_vr", "ptat_startup", "leakage", "model"}
 VIEWS = {"model_mismatch": "model", "counter_bench": "RTL", "counter_flow": "routed counter"}
 
 

@@ -28,7 +28,7 @@ kit's nfet_01v8, pfet_01v8 and cap_mim_m3_1.
 
 ## Results
 
-Every figure below comes from the clean-clone sign-off run of .ci/run on commit aab3cee (its
+Every figure below comes from the clean-clone sign-off run of .ci/run on commit 8df8c95 (its
 spec/values.csv), with the bench named beside it. The view says which netlist made it: in a bench
 that holds jt_ptat the core is its Magic extraction (section Layout) and the other blocks are
 hand-written schematics with junction areas and estimated wire loads ("extracted core"); the
@@ -38,41 +38,42 @@ gives every row at each corner.
 
 | Figure | tt | ss_cold | ff_hot | Bench | View | Limit |
 |---|---|---|---|---|---|---|
-| f_PTAT at 30 C, 1.8 V (MHz) | 0.3746 | 0.3791 | 0.3695 | conversion | extracted core | 0.31 to 0.41 at tt |
-| f_PTAT at 0 and 70 C (MHz) | 0.3375, 0.4242 | 0.3417, 0.4292 | 0.3328, 0.4186 | conversion | extracted core | 0.25 to 0.50 |
-| trimmed error at 0 and 70 C, 1.8 V (trim at 30 C, 1.8 V) | -0.04, +0.14 C | +0.13, +0.08 C | -0.15, +0.30 C | conversion | extracted core | ±2.0 C (±1.0 C stretch) |
-| trimmed error at 0 C, 1.62 and 1.98 V | -0.32, +0.33 C | -0.10, +0.42 C | -0.50, +0.25 C | conversion_supply | extracted core | ±2.0 C |
-| trimmed error at 70 C, 1.62 and 1.98 V | -0.11, +0.35 C | -0.25, +0.33 C | +0.01, +0.61 C | conversion_supply | extracted core | ±2.0 C |
-| halves of the window at 0, 30 and 70 C | -0.062, -0.028, -0.042 C | -0.033, -0.038, +0.036 C | -0.103 (missed), -0.084, -0.033 C | conversion | extracted core | ±0.1 C |
-| supply shift, 1.62 to 1.98 V at 30 C | +0.53 C | +0.46 C | +0.58 C | supply | extracted core | ±1.0 C |
-| halves at 1.62 and 1.98 V | -0.048, -0.016 C | -0.028, -0.012 C | -0.068, -0.092 C | supply | extracted core | ±0.1 C |
-| ripple shift, 100 mVpp at 12.5 MHz | +0.03 C | +0.01 C | -0.14 C | ripple | extracted core | ±0.5 C |
+| f_PTAT at 30 C, 1.8 V (MHz) | 0.3736 | 0.3781 | 0.3686 | conversion | extracted core | 0.31 to 0.41 at tt |
+| f_PTAT at 0 and 70 C (MHz) | 0.3366, 0.4231 | 0.3408, 0.4280 | 0.3319, 0.4176 | conversion | extracted core | 0.25 to 0.50 |
+| trimmed error at 0 and 70 C, 1.8 V (trim at 30 C, 1.8 V) | -0.02, +0.18 C | +0.10, +0.03 C | -0.14, +0.33 C | conversion | extracted core | ±2.0 C (±1.0 C stretch) |
+| trimmed error at 0 C, 1.62 and 1.98 V | -0.49, +0.51 C | -0.11, +0.55 C | -0.67, +0.40 C | conversion_supply | extracted core | ±2.0 C |
+| trimmed error at 70 C, 1.62 and 1.98 V | -0.21, +0.57 C | -0.44, +0.47 C | -0.12, +0.74 C | conversion_supply | extracted core | ±2.0 C |
+| halves of the window at 0, 30 and 70 C | +0.030, -0.024, +0.075 C | +0.136 (missed), +0.075, +0.046 C | +0.010, -0.065, -0.096 C | conversion | extracted core | ±0.1 C |
+| supply shift, 1.62 to 1.98 V at 30 C | +0.80 C | +0.85 C | +0.89 C | supply | extracted core | ±1.0 C |
+| halves at 1.62 and 1.98 V | -0.015, +0.010 C | -0.026, +0.017 C | -0.124 (missed), -0.097 C | supply | extracted core | ±0.1 C |
+| ripple shift, 100 mVpp at 12.5 MHz | -0.43 C | -0.59 C (missed) | -0.37 C | ripple | extracted core | ±0.5 C |
 | FPTAT periods without a PHI1F pulse under ripple | 0 | 0 | 0 | ripple | extracted core | 0 |
-| halves of the quiet run's window | -0.054 C | -0.036 C | -0.057 C | ripple | extracted core | ±0.1 C |
-| start-up from the supply ramp, 0 and 70 C | 160, 200 us | 159, 172 us | 128, 165 us | startup | extracted core | 400 us |
-| loop overshoot on a 40 mV step of VREF | 9.2 % | 9.8 % | 6.0 % | loop_step | extracted core | 25 % |
-| analog core power, 27 C, 1.8 V | 0.961 uW | | | power | extracted core | 1.1 uW at tt |
+| halves of the quiet run's window | -0.088 C | +0.387 C (missed) | -0.137 C (missed) | ripple | extracted core | ±0.1 C |
+| start-up from the supply ramp, 0 and 70 C | 159, 203 us | 161, 179 us | 127, 135 us | startup | extracted core | 400 us |
+| loop overshoot on a 40 mV step of VREF | 9.6 % | 11.4 % | 6.0 % | loop_step | extracted core | 25 % |
+| analog core power, 27 C, 1.8 V | 0.980 uW | | | power | extracted core | 1.1 uW at tt |
 | regulator overshoot | 3.1 % | 2.0 % | 4.1 % | regulator_step | schematic | 25 % |
 | PTAT start-up, 0 and 70 C | 57, 59 us | 36, 55 us | 66, 71 us | ptat_startup | extracted core | 100 us |
 | V_R/T at 0 and 70 C against 30 C | +0.067, -0.000 % | +0.104, -0.027 % | +0.019, +0.032 % | ptat_vr | extracted core | ±0.11, ±0.09 % |
 | V_R at 1.62 and 1.98 V against 1.8 V | -0.042, +0.040 % | -0.038, +0.033 % | -0.051, +0.046 % | ptat_vr | extracted core | ±0.1 % |
-| charge per period over C1 Vref, drift over 0.34 to 0.42 MHz and 0 to 70 C | 0.054 % | 0.027 % | 0.091 % | converter_charge | extracted core | 0.1 % |
+| charge per period over C1 Vref, drift over 0.34 to 0.42 MHz and 0 to 70 C | 0.032 % | 0.030 % | 0.043 % | converter_charge | schematic | 0.1 % |
 | exchange toggle's time between a quarter and three quarters of the supply, 0 to 70 C | 0.014 % | 0.019 % | 0.010 % | converter_charge | schematic | 1 % |
 | junction leakage at 70 C on r, VCTRL and X, of each node's current | 0.021, -0.004, -0.000 % | 0.018, -0.004, -0.000 % | 0.024, -0.005, -0.000 % | leakage | extracted core | ±0.05 % |
-| non-overlap gap | 4.9 ns | 8.5 ns | 3.2 ns | phases | extracted core | 3 to 50 ns |
-| ring top frequency at 0 C | 1.18 MHz | 1.10 MHz | 1.27 MHz | vco_curve | schematic | 0.6 to 2.0 MHz |
-| rail-to-rail ring periods from the operating point, 32 samples at 0 and 70 C, VCTRL at VDDA and 0.6 V | 7 to 16, 10 to 20 | | | vco_start | schematic | at least 3 |
-| untrimmed spread at 30 C, sigma over mean of 30 samples | 3.27 % | | | spread | extracted core | 4 % |
-| trimmed error of 30 samples at 0 and 70 C | -3.35 to +2.71 C (missed, 3 of 60) | | | spread | extracted core | ±2.0 C |
-| model's trimmed reading less the transistors', 0 and 70 C | +0.044, +0.022 C | -0.012, +0.028 C | +0.018, -0.030 C | model | model against the extracted core | ±0.5 C |
-| model's f_PTAT at 30 C | 0.3747 MHz | | | model | model | 0.31 to 0.41 MHz (project row) |
-| 3-sigma trimmed error over 200 draws | 3.53 C (missed, stretch) | | | model_mismatch | model | 1.5 C |
+| non-overlap gap | 4.9 ns | 8.5 ns | 3.2 ns | phases | schematic | 3 to 50 ns |
+| ring top frequency at 0 C | 1.13 MHz | 1.02 MHz | 1.26 MHz | vco_curve | schematic | 0.6 to 2.0 MHz |
+| rail-to-rail ring periods from the operating point, 32 samples at 0 and 70 C, VCTRL at VDDA and 0.6 V | 6 to 13, 8 to 16 | | | vco_start | schematic | at least 3 |
+| untrimmed spread at 30 C, sigma over mean of 30 samples | 3.24 % | | | spread | extracted core | 4 % |
+| trimmed error of 30 samples at 0 and 70 C | -3.35 to +2.75 C (missed, 3 of 60) | | | spread | extracted core | ±2.0 C |
+| model's trimmed reading less the transistors', 0 and 70 C | -0.013, +0.042 C | -0.030, +0.124 C | -0.026, +0.008 C | model | model against the extracted core | ±0.5 C |
+| model's f_PTAT at 30 C | 0.3739 MHz | | | model | model | 0.31 to 0.41 MHz (project row) |
+| 3-sigma trimmed error over 200 draws | 3.55 C (missed, stretch) | | | model_mismatch | model | 1.5 C |
 | counter bench failures, unknown outputs after reset | 0, 0 | | | counter_bench | RTL | 0, 0 |
 | setup slack at slow, hold slack at fast, violations | 493.1 ns, 0.139 ns, 0 | | | counter_flow | routed counter | ≥ 0, ≥ 0, 0 |
 
 Block currents in lock at tt, 27 C and 1.8 V (power, in the same run): the FREF phase generator
-124 nA, jt_ptat 76 nA, jt_integrator 48 nA, jt_vco 117 nA, the FPTAT phase generator 52 nA and
-jt_converter 117 nA with the bias that it takes from jt_ptat.
+124 nA, jt_ptat 76 nA, jt_integrator 48 nA, jt_vco 108 nA, the FPTAT phase generator 52 nA and
+jt_converter 136 nA with the bias that it takes from jt_ptat; the exchange toggle's keepers
+account for about 19 nA of the converter's.
 
 ## Design
 
@@ -750,10 +751,10 @@ exchanged converter units are not. The pair is above its own 0.5 C line.
 ### Thirty samples
 
 The spread bench at tt on the sign-off's 30 samples, on the extracted core (the clean-clone run on
-commit aab3cee): f_PTAT at 30 C has a sigma/mean of 3.27 % against the 4 % of untrimmed_spread. The
-trimmed error at 70 C has a mean of -0.18 C and a sigma of 1.16 C, from -3.35 to +2.39 C; at 0 C
-the mean is +0.28 C and the sigma 0.90 C, from -1.62 to +2.71 C. Sample 11 reads +2.71 C at 0 C
-and -3.35 C at 70 C, and sample 5 +2.39 C at 70 C, beyond 2.0 C. The 70 C sigma agrees with the
+commit 8df8c95): f_PTAT at 30 C has a sigma/mean of 3.24 % against the 4 % of untrimmed_spread. The
+trimmed error at 70 C has a mean of -0.09 C and a sigma of 1.15 C, from -3.35 to +2.33 C; at 0 C
+the mean is +0.24 C and the sigma 0.90 C, from -1.58 to +2.75 C. Sample 11 reads +2.75 C at 0 C
+and -3.35 C at 70 C, and sample 5 +2.33 C at 70 C, beyond 2.0 C. The 70 C sigma agrees with the
 shares' 1.19 C. untrimmed_spread is met, and mismatch_trimmed_error stands in signoff/pending. On
 the schematic core (the clean-clone run on commit 1e860d5) the same seeds gave 2.83 % and a sigma
 of 1.01 C at 70 C, with two samples beyond 2.0 C; the extraction lists the core's devices in
@@ -765,19 +766,17 @@ a sweep against 4 s without it.
 
 ## Release
 
-`signoff run signoff/jewel_therm.toml --release`, run in the project tree on commit b659270 (the
-circuits and benches of aab3cee), ends in SIGNOFF FAIL, because a release allows no pending row.
-It leaves open the two rows of signoff/pending, with the same figures as the clean-clone run:
-mismatch_trimmed_error (3 of the 60 readings of the spread's 30 samples beyond 2.0 C, at worst
--3.35 C) and conversion_settled (-0.103 C at ff_hot and 0 C against 0.1 C). Its faults check
-caught all three planted faults, and the stretch row model_3sigma_error read 3.53 C against
-1.5 C, which a release prints and does not gate. The drawn core's configuration,
-signoff/jt_ptat.toml, ended in SIGNOFF PASS in the clean-clone run; it was not run with --release.
+`signoff run signoff/jewel_therm.toml --release` was last run in the project tree on commit b659270,
+before the ring was closed through its restoring stage, and ended in SIGNOFF FAIL, because a release
+allows no pending row; it has not been run since. The clean-clone run on commit 8df8c95 leaves five
+rows open in signoff/pending: mismatch_trimmed_error, conversion_settled, ripple_settled,
+supply_settled and ripple_shift, with their figures there. The drawn core's configuration,
+signoff/jt_ptat.toml, ended in SIGNOFF PASS in that run; it was not run with --release.
 
 ## Simulation time
 
 Time of each bench at each corner on this machine, one thread an ngspice run (gear, reltol 1e-3),
-in the clean-clone sign-off run of .ci/run on commit aab3cee, with jt_ptat from its extraction:
+in the clean-clone sign-off run of .ci/run on commit 8df8c95, with jt_ptat from its extraction:
 the span from the first to the last file that the bench wrote in its run folder, the sum of the
 launches where a corner has several. The sign-off kept the machine's 8 cores busy through most of
 that run, so each bench held one core and its span stands close to its CPU time; the span leaves
@@ -787,42 +786,41 @@ runs the pulsed supply with a 20 ns ceiling.
 
 | Bench | tt | ss_cold | ff_hot | Runs a corner |
 |---|---|---|---|---|
-| ptat_vr | 201 s | 206 s | 208 s | one deck, 0, 30 and 70 C and both supply ends |
-| ptat_startup | 19 s | 19 s | 20 s | 0 and 70 C |
-| phases | 15 s | 15 s | 16 s | |
-| vco_curve | 40 s | 38 s | 39 s | |
-| vco_start | 320 s | | | 32 samples at 0 and 70 C, two points each |
+| ptat_vr | 206 s | 207 s | 212 s | one deck, 0, 30 and 70 C and both supply ends |
+| ptat_startup | 22 s | 20 s | 19 s | 0 and 70 C |
+| phases | 17 s | 17 s | 17 s | |
+| vco_curve | 66 s | 59 s | 57 s | |
+| vco_start | 259 s | | | 32 samples at 0 and 70 C, two points each |
 | integrator | 2 s | 2 s | 2 s | |
-| converter_charge | 117 s | 114 s | 116 s | |
-| regulator_step | 26 s | 26 s | 28 s | |
-| leakage | 4 s | 4 s | 3 s | |
-| conversion | 491 s | 484 s | 508 s | 0, 30 and 70 C, each with the trim |
-| conversion_supply | 518 s | 508 s | 535 s | the trim and four points in one launch |
-| supply | 198 s | 193 s | 193 s | 1.62 and 1.98 V |
-| ripple | 230 s | 212 s | 241 s | quiet and under ripple, each at a 2 ns step and a 20 ns ceiling |
-| loop_step | 119 s | 107 s | 120 s | |
-| startup | 325 s | 272 s | 312 s | 0 and 70 C, 330 us each from the ramp |
-| power | 101 s | | | |
-| spread | 980 s | | | 30 samples, 32.7 s a sample |
-| model | 419 s | 414 s | 437 s | 0 and 70 C, each with the trim on transistors |
-| model_mismatch | 133 s | | | 200 draws in the model |
-| counter_bench | 2 s | | | no corners |
-| counter_flow | 220 s | | | no corners; the slow and fast corners in one flow |
+| converter_charge | 145 s | 147 s | 146 s | |
+| regulator_step | 32 s | 30 s | 31 s | |
+| leakage | 4 s | 3 s | 3 s | |
+| conversion | 541 s | 541 s | 572 s | 0, 30 and 70 C, each with the trim |
+| conversion_supply | 564 s | 551 s | 571 s | the trim and four points in one launch |
+| supply | 230 s | 232 s | 229 s | 1.62 and 1.98 V |
+| ripple | 259 s | 255 s | 268 s | quiet and under ripple, each at a 2 ns step and a 20 ns ceiling |
+| loop_step | 127 s | 119 s | 134 s | |
+| startup | 400 s | 315 s | 354 s | 0 and 70 C, 330 us each from the ramp |
+| power | 110 s | | | |
+| spread | 1163 s | | | 30 samples, 38.8 s a sample |
+| model | 453 s | 453 s | 465 s | 0 and 70 C, each with the trim on transistors |
+| model_mismatch | 141 s | | | 200 draws in the model |
+| counter_bench | 3 s | | | no corners |
+| counter_flow | 227 s | | | no corners; the slow and fast corners in one flow |
 
-The three faults of the macro's configuration took 243 s of wall time in the same run (the
+The three faults of the macro's configuration took 230 s of wall time in the same run (the
 missing C2 unit reruns the model at tt and 70 C), and the drawn core's own sign-off (DRC, LVS,
 extraction, ptat_startup at three corners and its layout fault) about 30 s.
-The whole sign-off took 164.4 CPU minutes (GNU time over .ci/run on commit aab3cee, user and
+The whole sign-off took 188.7 CPU minutes (GNU time over .ci/run on commit 8df8c95, user and
 system, which adds the package install, the tests, the layout and the .lib call of every launch)
-and 27.4 minutes of wall time on 8 cores, within the 200 CPU minutes that a 2-core machine can run
-in CI's 120 minutes. The clean-clone runs on commits 4c952aa and 598c391, which held the same
-benches, took 167.2 and 184.2 CPU minutes (28.5 and 29.7 minutes of wall time); the first lost the
-loop of conversion_supply at tt to the probe fault in doc/failures.md, and the second ran while
-documents were being written beside it.
+and 29.9 minutes of wall time on 8 cores, within the 200 CPU minutes that a 2-core machine can run
+in CI's 120 minutes. The run on commit aab3cee, before the ring was closed through its restoring
+stage, took 164.4 CPU minutes; the ring's edges inside the loop cost the whole-loop runs more
+steps, the ripple bench's quiet run now takes the rippled run's 2 ns step, the spread's held ring
+runs 16 us, and vco_start adds its 64 samples.
 
-In the run on aab3cee a whole-loop point with its probes cost 102 to 107 s as a fifth of
-conversion_supply's launch (1.69 to 1.78 CPU minutes), under the 1.8 aimed at, with ff_hot the
-dearest.
+In the run on 8df8c95 a whole-loop point with its probes cost 110 to 114 s as a fifth of
+conversion_supply's launch (1.84 to 1.90 CPU minutes), against 102 to 107 s in the run on aab3cee.
 
 Before the open loop's cut, in the clean-clone run on commit 1e860d5 (schematic core), a point cost 98 to 108 s as a fifth of
 conversion_supply's launch (1.64 to 1.80 CPU minutes), 99 to 106 s for the conversion at 30 C,

@@ -1,13 +1,14 @@
 # jewel-therm datasheet
 
-doc/datasheet.py writes this file from doc/datasheet.in.md and the figures of the clean-clone run of .ci/run on commit aab3cee; edit the
+doc/datasheet.py writes this file from doc/datasheet.in.md and the figures of the clean-clone run of .ci/run on commit 8df8c95; edit the
 template, not this file.
 
 jewel-therm is a temperature-sensor macro for SKY130. A frequency-locked loop runs at f_PTAT,
 proportional to absolute temperature and near 0.37 MHz at 30 C, against a 1 MHz reference clock. A
 window counter counts f_PTAT over a pin-set number of reference cycles, and a gain word written
-once at 30 C in production scales the count to kelvin. The analog core draws under 1 uW and reads
-within 2 C from 0 to 70 C at 1.62 to 1.98 V after that one trim.
+once at 30 C in production scales the count to kelvin. The analog core draws 0.980 uW at tt, 27 C
+and 1.8 V. After that one trim the nominal part reads within 2 C from 0 to 70 C at 1.62 to 1.98 V;
+mismatched samples miss that figure (the row mismatch_trimmed_error, section Mismatch).
 
 ## Design
 
@@ -66,7 +67,7 @@ returns the gain word; the reading is then the count times the gain word.
 
 ## Results
 
-Every row of the specification at each corner, from the clean-clone run of .ci/run on commit aab3cee. Min, typical (the median) and max
+Every row of the specification at each corner, from the clean-clone run of .ci/run on commit 8df8c95. Min, typical (the median) and max
 are taken over the row's points at that corner (temperatures, supply ends, samples). The view
 says which netlist made the figure: the extracted core (jt_ptat from its layout, the other blocks
 schematic), the schematic, the model, the counter's RTL or its routed layout. Rows that are not
@@ -74,62 +75,62 @@ met stand in signoff/pending with their reasons.
 
 | Row | Corner | Min | Typical | Max | Limit | Unit | Status | View |
 |---|---|---|---|---|---|---|---|---|
-| trimmed_error | tt | -0.0445 | 0 | 0.1433 | -2 to 2 | C | met | extracted core |
-| trimmed_error | ss_cold | 0 | 0.07519 | 0.1267 | -2 to 2 | C | met | extracted core |
-| trimmed_error | ff_hot | -0.1463 | 0 | 0.2952 | -2 to 2 | C | met | extracted core |
-| trimmed_error_1c | tt | -0.0445 | 0 | 0.1433 | -1 to 1 | C | met (stretch) | extracted core |
-| trimmed_error_1c | ss_cold | 0 | 0.07519 | 0.1267 | -1 to 1 | C | met (stretch) | extracted core |
-| trimmed_error_1c | ff_hot | -0.1463 | 0 | 0.2952 | -1 to 1 | C | met (stretch) | extracted core |
-| f_ptat_typical | tt | 0.3746 | 0.3746 | 0.3746 | 0.31 to 0.41 | MHz | met | extracted core |
-| f_ptat_range | tt | 0.3375 | 0.3746 | 0.4242 | 0.25 to 0.5 | MHz | met | extracted core |
-| f_ptat_range | ss_cold | 0.3417 | 0.3791 | 0.4292 | 0.25 to 0.5 | MHz | met | extracted core |
-| f_ptat_range | ff_hot | 0.3328 | 0.3695 | 0.4186 | 0.25 to 0.5 | MHz | met | extracted core |
-| untrimmed_spread | tt | 0.03269 | 0.03269 | 0.03269 | at most 0.04 |  | met | extracted core |
-| supply_shift | tt | 0.5314 | 0.5314 | 0.5314 | -1 to 1 | C | met | extracted core |
-| supply_shift | ss_cold | 0.4582 | 0.4582 | 0.4582 | -1 to 1 | C | met | extracted core |
-| supply_shift | ff_hot | 0.5792 | 0.5792 | 0.5792 | -1 to 1 | C | met | extracted core |
-| ripple_shift | tt | 0.03383 | 0.03383 | 0.03383 | -0.5 to 0.5 | C | met | extracted core |
-| ripple_shift | ss_cold | 0.01053 | 0.01053 | 0.01053 | -0.5 to 0.5 | C | met | extracted core |
-| ripple_shift | ff_hot | -0.1416 | -0.1416 | -0.1416 | -0.5 to 0.5 | C | met | extracted core |
-| startup_time | tt | 159.5 | 179.9 | 200.2 | at most 400 | us | met | extracted core |
-| startup_time | ss_cold | 159.2 | 165.5 | 171.9 | at most 400 | us | met | extracted core |
-| startup_time | ff_hot | 128 | 146.4 | 164.8 | at most 400 | us | met | extracted core |
-| core_power | tt | 0.9615 | 0.9615 | 0.9615 | at most 1.1 | uW | met | extracted core |
-| loop_overshoot | tt | 9.222 | 9.222 | 9.222 | at most 25 | % | met | extracted core |
-| loop_overshoot | ss_cold | 9.8 | 9.8 | 9.8 | at most 25 | % | met | extracted core |
-| loop_overshoot | ff_hot | 5.963 | 5.963 | 5.963 | at most 25 | % | met | extracted core |
-| regulator_overshoot | tt | 3.084 | 3.084 | 3.084 | at most 25 | % | met | schematic |
+| trimmed_error | tt | -0.01699 | 0 | 0.1777 | -2 to 2 | C | met | extracted core |
+| trimmed_error | ss_cold | 0 | 0.02754 | 0.1035 | -2 to 2 | C | met | extracted core |
+| trimmed_error | ff_hot | -0.1362 | 0 | 0.3281 | -2 to 2 | C | met | extracted core |
+| trimmed_error_1c | tt | -0.01699 | 0 | 0.1777 | -1 to 1 | C | met (stretch) | extracted core |
+| trimmed_error_1c | ss_cold | 0 | 0.02754 | 0.1035 | -1 to 1 | C | met (stretch) | extracted core |
+| trimmed_error_1c | ff_hot | -0.1362 | 0 | 0.3281 | -1 to 1 | C | met (stretch) | extracted core |
+| f_ptat_typical | tt | 0.3736 | 0.3736 | 0.3736 | 0.31 to 0.41 | MHz | met | extracted core |
+| f_ptat_range | tt | 0.3366 | 0.3736 | 0.4231 | 0.25 to 0.5 | MHz | met | extracted core |
+| f_ptat_range | ss_cold | 0.3408 | 0.3781 | 0.428 | 0.25 to 0.5 | MHz | met | extracted core |
+| f_ptat_range | ff_hot | 0.3319 | 0.3686 | 0.4176 | 0.25 to 0.5 | MHz | met | extracted core |
+| untrimmed_spread | tt | 0.03243 | 0.03243 | 0.03243 | at most 0.04 |  | met | extracted core |
+| supply_shift | tt | 0.7974 | 0.7974 | 0.7974 | -1 to 1 | C | met | extracted core |
+| supply_shift | ss_cold | 0.8467 | 0.8467 | 0.8467 | -1 to 1 | C | met | extracted core |
+| supply_shift | ff_hot | 0.8854 | 0.8854 | 0.8854 | -1 to 1 | C | met | extracted core |
+| ripple_shift | tt | -0.4339 | -0.4339 | -0.4339 | -0.5 to 0.5 | C | met | extracted core |
+| ripple_shift | ss_cold | -0.589 | -0.589 | -0.589 | -0.5 to 0.5 | C | missed | extracted core |
+| ripple_shift | ff_hot | -0.3694 | -0.3694 | -0.3694 | -0.5 to 0.5 | C | met | extracted core |
+| startup_time | tt | 158.8 | 181 | 203.2 | at most 400 | us | met | extracted core |
+| startup_time | ss_cold | 161.3 | 170.2 | 179 | at most 400 | us | met | extracted core |
+| startup_time | ff_hot | 127.4 | 131.1 | 134.8 | at most 400 | us | met | extracted core |
+| core_power | tt | 0.9796 | 0.9796 | 0.9796 | at most 1.1 | uW | met | extracted core |
+| loop_overshoot | tt | 9.632 | 9.632 | 9.632 | at most 25 | % | met | extracted core |
+| loop_overshoot | ss_cold | 11.38 | 11.38 | 11.38 | at most 25 | % | met | extracted core |
+| loop_overshoot | ff_hot | 5.968 | 5.968 | 5.968 | at most 25 | % | met | extracted core |
+| regulator_overshoot | tt | 3.08 | 3.08 | 3.08 | at most 25 | % | met | schematic |
 | regulator_overshoot | ss_cold | 2.036 | 2.036 | 2.036 | at most 25 | % | met | schematic |
-| regulator_overshoot | ff_hot | 4.132 | 4.132 | 4.132 | at most 25 | % | met | schematic |
+| regulator_overshoot | ff_hot | 4.093 | 4.093 | 4.093 | at most 25 | % | met | schematic |
 | ptat_startup | tt | 56.96 | 58.17 | 59.39 | at most 100 | us | met | extracted core |
 | ptat_startup | ss_cold | 35.89 | 45.48 | 55.08 | at most 100 | us | met | extracted core |
 | ptat_startup | ff_hot | 66.08 | 68.62 | 71.17 | at most 100 | us | met | extracted core |
-| model_agreement | tt | 0.0217 | 0.03285 | 0.044 | -0.5 to 0.5 | C | met | model against the extracted core |
-| model_agreement | ss_cold | -0.0117 | 0.00805 | 0.0278 | -0.5 to 0.5 | C | met | model against the extracted core |
-| model_agreement | ff_hot | -0.0301 | -0.0059 | 0.0183 | -0.5 to 0.5 | C | met | model against the extracted core |
-| model_3sigma_error | tt | 3.528 | 3.528 | 3.528 | at most 1.5 | C | missed (stretch) | model |
+| model_agreement | tt | -0.0125 | 0.0147 | 0.0419 | -0.5 to 0.5 | C | met | model against the extracted core |
+| model_agreement | ss_cold | -0.0295 | 0.04715 | 0.1238 | -0.5 to 0.5 | C | met | model against the extracted core |
+| model_agreement | ff_hot | -0.0261 | -0.00885 | 0.0084 | -0.5 to 0.5 | C | met | model against the extracted core |
+| model_3sigma_error | tt | 3.546 | 3.546 | 3.546 | at most 1.5 | C | missed (stretch) | model |
 | counter_bench_failures | tt | 0 | 0 | 0 | at most 0 |  | met | RTL |
 | counter_reset_unknowns | tt | 0 | 0 | 0 | at most 0 |  | met | RTL |
 | counter_setup_slack | tt | 493.1 | 493.1 | 493.1 | at least 0 | ns | met | routed counter |
 | counter_hold_slack | tt | 0.139 | 0.139 | 0.139 | at least 0 | ns | met | routed counter |
 | counter_route_violations | tt | 0 | 0 | 0 | at most 0 |  | met | routed counter |
-| model_f_ptat_30 | tt | 0.3747 | 0.3747 | 0.3747 | 0.31 to 0.41 | MHz | met | model against the extracted core |
-| trimmed_error_supply | tt | -0.3243 | 0.1108 | 0.3532 | -2 to 2 | C | met | extracted core |
-| trimmed_error_supply | ss_cold | -0.2472 | 0.1137 | 0.4153 | -2 to 2 | C | met | extracted core |
-| trimmed_error_supply | ff_hot | -0.4952 | 0.1309 | 0.6112 | -2 to 2 | C | met | extracted core |
-| mismatch_trimmed_error | tt | -3.354 | 0.0794 | 2.713 | -2 to 2 | C | missed | extracted core |
-| supply_settled | tt | -0.04843 | -0.04843 | -0.04843 | -0.1 to 0.1 | C | met | extracted core |
-| supply_settled | ss_cold | -0.02793 | -0.02793 | -0.02793 | -0.1 to 0.1 | C | met | extracted core |
-| supply_settled | ff_hot | -0.06779 | -0.06779 | -0.06779 | -0.1 to 0.1 | C | met | extracted core |
-| supply_settled_high | tt | -0.0159 | -0.0159 | -0.0159 | -0.1 to 0.1 | C | met | extracted core |
-| supply_settled_high | ss_cold | -0.01249 | -0.01249 | -0.01249 | -0.1 to 0.1 | C | met | extracted core |
-| supply_settled_high | ff_hot | -0.09225 | -0.09225 | -0.09225 | -0.1 to 0.1 | C | met | extracted core |
-| ripple_settled | tt | -0.05424 | -0.05424 | -0.05424 | -0.1 to 0.1 | C | met | extracted core |
-| ripple_settled | ss_cold | -0.03596 | -0.03596 | -0.03596 | -0.1 to 0.1 | C | met | extracted core |
-| ripple_settled | ff_hot | -0.05651 | -0.05651 | -0.05651 | -0.1 to 0.1 | C | met | extracted core |
-| conversion_settled | tt | -0.06249 | -0.02842 | -0.0284 | -0.1 to 0.1 | C | met | extracted core |
-| conversion_settled | ss_cold | -0.038 | -0.03799 | 0.03571 | -0.1 to 0.1 | C | met | extracted core |
-| conversion_settled | ff_hot | -0.1032 | -0.0842 | -0.03259 | -0.1 to 0.1 | C | missed | extracted core |
+| model_f_ptat_30 | tt | 0.3739 | 0.3739 | 0.3739 | 0.31 to 0.41 | MHz | met | model against the extracted core |
+| trimmed_error_supply | tt | -0.493 | 0.1504 | 0.5717 | -2 to 2 | C | met | extracted core |
+| trimmed_error_supply | ss_cold | -0.4411 | 0.1828 | 0.5457 | -2 to 2 | C | met | extracted core |
+| trimmed_error_supply | ff_hot | -0.6727 | 0.1402 | 0.7427 | -2 to 2 | C | met | extracted core |
+| mismatch_trimmed_error | tt | -3.352 | 0.08895 | 2.753 | -2 to 2 | C | missed | extracted core |
+| supply_settled | tt | -0.0145 | -0.0145 | -0.0145 | -0.1 to 0.1 | C | met | extracted core |
+| supply_settled | ss_cold | -0.02552 | -0.02552 | -0.02552 | -0.1 to 0.1 | C | met | extracted core |
+| supply_settled | ff_hot | -0.1243 | -0.1243 | -0.1243 | -0.1 to 0.1 | C | missed | extracted core |
+| supply_settled_high | tt | 0.009502 | 0.009502 | 0.009502 | -0.1 to 0.1 | C | met | extracted core |
+| supply_settled_high | ss_cold | 0.01739 | 0.01739 | 0.01739 | -0.1 to 0.1 | C | met | extracted core |
+| supply_settled_high | ff_hot | -0.09708 | -0.09708 | -0.09708 | -0.1 to 0.1 | C | met | extracted core |
+| ripple_settled | tt | -0.08806 | -0.08806 | -0.08806 | -0.1 to 0.1 | C | met | extracted core |
+| ripple_settled | ss_cold | 0.3875 | 0.3875 | 0.3875 | -0.1 to 0.1 | C | missed | extracted core |
+| ripple_settled | ff_hot | -0.1366 | -0.1366 | -0.1366 | -0.1 to 0.1 | C | missed | extracted core |
+| conversion_settled | tt | -0.0241 | -0.02408 | 0.07505 | -0.1 to 0.1 | C | met | extracted core |
+| conversion_settled | ss_cold | 0.04564 | 0.0753 | 0.1362 | -0.1 to 0.1 | C | missed | extracted core |
+| conversion_settled | ff_hot | -0.09562 | -0.0646 | 0.009818 | -0.1 to 0.1 | C | met | extracted core |
 | ripple_runts | tt | 0 | 0 | 0 | 0 to 0 |  | met | extracted core |
 | ripple_runts | ss_cold | 0 | 0 | 0 | 0 to 0 |  | met | extracted core |
 | ripple_runts | ff_hot | 0 | 0 | 0 | 0 to 0 |  | met | extracted core |
@@ -145,21 +146,26 @@ met stand in signoff/pending with their reasons.
 | ptat_supply_high | tt | 0.03968 | 0.03968 | 0.03968 | -0.1 to 0.1 | % | met | extracted core |
 | ptat_supply_high | ss_cold | 0.03273 | 0.03273 | 0.03273 | -0.1 to 0.1 | % | met | extracted core |
 | ptat_supply_high | ff_hot | 0.04614 | 0.04614 | 0.04614 | -0.1 to 0.1 | % | met | extracted core |
-| phases_gap | tt | 4.878 | 4.878 | 4.878 | at least 3 | ns | met | extracted core |
-| phases_gap | ss_cold | 8.48 | 8.48 | 8.48 | at least 3 | ns | met | extracted core |
-| phases_gap | ff_hot | 3.218 | 3.218 | 3.218 | at least 3 | ns | met | extracted core |
-| phases_gap_long | tt | 4.893 | 4.893 | 4.893 | at most 50 | ns | met | extracted core |
-| phases_gap_long | ss_cold | 8.523 | 8.523 | 8.523 | at most 50 | ns | met | extracted core |
-| phases_gap_long | ff_hot | 3.233 | 3.233 | 3.233 | at most 50 | ns | met | extracted core |
-| vco_top | tt | 1.181 | 1.181 | 1.181 | 0.6 to 2 | MHz | met | schematic |
-| vco_top | ss_cold | 1.099 | 1.099 | 1.099 | 0.6 to 2 | MHz | met | schematic |
-| vco_top | ff_hot | 1.269 | 1.269 | 1.269 | 0.6 to 2 | MHz | met | schematic |
-| vco_hysteresis | tt | 904.7 | 904.7 | 904.7 | at least 100 | mV | met | schematic |
-| vco_hysteresis | ss_cold | 644.8 | 644.8 | 644.8 | at least 100 | mV | met | schematic |
-| vco_hysteresis | ff_hot | 1168 | 1168 | 1168 | at least 100 | mV | met | schematic |
-| converter_drift | tt | 0.05361 | 0.05361 | 0.05361 | at most 0.1 | % | met | extracted core |
-| converter_drift | ss_cold | 0.02683 | 0.02683 | 0.02683 | at most 0.1 | % | met | extracted core |
-| converter_drift | ff_hot | 0.09128 | 0.09128 | 0.09128 | at most 0.1 | % | met | extracted core |
+| phases_gap | tt | 4.878 | 4.878 | 4.878 | at least 3 | ns | met | schematic |
+| phases_gap | ss_cold | 8.48 | 8.48 | 8.48 | at least 3 | ns | met | schematic |
+| phases_gap | ff_hot | 3.218 | 3.218 | 3.218 | at least 3 | ns | met | schematic |
+| phases_gap_long | tt | 4.893 | 4.893 | 4.893 | at most 50 | ns | met | schematic |
+| phases_gap_long | ss_cold | 8.523 | 8.523 | 8.523 | at most 50 | ns | met | schematic |
+| phases_gap_long | ff_hot | 3.233 | 3.233 | 3.233 | at most 50 | ns | met | schematic |
+| vco_top | tt | 1.129 | 1.129 | 1.129 | 0.6 to 2 | MHz | met | schematic |
+| vco_top | ss_cold | 1.018 | 1.018 | 1.018 | 0.6 to 2 | MHz | met | schematic |
+| vco_top | ff_hot | 1.256 | 1.256 | 1.256 | 0.6 to 2 | MHz | met | schematic |
+| vco_start_top | tt | 6 | 9 | 13 | at least 3 |  | met | schematic |
+| vco_start_mid | tt | 8 | 11 | 16 | at least 3 |  | met | schematic |
+| vco_hysteresis | tt | 923.6 | 923.6 | 923.6 | at least 100 | mV | met | schematic |
+| vco_hysteresis | ss_cold | 664.7 | 664.7 | 664.7 | at least 100 | mV | met | schematic |
+| vco_hysteresis | ff_hot | 1179 | 1179 | 1179 | at least 100 | mV | met | schematic |
+| converter_drift | tt | 0.03177 | 0.03177 | 0.03177 | at most 0.1 | % | met | schematic |
+| converter_drift | ss_cold | 0.02981 | 0.02981 | 0.02981 | at most 0.1 | % | met | schematic |
+| converter_drift | ff_hot | 0.04259 | 0.04259 | 0.04259 | at most 0.1 | % | met | schematic |
+| toggle_held | tt | 0.0138 | 0.0138 | 0.0138 | at most 1 | % | met | schematic |
+| toggle_held | ss_cold | 0.01942 | 0.01942 | 0.01942 | at most 1 | % | met | schematic |
+| toggle_held | ff_hot | 0.01005 | 0.01005 | 0.01005 | at most 1 | % | met | schematic |
 | leakage_r | tt | 0.02078 | 0.02078 | 0.02078 | -0.05 to 0.05 | % | met | extracted core |
 | leakage_r | ss_cold | 0.01816 | 0.01816 | 0.01816 | -0.05 to 0.05 | % | met | extracted core |
 | leakage_r | ff_hot | 0.02398 | 0.02398 | 0.02398 | -0.05 to 0.05 | % | met | extracted core |
@@ -185,34 +191,34 @@ met stand in signoff/pending with their reasons.
 ## Trimmed error at 70 C
 
 The trimmed error at 70 C, trimmed at 30 C and 1.8 V, at each corner and supply end: the
-transistors from the conversion and conversion_supply benches (extracted core, the clean-clone run of .ci/run on commit aab3cee) and the
+transistors from the conversion and conversion_supply benches (extracted core, the clean-clone run of .ci/run on commit 8df8c95) and the
 model's sweep at 1.8 V (doc/model_sweep.csv). The terms behind it, block by block, are in the
 README, section Trimmed error at 70 C.
 
 | Corner | 1.62 V | 1.8 V | 1.98 V | model, 1.8 V |
 |---|---|---|---|---|
-| tt | -0.11 C | +0.14 C | +0.35 C | +0.16 C |
-| ss_cold | -0.25 C | +0.08 C | +0.33 C | +0.10 C |
-| ff_hot | +0.01 C | +0.30 C | +0.61 C | +0.26 C |
+| tt | -0.21 C | +0.18 C | +0.57 C | +0.16 C |
+| ss_cold | -0.44 C | +0.03 C | +0.47 C | +0.10 C |
+| ff_hot | -0.12 C | +0.33 C | +0.74 C | +0.26 C |
 
 ## Power
 
-The analog core draws 0.961 uW at tt, 27 C and 1.8 V in lock (power bench, extracted core,
-the clean-clone run of .ci/run on commit aab3cee). Block currents from the same run:
+The analog core draws 0.980 uW at tt, 27 C and 1.8 V in lock (power bench, extracted core,
+the clean-clone run of .ci/run on commit 8df8c95). Block currents from the same run:
 
 | Block | Current (nA) |
 |---|---|
-| reference | 124.2 |
+| reference | 124.0 |
 | ptat | 76.4 |
 | integrator | 47.6 |
-| vco | 116.8 |
+| vco | 108.2 |
 | feedback | 51.7 |
-| converter | 117.5 |
+| converter | 136.3 |
 
 ## Mismatch
 
 Each element's share of the trimmed error at 70 C, in C at one sigma, from the spread bench's
-sensitivities at the nominal draw (spread_shares at tt, extracted core, `signoff sim` on commit 4ba7810 with the spread bench of commit 34659ef). The pair's and
+sensitivities at the nominal draw (spread_shares at tt, extracted core, `signoff sim` of spread_shares at tt on commit 627a5df). The pair's and
 the mirrors' threshold offsets dominate; the mirrors together stand above the budget's 0.1 C of
 sigma, which is why mismatch_trimmed_error stays pending.
 
@@ -233,17 +239,17 @@ sigma, which is why mismatch_trimmed_error stays pending.
 ## Curves
 
 f_PTAT against temperature at the three corners: the model's sweep (doc/model_sweep.csv, `make
-sweep`) with the transistor points of the conversion bench on it (extracted core, the clean-clone run of .ci/run on commit aab3cee).
+sweep`) with the transistor points of the conversion bench on it (extracted core, the clean-clone run of .ci/run on commit 8df8c95).
 
 ![f_PTAT against temperature](f_ptat.png)
 
 Trimmed error against temperature, trimmed at 30 C and 1.8 V: the model's sweep with the
-conversion bench's transistor points (extracted core, the clean-clone run of .ci/run on commit aab3cee).
+conversion bench's transistor points (extracted core, the clean-clone run of .ci/run on commit 8df8c95).
 
 ![trimmed error against temperature](trimmed_error.png)
 
 Start-up from the supply ramp at tt: f_PTAT period by period (startup bench, extracted core,
-the clean-clone run of .ci/run on commit aab3cee).
+the clean-clone run of .ci/run on commit 8df8c95).
 
 ![start-up](startup.png)
 
