@@ -109,6 +109,5 @@ let q_drift_pct = 100 * (vecmax(q) - vecmin(q)) / mean(q)
 let dip_mv = 1e3 * vecmax(dip)
 print q_034_0 q_037_0 q_042_0 q_034_30 q_037_30 q_042_30 q_034_70 q_037_70 q_042_70
 print q_drift_pct dip_mv idd_na toggle_mid_pct
-print mid
 .endc
 .end

@@ -39,8 +39,8 @@ def ripple(header, netlist, folder, celsius, volts):
     """f_PTAT under 100 mVpp at 12.5 MHz against the quiet run from the same start; runts under ripple.
 
     The halves are judged on the quiet run, because under ripple each edge moves by nanoseconds.
-    Both runs take the ripple run's 2 ns step and 20 ns ceiling: at ff_hot a quiet run on a 100 ns
-    ceiling read f_PTAT about 0.16 C above one on 10 ns, which came off the shift.
+    Both runs take the ripple run's 2 ns step and 20 ns ceiling, so that the time step does not
+    enter the shift.
     """
     condition = (celsius, volts)
     preset = loop.presets(header, netlist, folder, [condition])[condition]

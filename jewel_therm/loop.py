@@ -50,7 +50,7 @@ MAX_STEP_NS = 100
 # On a DC supply the steps grow until the solver rejects them: at 100 ns, f_PTAT scattered by 1 %
 # from period to period and the run cost as much as at 10 ns. With the ring closed through its
 # restoring stage, 10 ns leaves a period scatter of 0.04 % at tt and 30 C and 0.21 % at ss_cold, 0 C
-# and 1.62 V, which falls to 0.14 % at 5 ns and 0.05 % at 2 ns for 1.4 times the cost.
+# and 1.62 V, which falls to 0.14 % at 5 ns and 0.05 % at 2 ns for about 1.4 times the cost.
 DC_MAX_STEP_NS = 10
 
 
