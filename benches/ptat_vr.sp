@@ -29,6 +29,7 @@ xswitch c1top 0 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4
 .nodeset v(xdut.vcn)=0.58 v(xdut.vcp)={vdd - 0.95} v(xdut.b)={vdd - 1.0} v(xdut.x)=0
 
 .option method=gear reltol=1e-4
+.csparam corner_vdd={vdd}
 .save v(xdut.r) i(viptat) i(vcell) i(vibias)
 .control
 let boltzmann_over_charge = 8.617333e-5
@@ -65,17 +66,22 @@ end
 set vr_supply = ( )
 alterparam gate_start=0.377
 alterparam node_start=0.0528
+* The level that equals the corner's supply repeats the 30 C run above, so that run's V_R stands.
 foreach level 1.62 1.8 1.98
-  reset
-  option temp=30
-  alter vsupply dc = $level
-  alter @vphase1[pulse] = [ 0 $level 5n 1n 1n 488n 1u ]
-  alter @vphase2[pulse] = [ 0 $level 505n 1n 1n 488n 1u ]
-  tran 2n 300u
-  linearize v(xdut.r)
-  let resistor = v(xdut.r)
-  let average = mean(resistor[125000, 149999])
-  set vr_supply = ( $vr_supply $&average )
+  if abs($level - corner_vdd) < 1e-6
+    set vr_supply = ( $vr_supply $vr_30 )
+  else
+    reset
+    option temp=30
+    alter vsupply dc = $level
+    alter @vphase1[pulse] = [ 0 $level 5n 1n 1n 488n 1u ]
+    alter @vphase2[pulse] = [ 0 $level 505n 1n 1n 488n 1u ]
+    tran 2n 300u
+    linearize v(xdut.r)
+    let resistor = v(xdut.r)
+    let average = mean(resistor[125000, 149999])
+    set vr_supply = ( $vr_supply $&average )
+  end
 end
 
 * figures
