@@ -27,9 +27,10 @@ from .waveform import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
 FIXTURE = ROOT / "benches" / "loop_fixture.sp"
-# The locks lie near 0.47 to 0.56 V over the corners, temperatures and supply ends. Points above
-# 0.60 V fall on the ring's flat top, where they cost the most, and no lock needs them.
-PROBE_VCTRL = tuple(round(0.425 + 0.025 * n, 3) for n in range(8))
+# The locks lie near 0.47 to 0.56 V over the corners, temperatures and supply ends. Points from
+# 0.60 V run the ring at 0.7 to 0.9 MHz near its flat top, where they cost the most, and no lock
+# needs them.
+PROBE_VCTRL = tuple(round(0.425 + 0.025 * n, 3) for n in range(7))
 PROBE_START_US = 4
 # The slowest useful point needs three edges after the ring's start: at 16 us the 0.500 V point at
 # tt, 0 C and 1.62 V gave none, and the lock at 0.344 MHz fell below the curve's first point.

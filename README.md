@@ -591,8 +591,8 @@ yet stand in signoff/pending with their reason.
 ## Whole-loop benches
 
 Each whole-loop bench except startup begins with two probes at each of its conditions, at the
-corner that the sign-off gives: the ring's curve from eight short runs of jt_vco alone, at VCTRL
-from 0.425 to 0.600 V, each 20 us long, and a 125 us run of the open loop from the supply ramp. In the open loop a
+corner that the sign-off gives: the ring's curve from seven short runs of jt_vco alone, at VCTRL
+from 0.425 to 0.575 V, each 20 us long, and a 125 us run of the open loop from the supply ramp. In the open loop a
 source through 200 ohm clocks the converter's phase generator at the formula's lock frequency in
 place of the ring, the integrator's output is held at the VCTRL where the ring's curve puts that
 frequency, and the top level's wire loads are in place. The loop then starts from the open loop's

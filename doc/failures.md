@@ -378,3 +378,21 @@ with -0.434 C at tt and -0.369 C at ff_hot), where the ripple bench's quiet run,
 2 ns step and 20 ns ceiling as the rippled one, read halves of +0.387 C. The row stands in the
 pending list: the shift holds the ring's numerical wander as well as the ripple's effect, and the
 two were not separated.
+
+## jt_vco: the settled rows with the ring closed through its restoring stage
+
+Three more attempts on supply_settled at ff_hot, each by hand on the supply bench's deck at 30 C
+and 1.62 V (`signoff sim`, jt_ptat from its extraction), which reads -0.125 C against 0.1 C. A
+charge tolerance of 1e-15 and 3e-16 C on the 10 ns ceiling took the period-to-period scatter from
+0.078 to 0.053 % and the halves to -0.061 and -0.139 C, for 86 and 99 CPU s against 56. Ceilings
+of 20 and 5 ns read +0.004 and -0.092 C in 57 and 73 s. Run to 240 us, 10 us averages of f_PTAT
+still wandered by ±0.05 % after 40 us with either tolerance, so the halves of the 50 us window
+scatter by about ±0.07 C with the solver's settings alone, and neither setting holds them inside
+0.1 C. Started at the loop's settled VCTRL (486.2 mV against the preset's 488.6 mV) the same run
+read -0.044 C, but still ran 1.9 % fast over its first 10 us and 0.8 % slow over the next 20, from
+the open loop's other nodes. A ring with its first stage back on r3 and a quarter-unit starved leg
+from CLKOUT into r1 left its operating point at VCTRL = VDDA (ring alone, ss, 0 C, 1.62 V, nominal
+draw), where the ring on r3 alone stood still, but its periods scattered by ±4 ns on the 10 ns
+ceiling, as with the first stage on CLKOUT, against ±1 ns for the ring on r3 alone, and the leg,
+which opposes the stage until CLKOUT turns, lengthened the period by 12 %. None was taken:
+supply_settled, conversion_settled, ripple_settled and ripple_shift stay in the pending list.
