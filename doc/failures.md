@@ -396,3 +396,22 @@ draw), where the ring on r3 alone stood still, but its periods scattered by ±4 
 ceiling, as with the first stage on CLKOUT, against ±1 ns for the ring on r3 alone, and the leg,
 which opposes the stage until CLKOUT turns, lengthened the period by 12 %. None was taken:
 supply_settled, conversion_settled, ripple_settled and ripple_shift stay in the pending list.
+
+## jt_vco: the restoring stage's reference units carry supply ripple into the ring's period
+
+The ripple bench at ss_cold (0 C, 1.62 V, `signoff sim`) reads a shift of -0.589 C with the ring
+closed through its restoring stage, where the ring on r3 alone read -0.110 C on the same bench.
+The rippled run's periods wander by ±1.5 % over tens of us, and its own halves read -3.16 C. On
+jt_vco alone (ss, 0 C, 1.62 V, VCTRL 0.54 V, 100 mVpp at 12.5 MHz, charge tolerance 1e-17 C) the
+ring's periods still wander by 2 %, so the wander is not numerical; without ripple the same run
+holds them within ±0.05 %. With the reference's devices on a clean supply and everything else
+rippled the wander goes, and with the ring's stages alone on a clean supply it stays. Under the
+ripple the reference's ng rises by 14 mV, about a third more current, and settles over some 20 us,
+and the restoring stage's four reference units put that into the period, which the ring on r3
+alone never saw near lock. Decoupling pg, bp and ng with 50 fF to 1 pF, or feeding the reference
+from VDDA through a 0.7 Mohm pfet and 1 pF, left ng's shift and the wander in place. Drivers on
+four units of the ring's own current took the ripple bench to +0.333 C (halves -0.282 C) and
+supply_settled at ff_hot to +0.048 C, but supply_shift at ff_hot rose from 0.885 to 0.991 C
+against 1.0 C, as FPTAT's duty fell by 1.38 % from 1.62 to 1.98 V against 0.69 %, and vco_start at
+ss_cold found one sample of 32 at 0 C that ran at about 6 MHz with r3 swinging 0.35 V at the top
+VCTRL, where the thresholds close up at the ring's top current. Not taken.
