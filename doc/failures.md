@@ -414,4 +414,6 @@ four units of the ring's own current took the ripple bench to +0.333 C (halves -
 supply_settled at ff_hot to +0.048 C, but supply_shift at ff_hot rose from 0.885 to 0.991 C
 against 1.0 C, as FPTAT's duty fell by 1.38 % from 1.62 to 1.98 V against 0.69 %, and vco_start at
 ss_cold found one sample of 32 at 0 C that ran at about 6 MHz with r3 swinging 0.35 V at the top
-VCTRL, where the thresholds close up at the ring's top current. Not taken.
+VCTRL, where the thresholds close up at the ring's top current. Two units of each kind in each
+driver read supply_shift of 1.010, 1.030 and 0.971 C at ff_hot, tt and ss_cold, and the rippled
+run's own halves -3.51 C at ss_cold. Neither was taken.
