@@ -29,7 +29,8 @@ kit's nfet_01v8, pfet_01v8 and cap_mim_m3_1.
 ## Results
 
 Every figure below comes from the clean-clone sign-off run of .ci/run on commit 8df8c95 (its
-spec/values.csv), with the bench named beside it. The view says which netlist made it: in a bench
+spec/values.csv), with the bench named beside it; the clean-clone run on commit b7efc11 printed the
+same value in every row of the table. The view says which netlist made it: in a bench
 that holds jt_ptat the core is its Magic extraction (section Layout) and the other blocks are
 hand-written schematics with junction areas and estimated wire loads ("extracted core"); the
 other benches run schematics alone. The model's rows compare the model with the extracted core.
@@ -768,7 +769,7 @@ a sweep against 4 s without it.
 
 `signoff run signoff/jewel_therm.toml --release` was last run in the project tree on commit b659270,
 before the ring was closed through its restoring stage, and ended in SIGNOFF FAIL, because a release
-allows no pending row; it has not been run since. The clean-clone run on commit 8df8c95 leaves five
+allows no pending row; it has not been run since. The clean-clone runs on commits 8df8c95 and b7efc11 leave five
 rows open in signoff/pending: mismatch_trimmed_error, conversion_settled, ripple_settled,
 supply_settled and ripple_shift, with their figures there. The drawn core's configuration,
 signoff/jt_ptat.toml, ended in SIGNOFF PASS in that run; it was not run with --release.
@@ -776,7 +777,7 @@ signoff/jt_ptat.toml, ended in SIGNOFF PASS in that run; it was not run with --r
 ## Simulation time
 
 Time of each bench at each corner on this machine, one thread an ngspice run (gear, reltol 1e-3),
-in the clean-clone sign-off run of .ci/run on commit 8df8c95, with jt_ptat from its extraction:
+in the clean-clone sign-off run of .ci/run on commit b7efc11, with jt_ptat from its extraction:
 the span from the first to the last file that the bench wrote in its run folder, the sum of the
 launches where a corner has several. The sign-off kept the machine's 8 cores busy through most of
 that run, so each bench held one core and its span stands close to its CPU time; the span leaves
@@ -786,35 +787,39 @@ runs the pulsed supply with a 20 ns ceiling.
 
 | Bench | tt | ss_cold | ff_hot | Runs a corner |
 |---|---|---|---|---|
-| ptat_vr | 206 s | 207 s | 212 s | one deck, 0, 30 and 70 C and both supply ends |
-| ptat_startup | 22 s | 20 s | 19 s | 0 and 70 C |
-| phases | 17 s | 17 s | 17 s | |
-| vco_curve | 66 s | 59 s | 57 s | |
-| vco_start | 259 s | | | 32 samples at 0 and 70 C, two points each |
-| integrator | 2 s | 2 s | 2 s | |
-| converter_charge | 145 s | 147 s | 146 s | |
-| regulator_step | 32 s | 30 s | 31 s | |
+| ptat_vr | 166 s | 167 s | 172 s | one deck, 0, 30 and 70 C at the corner's supply and the other two supply ends at 30 C |
+| ptat_startup | 19 s | 19 s | 19 s | 0 and 70 C |
+| phases | 17 s | 16 s | 15 s | |
+| vco_curve | 55 s | 52 s | 59 s | |
+| vco_start | 267 s | | | 32 samples at 0 and 70 C, two points each |
+| integrator | 3 s | 2 s | 2 s | |
+| converter_charge | 148 s | 142 s | 144 s | |
+| regulator_step | 29 s | 30 s | 30 s | |
 | leakage | 4 s | 3 s | 3 s | |
-| conversion | 541 s | 541 s | 572 s | 0, 30 and 70 C, each with the trim |
-| conversion_supply | 564 s | 551 s | 571 s | the trim and four points in one launch |
-| supply | 230 s | 232 s | 229 s | 1.62 and 1.98 V |
-| ripple | 259 s | 255 s | 268 s | quiet and under ripple, each at a 2 ns step and a 20 ns ceiling |
-| loop_step | 127 s | 119 s | 134 s | |
-| startup | 400 s | 315 s | 354 s | 0 and 70 C, 330 us each from the ramp |
-| power | 110 s | | | |
-| spread | 1163 s | | | 30 samples, 38.8 s a sample |
-| model | 453 s | 453 s | 465 s | 0 and 70 C, each with the trim on transistors |
-| model_mismatch | 141 s | | | 200 draws in the model |
+| conversion | 664 s | 652 s | 661 s | 0, 30 and 70 C, each with the trim |
+| conversion_supply | 549 s | 530 s | 551 s | the trim and four points in one launch |
+| supply | 235 s | 241 s | 233 s | 1.62 and 1.98 V |
+| ripple | 284 s | 269 s | 293 s | quiet and under ripple, each at a 2 ns step and a 20 ns ceiling |
+| loop_step | 130 s | 119 s | 131 s | |
+| startup | 433 s | 332 s | 379 s | 0 and 70 C, 330 us each from the ramp |
+| power | 112 s | | | |
+| spread | 1327 s | | | 30 samples, 44.2 s a sample |
+| model | 487 s | 493 s | 499 s | 0 and 70 C, each with the trim on transistors |
+| model_mismatch | 156 s | | | 200 draws in the model |
 | counter_bench | 3 s | | | no corners |
-| counter_flow | 227 s | | | no corners; the slow and fast corners in one flow |
+| counter_flow | 253 s | | | no corners; the slow and fast corners in one flow |
 
 The three faults of the macro's configuration took 230 s of wall time in the same run (the
 missing C2 unit reruns the model at tt and 70 C), and the drawn core's own sign-off (DRC, LVS,
 extraction, ptat_startup at three corners and its layout fault) about 30 s.
-The whole sign-off took 188.7 CPU minutes (GNU time over .ci/run on commit 8df8c95, user and
+The whole sign-off took 199.3 CPU minutes (GNU time over .ci/run on commit b7efc11, user and
 system, which adds the package install, the tests, the layout and the .lib call of every launch)
-and 29.9 minutes of wall time on 8 cores, within the 200 CPU minutes that a 2-core machine can run
-in CI's 120 minutes. The run on commit aab3cee, before the ring was closed through its restoring
+and 31.7 minutes of wall time on 8 cores, within the 200 CPU minutes that a 2-core machine can run
+in CI's 120 minutes, with almost no margin. The same benches took 188.7 CPU minutes on commit
+8df8c95 and 206.5 on ea8a53a, which changed no circuit or bench, so runs on this machine differ by
+about 10 % from one to the next. Since ea8a53a, ptat_vr takes V_R at the corner's own supply from
+its 30 C run in place of repeating it, and the whole-loop benches' ring probe leaves out its
+0.600 V point; neither changed a printed figure. The run on commit aab3cee, before the ring was closed through its restoring
 stage, took 164.4 CPU minutes; the ring's edges inside the loop cost the whole-loop runs more
 steps, the ripple bench's quiet run now takes the rippled run's 2 ns step, the spread's held ring
 runs 16 us, and vco_start adds its 64 samples.
