@@ -417,3 +417,14 @@ ss_cold found one sample of 32 at 0 C that ran at about 6 MHz with r3 swinging 0
 VCTRL, where the thresholds close up at the ring's top current. Two units of each kind in each
 driver read supply_shift of 1.010, 1.030 and 0.971 C at ff_hot, tt and ss_cold, and the rippled
 run's own halves -3.51 C at ss_cold. Neither was taken.
+
+The slow part is the reference's triode string. Its fourteen pfets of L 20 have their gates on
+VSSA, so about a picofarad of gate capacitance hangs on its 10 Mohm, and a step or the rectified
+mean of the ripple settles through it over some 20 us. On jt_vco alone under the same ripple
+(ss, 0 C, 1.62 V, charge tolerance 3e-16 C) an ideal 9.8 Mohm resistor in its place held the
+periods within ±0.01 % from the second period on, and two xhigh_po strips of W 0.35 and L 850 with
+an estimated 60 fF at their joint held them within ±0.01 % from 15 us on, against a 2 % wander
+with the string. Neither resistor has been run in the loop or at the other corners; with its
+temperature coefficient of -1470 ppm/K the poly string would also raise the reference's current
+by about a third from 0 to 70 C, which moves the ring's top frequency and the restoring stage's
+delay.
