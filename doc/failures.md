@@ -424,7 +424,8 @@ mean of the ripple settles through it over some 20 us. On jt_vco alone under the
 (ss, 0 C, 1.62 V, charge tolerance 3e-16 C) an ideal 9.8 Mohm resistor in its place held the
 periods within ±0.01 % from the second period on, and two xhigh_po strips of W 0.35 and L 850 with
 an estimated 60 fF at their joint held them within ±0.01 % from 15 us on, against a 2 % wander
-with the string. Neither resistor has been run in the loop or at the other corners; with its
-temperature coefficient of -1470 ppm/K the poly string would also raise the reference's current
-by about a third from 0 to 70 C, which moves the ring's top frequency and the restoring stage's
-delay.
+with the string. In the loop the poly strips did not carry that over (`signoff sim`, schematic core): the ripple
+bench read shifts of -0.566, +0.672 and -0.418 C at tt, ss_cold and ff_hot, the rippled runs' own
+halves still -2.23 to +0.73 C, and supply_shift rose to 0.942 and 0.948 C at tt and ff_hot, with
+supply_settled at +0.119 C at ss_cold. So the reference is only one path from the ripple into the
+loop, and the other was not found. Not taken.
