@@ -405,8 +405,10 @@ The rippled run's periods wander by ±1.5 % over tens of us, and its own halves 
 jt_vco alone (ss, 0 C, 1.62 V, VCTRL 0.54 V, 100 mVpp at 12.5 MHz, charge tolerance 1e-17 C) the
 ring's periods still wander by 2 %, so the wander is not numerical; without ripple the same run
 holds them within ±0.05 %. With the reference's devices on a clean supply and everything else
-rippled the wander goes, and with the ring's stages alone on a clean supply it stays. Under the
-ripple the reference's ng rises by 14 mV, about a third more current, and settles over some 20 us,
+rippled the slow wander goes and a ±1 % alternation from period to period stays; with the ring's
+stages alone on a clean supply the wander stays. Under the ripple, which in this run also lifts
+the mean supply by 50 mV, the reference's ng rises by 14 mV, about a third more current, and
+settles over some 20 us,
 and the restoring stage's four reference units put that into the period, which the ring on r3
 alone never saw near lock. Decoupling pg, bp and ng with 50 fF to 1 pF, or feeding the reference
 from VDDA through a 0.7 Mohm pfet and 1 pF, left ng's shift and the wander in place. Drivers on
@@ -424,8 +426,9 @@ mean of the ripple settles through it over some 20 us. On jt_vco alone under the
 (ss, 0 C, 1.62 V, charge tolerance 3e-16 C) an ideal 9.8 Mohm resistor in its place held the
 periods within ±0.01 % from the second period on, and two xhigh_po strips of W 0.35 and L 850 with
 an estimated 60 fF at their joint held them within ±0.01 % from 15 us on, against a 2 % wander
-with the string. In the loop the poly strips did not carry that over (`signoff sim`, schematic core): the ripple
-bench read shifts of -0.566, +0.672 and -0.418 C at tt, ss_cold and ff_hot, the rippled runs' own
-halves still -2.23 to +0.73 C, and supply_shift rose to 0.942 and 0.948 C at tt and ff_hot, with
-supply_settled at +0.119 C at ss_cold. So the reference is only one path from the ripple into the
+with the string. In the loop the poly strips did not carry that over (`signoff sim`, jt_ptat
+from its extraction): the ripple bench read shifts of -0.566, +0.672 and -0.418 C at tt, ss_cold
+and ff_hot, the rippled runs' own halves still -2.23 to +0.73 C, and supply_shift rose to 0.942
+and 0.948 C at tt and ff_hot, with supply_settled and supply_settled_high at +0.119 and +0.164 C
+at ss_cold. So the reference is only one path from the ripple into the
 loop, and the other was not found. Not taken.
