@@ -431,4 +431,8 @@ from its extraction): the ripple bench read shifts of -0.566, +0.672 and -0.418 
 and ff_hot, the rippled runs' own halves still -2.23 to +0.73 C, and supply_shift rose to 0.942
 and 0.948 C at tt and ff_hot, with supply_settled and supply_settled_high at +0.119 and +0.164 C
 at ss_cold. So the reference is only one path from the ripple into the
-loop, and the other was not found. Not taken.
+loop. The ripple bench at ss_cold with jt_vco alone on a clean supply at the ripple's mean, the
+other blocks rippled, read a shift of +0.050 C and rippled halves of -0.450 C; with jt_vco alone
+rippled it read +0.422 C and -2.115 C (`signoff sim` on a copy of the top level, the triode
+string in place). The path is therefore inside jt_vco, through something that the ring alone on
+a VCTRL source does not show. Not taken.
