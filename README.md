@@ -374,7 +374,7 @@ netlist, at each temperature that the run needs (jewel_therm/model.py):
 | V_R, c_p | operating point of jt_ptat with r loaded by 1/(C2 f_ref), I_PTAT through a meter in its line |
 | k_up, k_down, X | operating points of the integrator and the converter with a sink of f C1 X on X at the lock, in both roles of the exchanged pairs, as in the spread bench |
 | C_int | a 50 mV step of VCTRL on the integrator's output, the feedforward unit and the ring's input |
-| ring's f and duty against VCTRL | the ring probe of the whole-loop runs, 16 us at each of eight VCTRL values |
+| ring's f and duty against VCTRL | the ring probe of the whole-loop runs, 16 us at each of seven VCTRL values |
 | X_DIP, duty added in the loop | the spread bench's constants (converter_charge and conversion at tt) |
 
 Between characterised temperatures the model takes V_R/T and every other figure on a quadratic
