@@ -816,8 +816,10 @@ The whole sign-off took 199.3 CPU minutes (GNU time over .ci/run on commit b7efc
 system, which adds the package install, the tests, the layout and the .lib call of every launch)
 and 31.7 minutes of wall time on 8 cores, within the 200 CPU minutes that a 2-core machine can run
 in CI's 120 minutes, with almost no margin. The same benches took 188.7 CPU minutes on commit
-8df8c95 and 206.5 on ea8a53a, which changed no circuit or bench, so runs on this machine differ by
-about 10 % from one to the next. Since ea8a53a, ptat_vr takes V_R at the corner's own supply from
+8df8c95 and 206.5 on ea8a53a, which changed no circuit or bench, and a second clean-clone run on
+a07f640, which changed only documents after b7efc11, took 213.6 CPU minutes and 34.3 minutes of
+wall time. Runs on this machine differ by about 10 % from one to the next, so the sign-off does
+not reliably stay within the 200 CPU minutes, and the budget stays open. Since ea8a53a, ptat_vr takes V_R at the corner's own supply from
 its 30 C run in place of repeating it, and the whole-loop benches' ring probe leaves out its
 0.600 V point; neither changed a printed figure. The run on commit aab3cee, before the ring was closed through its restoring
 stage, took 164.4 CPU minutes; the ring's edges inside the loop cost the whole-loop runs more
