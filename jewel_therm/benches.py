@@ -17,6 +17,8 @@ from .waveform import MeasureError
 ROOT = Path(__file__).resolve().parent.parent
 SUPPLY_ENDS = (1.62, 1.98)
 STEP_US, STEP_STOP_US = 40, 160
+RIPPLE_FIRST_US, RIPPLE_STOP_US, RIPPLE_LIMIT_C = 50, 170, 0.5
+RIPPLE_CEILING_NS = 2
 BLOCKS = ("reference", "ptat", "integrator", "vco", "feedback", "converter")
 
 
@@ -38,22 +40,34 @@ def supply(header, netlist, folder, celsius, volts):
 def ripple(header, netlist, folder, celsius, volts):
     """f_PTAT under 100 mVpp at 12.5 MHz against the quiet run from the same start; runts under ripple.
 
-    The halves are judged on the quiet run, because under ripple each edge moves by nanoseconds.
-    Both runs take the ripple run's 2 ns step and 20 ns ceiling, so that the time step does not
-    enter the shift.
+    The ripple runs from the start, and the shift is read over every 50 us window from RIPPLE_FIRST_US
+    to RIPPLE_STOP_US in steps of 10 us; shift_c is the conversion's window, shift_worst_c the
+    largest over all of them. The halves are judged on the quiet run, because under ripple each edge
+    moves by nanoseconds, and the quiet run's windows must agree within quiet_spread_c, which
+    bounds what the solver alone adds to a shift.
     """
     condition = (celsius, volts)
     preset = loop.presets(header, netlist, folder, [condition])[condition]
     vectors = ("v(fptat)", "v(xdut.phi1f)")
-    runs = [loop.Run("quiet", *condition, preset, step_ns=2, vectors=vectors, pulsed=True),
-            loop.Run("ripple", *condition, preset, step_ns=2, params=(("ripple", 0.1),), vectors=vectors, pulsed=True)]
+    common = dict(step_ns=2, ceiling_ns=RIPPLE_CEILING_NS, stop_us=RIPPLE_STOP_US, vectors=vectors, pulsed=True)
+    runs = [loop.Run("quiet", *condition, preset, **common),
+            loop.Run("ripple", *condition, preset, params=(("ripple", 0.1),), **common)]
     spice.run(loop.loop_deck(header, netlist, runs), folder, "loop")
     window = loop.window()
     quiet, noisy = (loop.edges(folder, run, ("fptat", "phi1f")) for run in runs)
     f_quiet, f_noisy = (waveform.mean_frequency(run["fptat"], *window) for run in (quiet, noisy))
+    starts = np.arange(RIPPLE_FIRST_US, RIPPLE_STOP_US - loop.AVERAGE_US + 1, 10)
+    windows = [loop.window(start) for start in starts]
+    quiet_c = [waveform.shift_c(waveform.mean_frequency(quiet["fptat"], *w), f_quiet, celsius) for w in windows]
+    shifts = [waveform.shift_c(waveform.mean_frequency(noisy["fptat"], *w), waveform.mean_frequency(quiet["fptat"], *w), celsius)
+              for w in windows]
+    span = (windows[0][0], windows[-1][1])
     return {"f_quiet_mhz": f_quiet / 1e6, "f_ripple_mhz": f_noisy / 1e6, "shift_c": waveform.shift_c(f_noisy, f_quiet, celsius),
-            "extra_edges": post.unmatched_edges(noisy["fptat"], noisy["phi1f"], *window),
-            "shortest_period": post.shortest_period(noisy["fptat"], *window),
+            "shift_worst_c": max(shifts, key=abs), "shift_low_c": min(shifts), "shift_high_c": max(shifts),
+            "windows_beyond": sum(abs(shift) > RIPPLE_LIMIT_C for shift in shifts),
+            "quiet_spread_c": max(quiet_c) - min(quiet_c),
+            "extra_edges": post.unmatched_edges(noisy["fptat"], noisy["phi1f"], *span),
+            "shortest_period": post.shortest_period(noisy["fptat"], *span),
             "halves_c": waveform.halves_c(quiet["fptat"], *window, celsius),
             "halves_ripple_c": waveform.halves_c(noisy["fptat"], *window, celsius)}
 

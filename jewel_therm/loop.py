@@ -240,11 +240,14 @@ class Run:
     params: tuple = ()
     vectors: tuple = ("v(fptat)",)
     pulsed: bool = False
+    ceiling_ns: float = None
 
     def settings(self):
         return {**DECK_DEFAULTS, **dict(self.params)}
 
     def max_step_ns(self):
+        if self.ceiling_ns is not None:
+            return self.ceiling_ns
         return min(self.step_ns * 10, MAX_STEP_NS) if self.pulsed else min(self.step_ns, DC_MAX_STEP_NS)
 
 

@@ -69,6 +69,12 @@ def test_the_ripple_bench_keeps_its_pulse_on_both_runs():
     assert [run.max_step_ns() for run in runs] == [loop.MAX_STEP_NS, 20]
 
 
+def test_a_run_with_its_own_ceiling_writes_it_into_the_transient():
+    run = _run(pulsed=True, step_ns=2, ceiling_ns=2, stop_us=170)
+    deck = loop.loop_deck("header.spice", "cells.spice", [run])
+    assert "tran 2n 170u 0 2n" in deck
+
+
 def test_ripple_on_a_dc_supply_fails():
     with pytest.raises(MeasureError):
         loop.sources([_run(params=(("ripple", 0.1),))])
