@@ -13,7 +13,9 @@ vmvco vdda s4 0
 vmfeedback vdda s5 0
 vmconverter vdda s6 0
 xreference s1 0 fref phi1r phi2r jt_phases
-xptat s2 0 phi1r phi2r iptat ibias c1top jt_ptat
+xpfr s2 s2p 0 sky130_fd_pr__res_high_po_0p35 l=35
+xpfc s2p 0 sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
+xptat s2p 0 phi1r phi2r iptat ibias c1top jt_ptat
 xintegrator s3 0 iptat iout vctrl jt_integrator
 xvco s4 0 vctrl fptat jt_vco
 xfeedback s5 0 fptat phi1f phi2f jt_phases

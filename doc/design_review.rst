@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds the forty-three cases that design reviews found, with the fix taken in this
+This table holds the forty-four cases that design reviews found, with the fix taken in this
 project and the test or run that covers each. Cases 1 to 11 were found before any circuit existed,
 by reviewers who had only the requirements and the plan. Cases 12 to 14 were found on a second
 reading of the budgets after the first blocks landed, and cases 15 to 19 on one further review of
@@ -9,7 +9,7 @@ the revised budgets. Cases 20 to 27 were found once the loop locked at tt, from 
 from runs of the whole-loop benches at ss_cold and ff_hot, and cases 28 to 32 on a reading of the
 landed netlists against the budgets. Cases 33 to 36 were found once every whole-loop bench ran
 at the three corners, cases 37 to 41 on a reading of the landed files against the next work
-item's plan, and cases 42 and 43 from whole-loop runs with mismatch on every block. No requirement was eased for any case.
+item's plan, cases 42 and 43 from whole-loop runs with mismatch on every block, and case 44 from the ripple bench read over every window. No requirement was eased for any case.
 
 A row named plainly is run by the sign-off and gates it. A row marked pending is run and printed
 where its bench is in the configuration, but its key stands in the sign-off's pending list with
@@ -441,6 +441,11 @@ run of `signoff sim` that gave them. Every bench that holds jt_ptat now simulate
      - blocker
      - MS and SL each have a weak keeper of L 4.
      - toggle_held at every corner, 0 to 70 C
+   * - 44
+     - Supply ripple moved jt_vco's reference and, through the restoring stage, the period, which wandered too slowly for the loop.
+     - major
+     - jt_vco and jt_ptat each run behind 0.2 Mohm and 4 pF.
+     - ripple_shift_windows (ripple, every 50 us window)
 
 Second review of the plan
 -------------------------

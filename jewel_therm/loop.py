@@ -162,7 +162,9 @@ vreference vref 0 0.6
 vclock fclock 0 pulse(0 {vdd} 0.25u 1n 1n 499n 1u)
 rclock fclock fref 200
 xreference vdda 0 fref phi1r phi2r jt_phases
-xptat vdda 0 phi1r phi2r iptat ibias c1top jt_ptat
+xpfr vdda vddp 0 sky130_fd_pr__res_high_po_0p35 l=35
+xpfc vddp 0 sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
+xptat vddp 0 phi1r phi2r iptat ibias c1top jt_ptat
 xintegrator vdda 0 iptat ioutm vctrl jt_integrator
 vfeedbackclock fclockf 0 pulse(0 {vdd} 0.1u 1n 1n {0.5/flock-1e-9} {1/flock})
 rfeedbackclock fclockf fptat 200

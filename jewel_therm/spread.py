@@ -108,7 +108,9 @@ CIRCUIT = """vsupply vdda 0 {vdd}
 vreference vref 0 0.6
 vfref fref 0 0
 xreference vdda 0 fref idle1r idle2r jt_phases
-xptat vdda 0 phi1r phi2r iptat ibias c1top jt_ptat
+xpfr vdda vddp 0 sky130_fd_pr__res_high_po_0p35 l=35
+xpfc vddp 0 sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
+xptat vddp 0 phi1r phi2r iptat ibias c1top jt_ptat
 xintegrator vdda 0 iptat iout vctrl jt_integrator
 xvco vdda 0 vring fptat jt_vco
 xfeedback vdda 0 fptat idle1f idle2f jt_phases

@@ -91,10 +91,12 @@ they match, so that
 | jt_ptat | beta multiplier with the 1:5 pair as 2:10 units in one block with dummy fingers, a compensation device (W 17 L 4) beside the 5x units that flattens V_R/T, cascoded mirror and copies, start-up, C2 switches and the MIM array of C2, C1 and dummies |
 | jt_phases | input buffer and non-overlapping two-phase clock, used on FREF and on FPTAT |
 | jt_integrator | current subtractor with the ratio k = 8/7 at one-eighth scale in cascoded units of 40 um^2 (pfet and nfet), and the 0.6 pF loop capacitor |
-| jt_vco | three-stage current-starved ring closed through its current-limited Schmitt restoring stage, so that it has no stable balanced state, with its own reference and a start-up boost into VCTRL |
+| jt_vco | three-stage current-starved ring closed through its current-limited Schmitt restoring stage, so that it has no stable balanced state, with its own reference and a start-up boost into VCTRL, all on a rail of its own behind 0.2 Mohm of poly and 4 pF of MIM |
 | jt_converter | C1 switches, node X held at Vref by an amplifier and a pfet pass device, 3.2 pF hold capacitor, cascoded output mirror whose pass and copy pairs exchange roles every FPTAT period under a static master-slave toggle, and a 0.53 pF feedforward unit from X to VCTRL |
 
-The top level, circuit/jewel_therm.sp, wires the blocks with estimated wire loads.
+The top level, circuit/jewel_therm.sp, wires the blocks with estimated wire loads, and feeds jt_ptat
+through 0.2 Mohm of poly with 4 pF of MIM on its supply pin, outside the drawn core, so that
+supply ripple does not reach the core's rail (Supply ripple).
 
 ### Loop dynamics
 
@@ -191,6 +193,15 @@ f_PTAT reads high; at 70 C 0.29 % of f_PTAT is 1 C.
 | whole loop, settled | ripple pair run to 400 us, 150 to 400 us (before the pass and copy exchange) | -0.027 % | -0.09 C |
 | whole loop, the ripple bench | 70 to 120 us | +0.077 % | +0.27 C |
 | whole loop, the ripple bench when its ripple started at the pulse's low level | 70 to 120 us | -0.30 % | -1.04 C |
+
+jt_vco and jt_ptat each run behind a 0.8 us RC filter, 0.2 Mohm of xhigh_po poly and 4 pF of MIM,
+which leaves about 2.5 mVpp of the ripple on their rails and drops about 20 and 15 mV at tt. On
+VDDA itself, the ripple moved jt_vco's reference through its triode string, the restoring stage put
+that into the period, and the period wandered by about 2 % over tens of us, which the loop could not
+follow; jt_ptat rectified the ripple into about 0.2 % more I_PTAT at ff_hot. The ripple bench reads
+the shift over every 50 us window from 50 to 170 us after the ripple begins, on a 2 ns ceiling, and
+ripple_shift_windows holds the largest; the runs that traced both paths are in Design failures,
+jt_vco and jt_ptat: supply ripple on their own rails. The tables below come from earlier circuits.
 
 The block terms are small, and so is the loop's shift once it has settled. The ripple run starts
 from the supply at which the open-loop probe took the presets: a second source lifts the pulse by

@@ -436,3 +436,23 @@ other blocks rippled, read a shift of +0.050 C and rippled halves of -0.450 C; w
 rippled it read +0.422 C and -2.115 C (`signoff sim` on a copy of the top level, the triode
 string in place). The path is therefore inside jt_vco, through something that the ring alone on
 a VCTRL source does not show. Not taken.
+
+## jt_vco and jt_ptat: supply ripple on their own rails
+
+The ripple bench, read over every 50 us window from 50 to 170 us after the ripple begins and on a
+2 ns ceiling (`signoff sim`, jt_ptat from its extraction), read -0.525 to +0.473 C at ss_cold with
+the ring on VDDA, where 10 us averages of the rippled run swung by about ±1 %. jt_vco now runs from
+its own rail behind 0.2 Mohm of poly and 4 pF of MIM. The 10 us averages then hold within about
+±0.1 % after 50 us, and the windows read +0.13 to +0.45 C at ss_cold, but +0.22 to +0.68 C at tt
+and +0.59 to +0.87 C at ff_hot, all eight windows beyond 0.5 C there. Twice the resistance, or
+8.5 pF more of gate capacitance, moved ss_cold by less than 0.1 C, so the rest did not come from
+jt_vco. At ff_hot, with one block at a time on an ideal supply, the windows read +0.65 to +0.70 C
+with the converter clean, +0.62 to +0.89 C with the integrator clean, +0.61 to +0.86 C with the
+FREF phase generator clean, and -0.09 to +0.22 C with jt_ptat clean: the core rectifies the ripple
+into about 0.2 % more I_PTAT at ff_hot, which the ring's wander had hidden. An RC of 1 Mohm and
+200 fF on the control gate read +0.16 to +0.55 C at tt and was not taken. jt_ptat now also runs
+behind 0.2 Mohm and 4 pF at the top level, outside the drawn core. With both filters the windows
+read +0.03 to +0.24 C at tt, -0.26 to +0.23 C at ss_cold and +0.34 to +0.57 C at ff_hot. The one
+window beyond, 50 to 100 us at ff_hot, holds the tail of the converter's answer to the ripple's
+onset, a swing of +1.9 % and then -0.9 % over the first 30 us that goes with the converter on an
+ideal supply.
