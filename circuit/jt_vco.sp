@@ -43,8 +43,8 @@ xsu1 sx vf vf vf sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.
 xsu2 sx ng VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of xbn0
 
 * control branch, capped at six reference units
-* vco_curve, schematic: top 1.18, 1.07 and 0.90 MHz at 0, 30 and 70 C at tt, 1.11 to 0.83 MHz
-* at ss_cold and 1.26 to 0.98 MHz at ff_hot. Four units gave 0.54 MHz at 70 C at tt, which
+* vco_curve, schematic: top 1.18 and 0.92 MHz at 0 and 70 C at tt, 1.06 to 0.79 MHz at ss_cold
+* and 1.30 to 1.02 MHz at ff_hot. Four units gave 0.54 MHz at 70 C at tt, which
 * squeezed K_vco near the 70 C lock to a tenth of its 0 C value.
 xc0p bp bp vf vf sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit pfet of the ring
 xc0n bp VCTRL cs VSSA sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak inversion, so f is exponential in VCTRL

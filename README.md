@@ -28,9 +28,8 @@ kit's nfet_01v8, pfet_01v8 and cap_mim_m3_1.
 
 ## Results
 
-Every figure below comes from the clean-clone sign-off run of .ci/run on commit 8df8c95 (its
-spec/values.csv), with the bench named beside it; the clean-clone run on commit b7efc11 printed the
-same value in every row of the table. The view says which netlist made it: in a bench
+Every figure below comes from the clean-clone sign-off run of .ci/run on commit f4da259 (its
+spec/values.csv), with the bench named beside it. The view says which netlist made it: in a bench
 that holds jt_ptat the core is its Magic extraction (section Layout) and the other blocks are
 hand-written schematics with junction areas and estimated wire loads ("extracted core"); the
 other benches run schematics alone. The model's rows compare the model with the extracted core.
@@ -40,19 +39,21 @@ gives every row at each corner.
 | Figure | tt | ss_cold | ff_hot | Bench | View | Limit |
 |---|---|---|---|---|---|---|
 | f_PTAT at 30 C, 1.8 V (MHz) | 0.3736 | 0.3781 | 0.3686 | conversion | extracted core | 0.31 to 0.41 at tt |
-| f_PTAT at 0 and 70 C (MHz) | 0.3366, 0.4231 | 0.3408, 0.4280 | 0.3319, 0.4176 | conversion | extracted core | 0.25 to 0.50 |
-| trimmed error at 0 and 70 C, 1.8 V (trim at 30 C, 1.8 V) | -0.02, +0.18 C | +0.10, +0.03 C | -0.14, +0.33 C | conversion | extracted core | ±2.0 C (±1.0 C stretch) |
-| trimmed error at 0 C, 1.62 and 1.98 V | -0.49, +0.51 C | -0.11, +0.55 C | -0.67, +0.40 C | conversion_supply | extracted core | ±2.0 C |
-| trimmed error at 70 C, 1.62 and 1.98 V | -0.21, +0.57 C | -0.44, +0.47 C | -0.12, +0.74 C | conversion_supply | extracted core | ±2.0 C |
-| halves of the window at 0, 30 and 70 C | +0.030, -0.024, +0.075 C | +0.136 (missed), +0.075, +0.046 C | +0.010, -0.065, -0.096 C | conversion | extracted core | ±0.1 C |
-| supply shift, 1.62 to 1.98 V at 30 C | +0.80 C | +0.85 C | +0.89 C | supply | extracted core | ±1.0 C |
-| halves at 1.62 and 1.98 V | -0.015, +0.010 C | -0.026, +0.017 C | -0.124 (missed), -0.097 C | supply | extracted core | ±0.1 C |
-| ripple shift, 100 mVpp at 12.5 MHz | -0.43 C | -0.59 C (missed) | -0.37 C | ripple | extracted core | ±0.5 C |
+| f_PTAT at 0 and 70 C (MHz) | 0.3366, 0.4231 | 0.3407, 0.4280 | 0.3320, 0.4176 | conversion | extracted core | 0.25 to 0.50 |
+| trimmed error at 0 and 70 C, 1.8 V (trim at 30 C, 1.8 V) | -0.05, +0.13 C | +0.09, +0.06 C | -0.15, +0.32 C | conversion | extracted core | ±2.0 C (±1.0 C stretch) |
+| trimmed error at 0 C, 1.62 and 1.98 V | -0.48, +0.48 C | -0.37, +0.59 C | -0.70, +0.39 C | conversion_supply | extracted core | ±2.0 C |
+| trimmed error at 70 C, 1.62 and 1.98 V | -0.23, +0.49 C | -0.53, +0.45 C | -0.09, +0.69 C | conversion_supply | extracted core | ±2.0 C |
+| halves of the window at 0, 30 and 70 C | -0.056, -0.041, +0.047 C | -0.169 (missed), -0.034, +0.120 (missed) C | -0.109, -0.170, -0.213 C (missed) | conversion | extracted core | ±0.1 C |
+| supply shift, 1.62 to 1.98 V at 30 C | +0.81 C | +0.85 C | +0.87 C | supply | extracted core | ±1.0 C |
+| halves at 1.62 and 1.98 V | +0.052, -0.107 (missed) C | +0.113 (missed), -0.048 C | -0.190 (missed), -0.068 C | supply | extracted core | ±0.1 C |
+| ripple shift, 100 mVpp at 12.5 MHz, 70 to 120 us | +0.04 C | -0.06 C | +0.37 C | ripple | extracted core | ±0.5 C |
+| ripple shift over every 50 us window from 50 to 170 us | +0.03 to +0.24 C | -0.26 to +0.23 C | +0.34 to +0.57 C (missed, 1 of 8) | ripple | extracted core | ±0.5 C |
+| spread of the quiet run's windows | 0.102 C | 0.057 C | 0.090 C | ripple | extracted core | 0.2 C |
 | FPTAT periods without a PHI1F pulse under ripple | 0 | 0 | 0 | ripple | extracted core | 0 |
-| halves of the quiet run's window | -0.088 C | +0.387 C (missed) | -0.137 C (missed) | ripple | extracted core | ±0.1 C |
-| start-up from the supply ramp, 0 and 70 C | 159, 203 us | 161, 179 us | 127, 135 us | startup | extracted core | 400 us |
-| loop overshoot on a 40 mV step of VREF | 9.6 % | 11.4 % | 6.0 % | loop_step | extracted core | 25 % |
-| analog core power, 27 C, 1.8 V | 0.980 uW | | | power | extracted core | 1.1 uW at tt |
+| halves of the quiet run's window | -0.052 C | +0.060 C | -0.049 C | ripple | extracted core | ±0.1 C |
+| start-up from the supply ramp, 0 and 70 C | 166, 233 us | 192, 233 us | 133, 235 us | startup | extracted core | 400 us |
+| loop overshoot on a 40 mV step of VREF | 8.5 % | 13.5 % | 5.8 % | loop_step | extracted core | 25 % |
+| analog core power, 27 C, 1.8 V | 0.975 uW | | | power | extracted core | 1.1 uW at tt |
 | regulator overshoot | 3.1 % | 2.0 % | 4.1 % | regulator_step | schematic | 25 % |
 | PTAT start-up, 0 and 70 C | 57, 59 us | 36, 55 us | 66, 71 us | ptat_startup | extracted core | 100 us |
 | V_R/T at 0 and 70 C against 30 C | +0.067, -0.000 % | +0.104, -0.027 % | +0.019, +0.032 % | ptat_vr | extracted core | ±0.11, ±0.09 % |
@@ -61,13 +62,13 @@ gives every row at each corner.
 | exchange toggle's time between a quarter and three quarters of the supply, 0 to 70 C | 0.014 % | 0.019 % | 0.010 % | converter_charge | schematic | 1 % |
 | junction leakage at 70 C on r, VCTRL and X, of each node's current | 0.021, -0.004, -0.000 % | 0.018, -0.004, -0.000 % | 0.024, -0.005, -0.000 % | leakage | extracted core | ±0.05 % |
 | non-overlap gap | 4.9 ns | 8.5 ns | 3.2 ns | phases | schematic | 3 to 50 ns |
-| ring top frequency at 0 C | 1.13 MHz | 1.02 MHz | 1.26 MHz | vco_curve | schematic | 0.6 to 2.0 MHz |
-| rail-to-rail ring periods from the operating point, 32 samples at 0 and 70 C, VCTRL at VDDA and 0.6 V | 6 to 13, 8 to 16 | | | vco_start | schematic | at least 3 |
-| untrimmed spread at 30 C, sigma over mean of 30 samples | 3.24 % | | | spread | extracted core | 4 % |
-| trimmed error of 30 samples at 0 and 70 C | -3.35 to +2.75 C (missed, 3 of 60) | | | spread | extracted core | ±2.0 C |
-| model's trimmed reading less the transistors', 0 and 70 C | -0.013, +0.042 C | -0.030, +0.124 C | -0.026, +0.008 C | model | model against the extracted core | ±0.5 C |
+| ring top frequency at 0 C | 1.18 MHz | 1.06 MHz | 1.30 MHz | vco_curve | schematic | 0.6 to 2.0 MHz |
+| rail-to-rail ring periods from the operating point, 32 samples at 0 and 70 C, VCTRL at VDDA and 0.6 V | 5 to 13, 8 to 16 | | | vco_start | schematic | at least 3 |
+| untrimmed spread at 30 C, sigma over mean of 30 samples | 2.54 % | | | spread | extracted core | 4 % |
+| trimmed error of 30 samples at 0 and 70 C | -2.26 to +1.98 C (missed, 1 of 60) | | | spread | extracted core | ±2.0 C |
+| model's trimmed reading less the transistors', 0 and 70 C | +0.013, +0.086 C | -0.011, +0.100 C | -0.015, +0.020 C | model | model against the extracted core | ±0.5 C |
 | model's f_PTAT at 30 C | 0.3739 MHz | | | model | model | 0.31 to 0.41 MHz (project row) |
-| 3-sigma trimmed error over 200 draws | 3.55 C (missed, stretch) | | | model_mismatch | model | 1.5 C |
+| 3-sigma trimmed error over 200 draws | 3.50 C (missed, stretch) | | | model_mismatch | model | 1.5 C |
 | counter bench failures, unknown outputs after reset | 0, 0 | | | counter_bench | RTL | 0, 0 |
 | setup slack at slow, hold slack at fast, violations | 493.1 ns, 0.139 ns, 0 | | | counter_flow | routed counter | ≥ 0, ≥ 0, 0 |
 
@@ -415,21 +416,21 @@ of the counted trimmed errors at 0, 10, ..., 70 C.
 ### Results
 
 The model against the transistors, each trimmed at 30 C from its own 50 us average, with jt_ptat
-from its extraction and the other blocks schematic (`signoff sim ... model` at each corner and
-point, at 1.8 V). The counted reading is the model's code through the counter's RTL and the gain
+from its extraction and the other blocks schematic (the model bench at each corner and point, at
+1.8 V, in the clean-clone run on commit f4da259). The counted reading is the model's code through the counter's RTL and the gain
 word that the trim procedure returns for its code at 30 C.
 
 | Corner | Point | Model (C) | Transistors (C) | agreement_c (limit 0.5 C) | Model, counted (C) | Model's f_PTAT at 30 C |
 |---|---|---|---|---|---|---|
-| tt | 0 C | -0.000 | -0.030 | +0.030 | -0.041 | 0.37474 MHz |
-| tt | 70 C | 70.165 | 70.146 | +0.019 | 70.319 | 0.37474 MHz |
-| ss_cold | 0 C | 0.118 | 0.117 | +0.001 | 0.147 | 0.37938 MHz |
-| ss_cold | 70 C | 70.102 | 70.029 | +0.073 | 69.991 | 0.37938 MHz |
-| ff_hot | 0 C | -0.129 | -0.145 | +0.016 | -0.056 | 0.36953 MHz |
-| ff_hot | 70 C | 70.263 | 70.296 | -0.033 | 70.272 | 0.36953 MHz |
+| tt | 0 C | -0.034 | -0.047 | +0.013 | -0.088 | 0.37388 MHz |
+| tt | 70 C | 70.220 | 70.130 | +0.086 | 70.400 | 0.37388 MHz |
+| ss_cold | 0 C | 0.079 | 0.090 | -0.011 | 0.069 | 0.3785 MHz |
+| ss_cold | 70 C | 70.160 | 70.060 | +0.100 | 70.080 | 0.3785 MHz |
+| ff_hot | 0 C | -0.167 | -0.152 | -0.015 | -0.322 | 0.3687 MHz |
+| ff_hot | 70 C | 70.330 | 70.310 | +0.020 | 70.150 | 0.3687 MHz |
 
-The transistors' f_PTAT at 30 C in the same launches was 0.37457, 0.37910 and 0.36953 MHz, within
-0.08 % of the model's. The block figures at tt were I_PTAT 30.37 and 34.38 nA, V_R 52.84 and
+The transistors' f_PTAT at 30 C in the same launches was 0.3736, 0.3780 and 0.3686 MHz, within
+0.14 % of the model's. An earlier run of the model bench gave the block figures at tt as I_PTAT 30.37 and 34.38 nA, V_R 52.84 and
 59.82 mV at 30 and 70 C, C2 574.3 fF, C1 154.6 fF, k 1.1428 and C_int 1.095 pF.
 
 The sweep (doc/model_sweep.csv, model, from `make sweep`) gives the trimmed error from the model's
@@ -780,62 +781,64 @@ a sweep against 4 s without it.
 
 `signoff run signoff/jewel_therm.toml --release` was last run in the project tree on commit b659270,
 before the ring was closed through its restoring stage, and ended in SIGNOFF FAIL, because a release
-allows no pending row; it has not been run since. The clean-clone runs on commits 8df8c95 and b7efc11 leave five
-rows open in signoff/pending: mismatch_trimmed_error, conversion_settled, ripple_settled,
-supply_settled and ripple_shift, with their figures there. The drawn core's configuration,
-signoff/jt_ptat.toml, ended in SIGNOFF PASS in that run; it was not run with --release.
+allows no pending row; it has not been run since. The clean-clone run on commit f4da259 ended in
+SIGNOFF FAIL for signoff/jewel_therm.toml: ripple_shift and ripple_settled, then still in the
+pending list, held at every corner, and a pending row under which nothing fails is itself a
+failure, and supply_settled_high missed at tt (-0.107 C). The next commit took the two rows out
+and listed supply_settled_high; .ci/run was not run on it. Five rows stand open in
+signoff/pending: mismatch_trimmed_error, conversion_settled, supply_settled,
+supply_settled_high and ripple_shift_windows, with their figures there. The drawn core's
+configuration, signoff/jt_ptat.toml, ended in SIGNOFF PASS in that run; it was not run with
+--release.
 
 ## Simulation time
 
-Time of each bench at each corner on this machine, one thread an ngspice run (gear, reltol 1e-3),
-in the clean-clone sign-off run of .ci/run on commit b7efc11, with jt_ptat from its extraction:
-the span from the first to the last file that the bench wrote in its run folder, the sum of the
-launches where a corner has several. The sign-off kept the machine's 8 cores busy through most of
-that run, so each bench held one core and its span stands close to its CPU time; the span leaves
-out the .lib call before the first file. The whole-loop runs without ripple have a DC supply and a
-10 ns ceiling on the time step, the open-loop probe a 100 ns ceiling, and the ripple bench's two
-runs the pulsed supply with a 20 ns ceiling.
+Time of each bench at each corner, one thread an ngspice run (gear, reltol 1e-3), in the
+clean-clone sign-off run of .ci/run on commit f4da259, with jt_ptat from its extraction: the span
+from the first to the last file that the bench wrote in its run folder, the sum of the launches
+where a corner has several. The sign-off kept the machine's 8 cores busy through most of that run,
+so each bench held one core and its span stands close to its CPU time; the span leaves out the
+.lib call before the first file. The whole-loop runs without ripple have a DC supply and a 10 ns
+ceiling on the time step, the open-loop probe a 100 ns ceiling, and the ripple bench's two runs
+the pulsed supply with a 2 ns step and ceiling over 170 us.
 
 | Bench | tt | ss_cold | ff_hot | Runs a corner |
 |---|---|---|---|---|
-| ptat_vr | 166 s | 167 s | 172 s | one deck, 0, 30 and 70 C at the corner's supply and the other two supply ends at 30 C |
-| ptat_startup | 19 s | 19 s | 19 s | 0 and 70 C |
-| phases | 17 s | 16 s | 15 s | |
-| vco_curve | 55 s | 52 s | 59 s | |
-| vco_start | 267 s | | | 32 samples at 0 and 70 C, two points each |
-| integrator | 3 s | 2 s | 2 s | |
-| converter_charge | 148 s | 142 s | 144 s | |
-| regulator_step | 29 s | 30 s | 30 s | |
-| leakage | 4 s | 3 s | 3 s | |
-| conversion | 664 s | 652 s | 661 s | 0, 30 and 70 C, each with the trim |
-| conversion_supply | 549 s | 530 s | 551 s | the trim and four points in one launch |
-| supply | 235 s | 241 s | 233 s | 1.62 and 1.98 V |
-| ripple | 284 s | 269 s | 293 s | quiet and under ripple, each at a 2 ns step and a 20 ns ceiling |
-| loop_step | 130 s | 119 s | 131 s | |
-| startup | 433 s | 332 s | 379 s | 0 and 70 C, 330 us each from the ramp |
-| power | 112 s | | | |
-| spread | 1327 s | | | 30 samples, 44.2 s a sample |
-| model | 487 s | 493 s | 499 s | 0 and 70 C, each with the trim on transistors |
-| model_mismatch | 156 s | | | 200 draws in the model |
-| counter_bench | 3 s | | | no corners |
-| counter_flow | 253 s | | | no corners; the slow and fast corners in one flow |
+| ptat_vr | 393 s | 350 s | 362 s | one deck, 0, 30 and 70 C at the corner's supply and the other two supply ends at 30 C |
+| ptat_startup | 52 s | 52 s | 58 s | 0 and 70 C |
+| phases | 36 s | 39 s | 40 s | |
+| vco_curve | 176 s | 130 s | 133 s | |
+| vco_start | 590 s | | | 32 samples at 0 and 70 C, two points each |
+| integrator | 4 s | 4 s | 4 s | |
+| converter_charge | 374 s | 281 s | 351 s | |
+| regulator_step | 88 s | 89 s | 90 s | |
+| leakage | 8 s | 8 s | 7 s | |
+| conversion | 1706 s | 1714 s | 1684 s | 0, 30 and 70 C, each with the trim |
+| conversion_supply | 1289 s | 1208 s | 1316 s | the trim and four points in one launch |
+| supply | 586 s | 625 s | 641 s | 1.62 and 1.98 V |
+| ripple | 1375 s | 1253 s | 1442 s | quiet and under ripple, 170 us each on a 2 ns ceiling |
+| loop_step | 360 s | 375 s | 399 s | |
+| startup | 1188 s | 1128 s | 1312 s | 0 and 70 C, 330 us each from the ramp |
+| power | 277 s | | | |
+| spread | 3762 s | | | 30 samples, 125 s a sample |
+| model | 1183 s | 1177 s | 1148 s | 0 and 70 C, each with the trim on transistors |
+| model_mismatch | 402 s | | | 200 draws in the model |
+| counter_bench | 7 s | | | no corners |
+| counter_flow | 585 s | | | no corners; the slow and fast corners in one flow |
 
-The three faults of the macro's configuration took 230 s of wall time in the same run (the
-missing C2 unit reruns the model at tt and 70 C), and the drawn core's own sign-off (DRC, LVS,
-extraction, ptat_startup at three corners and its layout fault) about 30 s.
-The whole sign-off took 199.3 CPU minutes (GNU time over .ci/run on commit b7efc11, user and
-system, which adds the package install, the tests, the layout and the .lib call of every launch)
-and 31.7 minutes of wall time on 8 cores, within the 200 CPU minutes that a 2-core machine can run
-in CI's 120 minutes, with almost no margin. The same benches took 188.7 CPU minutes on commit
-8df8c95 and 206.5 on ea8a53a, which changed no circuit or bench, and a second clean-clone run on
-a07f640, which changed only documents after b7efc11, took 213.6 CPU minutes and 34.3 minutes of
-wall time. Runs on this machine differ by about 10 % from one to the next, so the sign-off does
-not reliably stay within the 200 CPU minutes, and the budget stays open. Since ea8a53a, ptat_vr takes V_R at the corner's own supply from
-its 30 C run in place of repeating it, and the whole-loop benches' ring probe leaves out its
-0.600 V point; neither changed a printed figure. The run on commit aab3cee, before the ring was closed through its restoring
-stage, took 164.4 CPU minutes; the ring's edges inside the loop cost the whole-loop runs more
-steps, the ripple bench's quiet run now takes the rippled run's 2 ns step, the spread's held ring
-runs 16 us, and vco_start adds its 64 samples.
+The three faults of the macro's configuration took 536 s of wall time in the same run. The whole
+sign-off took 536.1 CPU minutes (GNU time over .ci/run on commit f4da259, user and system, which
+adds the package install, the tests, the layout and the .lib call of every launch) and 82.8 minutes
+of wall time on 8 cores, against the 200 CPU minutes that a 2-core machine can run in CI's 120
+minutes: the budget is missed. The machine of that run was slower than the one before: the benches
+whose circuits and decks did not change (ptat_vr, phases, converter_charge, regulator_step) took
+2.1 to 3.0 times their spans in the run on commit b7efc11, which took 199.3 CPU minutes and 31.7
+minutes of wall time. At those factors the run on f4da259 would stand near 180 to 255 CPU minutes
+on the earlier machine, so the budget stays open either way; the ripple bench's 2 ns ceiling and
+170 us runs are its main addition. Runs on one machine also differed by about 10 % from one to the
+next (188.7 to 213.6 CPU minutes on the earlier machine for unchanged benches).
+The run on commit aab3cee, before the ring was closed through its restoring stage, took 164.4 CPU
+minutes on the earlier machine.
 
 In the run on 8df8c95 a whole-loop point with its probes cost 110 to 114 s as a fifth of
 conversion_supply's launch (1.84 to 1.90 CPU minutes), against 102 to 107 s in the run on aab3cee.

@@ -456,3 +456,10 @@ read +0.03 to +0.24 C at tt, -0.26 to +0.23 C at ss_cold and +0.34 to +0.57 C at
 window beyond, 50 to 100 us at ff_hot, holds the tail of the converter's answer to the ripple's
 onset, a swing of +1.9 % and then -0.9 % over the first 30 us that goes with the converter on an
 ideal supply.
+The clean-clone run on commit f4da259 read the same ripple figures, with the windows of the quiet
+runs within 0.057 to 0.102 C, and ripple_shift and ripple_settled held at every corner. The halves
+of the runs on the DC supply moved with the filters: conversion_settled now misses 8 of 18 values
+(every ff_hot value, -0.109 to -0.213 C), supply_settled misses at ss_cold as well as ff_hot, and
+supply_settled_high, met before, reads -0.107 C at tt. Why the ff_hot halves all fell was not
+traced. The untrimmed spread fell from 3.24 to 2.54 % and the trimmed error of the 30 samples to
+-2.26 to +1.98 C, one reading beyond 2.0 C where there were three.
