@@ -5,7 +5,7 @@
 * moved the reference by about a third in current through its triode string, and the restoring
 * stage put that into the period, which then wandered by about 2 % over tens of us, too slowly for
 * the loop. The cell's 0.1 uA drops about 20 mV here, which the loop takes up.
-xfr VDDA vf VSSA sky130_fd_pr__res_high_po_0p35 l=35 $ about 0.2 Mohm, with xfc a 0.8 us pole, 2.5 mVpp left of the ripple
+xfr VDDA vf VSSA sky130_fd_pr__res_high_po_0p35 l=35 $ about 0.2 Mohm, with xfc a 0.8 us pole, about 2.5 mVpp left of the ripple by hand
 xfc vf VSSA sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7 $ 4 pF
 
 * reference, a pfet beta multiplier

@@ -196,7 +196,7 @@ f_PTAT reads high; at 70 C 0.29 % of f_PTAT is 1 C.
 | whole loop, the ripple bench when its ripple started at the pulse's low level | 70 to 120 us | -0.30 % | -1.04 C |
 
 jt_vco and jt_ptat each run behind a 0.8 us RC filter, 0.2 Mohm of xhigh_po poly and 4 pF of MIM,
-which leaves about 2.5 mVpp of the ripple on their rails and drops about 20 and 15 mV at tt. On
+which leaves about 2.5 mVpp of the ripple on their rails and drops about 20 and 15 mV at tt (by hand, from the power bench's block currents). On
 VDDA itself, the ripple moved jt_vco's reference through its triode string, the restoring stage put
 that into the period, and the period wandered by about 2 % over tens of us, which the loop could not
 follow; jt_ptat rectified the ripple into about 0.2 % more I_PTAT at ff_hot. The ripple bench reads
