@@ -1,12 +1,12 @@
 # jewel-therm datasheet
 
-doc/datasheet.py writes this file from doc/datasheet.in.md and the figures of the clean-clone run of .ci/run on commit 8df8c95; edit the
+doc/datasheet.py writes this file from doc/datasheet.in.md and the figures of the clean-clone run of .ci/run on commit f4da259; edit the
 template, not this file.
 
 jewel-therm is a temperature-sensor macro for SKY130. A frequency-locked loop runs at f_PTAT,
 proportional to absolute temperature and near 0.37 MHz at 30 C, against a 1 MHz reference clock. A
 window counter counts f_PTAT over a pin-set number of reference cycles, and a gain word written
-once at 30 C in production scales the count to kelvin. The analog core draws 0.980 uW at tt, 27 C
+once at 30 C in production scales the count to kelvin. The analog core draws 0.975 uW at tt, 27 C
 and 1.8 V. After that one trim the nominal part reads within 2 C from 0 to 70 C at 1.62 to 1.98 V;
 mismatched samples miss that figure (the row mismatch_trimmed_error, section Mismatch).
 
@@ -67,7 +67,7 @@ returns the gain word; the reading is then the count times the gain word.
 
 ## Results
 
-Every row of the specification at each corner, from the clean-clone run of .ci/run on commit 8df8c95. Min, typical (the median) and max
+Every row of the specification at each corner, from the clean-clone run of .ci/run on commit f4da259. Min, typical (the median) and max
 are taken over the row's points at that corner (temperatures, supply ends, samples). The view
 says which netlist made the figure: the extracted core (jt_ptat from its layout, the other blocks
 schematic), the schematic, the model, the counter's RTL or its routed layout. Rows that are not
@@ -75,62 +75,68 @@ met stand in signoff/pending with their reasons.
 
 | Row | Corner | Min | Typical | Max | Limit | Unit | Status | View |
 |---|---|---|---|---|---|---|---|---|
-| trimmed_error | tt | -0.01699 | 0 | 0.1777 | -2 to 2 | C | met | extracted core |
-| trimmed_error | ss_cold | 0 | 0.02754 | 0.1035 | -2 to 2 | C | met | extracted core |
-| trimmed_error | ff_hot | -0.1362 | 0 | 0.3281 | -2 to 2 | C | met | extracted core |
-| trimmed_error_1c | tt | -0.01699 | 0 | 0.1777 | -1 to 1 | C | met (stretch) | extracted core |
-| trimmed_error_1c | ss_cold | 0 | 0.02754 | 0.1035 | -1 to 1 | C | met (stretch) | extracted core |
-| trimmed_error_1c | ff_hot | -0.1362 | 0 | 0.3281 | -1 to 1 | C | met (stretch) | extracted core |
+| trimmed_error | tt | -0.04737 | 0 | 0.1294 | -2 to 2 | C | met | extracted core |
+| trimmed_error | ss_cold | 0 | 0.05877 | 0.09032 | -2 to 2 | C | met | extracted core |
+| trimmed_error | ff_hot | -0.1521 | 0 | 0.315 | -2 to 2 | C | met | extracted core |
+| trimmed_error_1c | tt | -0.04737 | 0 | 0.1294 | -1 to 1 | C | met (stretch) | extracted core |
+| trimmed_error_1c | ss_cold | 0 | 0.05877 | 0.09032 | -1 to 1 | C | met (stretch) | extracted core |
+| trimmed_error_1c | ff_hot | -0.1521 | 0 | 0.315 | -1 to 1 | C | met (stretch) | extracted core |
 | f_ptat_typical | tt | 0.3736 | 0.3736 | 0.3736 | 0.31 to 0.41 | MHz | met | extracted core |
 | f_ptat_range | tt | 0.3366 | 0.3736 | 0.4231 | 0.25 to 0.5 | MHz | met | extracted core |
-| f_ptat_range | ss_cold | 0.3408 | 0.3781 | 0.428 | 0.25 to 0.5 | MHz | met | extracted core |
-| f_ptat_range | ff_hot | 0.3319 | 0.3686 | 0.4176 | 0.25 to 0.5 | MHz | met | extracted core |
-| untrimmed_spread | tt | 0.03243 | 0.03243 | 0.03243 | at most 0.04 |  | met | extracted core |
-| supply_shift | tt | 0.7974 | 0.7974 | 0.7974 | -1 to 1 | C | met | extracted core |
-| supply_shift | ss_cold | 0.8467 | 0.8467 | 0.8467 | -1 to 1 | C | met | extracted core |
-| supply_shift | ff_hot | 0.8854 | 0.8854 | 0.8854 | -1 to 1 | C | met | extracted core |
-| ripple_shift | tt | -0.4339 | -0.4339 | -0.4339 | -0.5 to 0.5 | C | met | extracted core |
-| ripple_shift | ss_cold | -0.589 | -0.589 | -0.589 | -0.5 to 0.5 | C | missed | extracted core |
-| ripple_shift | ff_hot | -0.3694 | -0.3694 | -0.3694 | -0.5 to 0.5 | C | met | extracted core |
-| startup_time | tt | 158.8 | 181 | 203.2 | at most 400 | us | met | extracted core |
-| startup_time | ss_cold | 161.3 | 170.2 | 179 | at most 400 | us | met | extracted core |
-| startup_time | ff_hot | 127.4 | 131.1 | 134.8 | at most 400 | us | met | extracted core |
-| core_power | tt | 0.9796 | 0.9796 | 0.9796 | at most 1.1 | uW | met | extracted core |
-| loop_overshoot | tt | 9.632 | 9.632 | 9.632 | at most 25 | % | met | extracted core |
-| loop_overshoot | ss_cold | 11.38 | 11.38 | 11.38 | at most 25 | % | met | extracted core |
-| loop_overshoot | ff_hot | 5.968 | 5.968 | 5.968 | at most 25 | % | met | extracted core |
+| f_ptat_range | ss_cold | 0.3407 | 0.378 | 0.428 | 0.25 to 0.5 | MHz | met | extracted core |
+| f_ptat_range | ff_hot | 0.332 | 0.3686 | 0.4176 | 0.25 to 0.5 | MHz | met | extracted core |
+| untrimmed_spread | tt | 0.02541 | 0.02541 | 0.02541 | at most 0.04 |  | met | extracted core |
+| supply_shift | tt | 0.8134 | 0.8134 | 0.8134 | -1 to 1 | C | met | extracted core |
+| supply_shift | ss_cold | 0.8525 | 0.8525 | 0.8525 | -1 to 1 | C | met | extracted core |
+| supply_shift | ff_hot | 0.8689 | 0.8689 | 0.8689 | -1 to 1 | C | met | extracted core |
+| ripple_shift | tt | 0.04264 | 0.04264 | 0.04264 | -0.5 to 0.5 | C | met | extracted core |
+| ripple_shift | ss_cold | -0.05558 | -0.05558 | -0.05558 | -0.5 to 0.5 | C | met | extracted core |
+| ripple_shift | ff_hot | 0.3699 | 0.3699 | 0.3699 | -0.5 to 0.5 | C | met | extracted core |
+| startup_time | tt | 165.8 | 199.6 | 233.5 | at most 400 | us | met | extracted core |
+| startup_time | ss_cold | 192 | 212.7 | 233.4 | at most 400 | us | met | extracted core |
+| startup_time | ff_hot | 133.2 | 184.2 | 235.2 | at most 400 | us | met | extracted core |
+| core_power | tt | 0.975 | 0.975 | 0.975 | at most 1.1 | uW | met | extracted core |
+| loop_overshoot | tt | 8.504 | 8.504 | 8.504 | at most 25 | % | met | extracted core |
+| loop_overshoot | ss_cold | 13.46 | 13.46 | 13.46 | at most 25 | % | met | extracted core |
+| loop_overshoot | ff_hot | 5.762 | 5.762 | 5.762 | at most 25 | % | met | extracted core |
 | regulator_overshoot | tt | 3.08 | 3.08 | 3.08 | at most 25 | % | met | schematic |
 | regulator_overshoot | ss_cold | 2.036 | 2.036 | 2.036 | at most 25 | % | met | schematic |
 | regulator_overshoot | ff_hot | 4.093 | 4.093 | 4.093 | at most 25 | % | met | schematic |
 | ptat_startup | tt | 56.96 | 58.17 | 59.39 | at most 100 | us | met | extracted core |
 | ptat_startup | ss_cold | 35.89 | 45.48 | 55.08 | at most 100 | us | met | extracted core |
 | ptat_startup | ff_hot | 66.08 | 68.62 | 71.17 | at most 100 | us | met | extracted core |
-| model_agreement | tt | -0.0125 | 0.0147 | 0.0419 | -0.5 to 0.5 | C | met | model against the extracted core |
-| model_agreement | ss_cold | -0.0295 | 0.04715 | 0.1238 | -0.5 to 0.5 | C | met | model against the extracted core |
-| model_agreement | ff_hot | -0.0261 | -0.00885 | 0.0084 | -0.5 to 0.5 | C | met | model against the extracted core |
-| model_3sigma_error | tt | 3.546 | 3.546 | 3.546 | at most 1.5 | C | missed (stretch) | model |
+| model_agreement | tt | 0.0133 | 0.0495 | 0.0857 | -0.5 to 0.5 | C | met | model against the extracted core |
+| model_agreement | ss_cold | -0.011 | 0.0443 | 0.0996 | -0.5 to 0.5 | C | met | model against the extracted core |
+| model_agreement | ff_hot | -0.015 | 0.00235 | 0.0197 | -0.5 to 0.5 | C | met | model against the extracted core |
+| model_3sigma_error | tt | 3.502 | 3.502 | 3.502 | at most 1.5 | C | missed (stretch) | model |
 | counter_bench_failures | tt | 0 | 0 | 0 | at most 0 |  | met | RTL |
 | counter_reset_unknowns | tt | 0 | 0 | 0 | at most 0 |  | met | RTL |
 | counter_setup_slack | tt | 493.1 | 493.1 | 493.1 | at least 0 | ns | met | routed counter |
 | counter_hold_slack | tt | 0.139 | 0.139 | 0.139 | at least 0 | ns | met | routed counter |
 | counter_route_violations | tt | 0 | 0 | 0 | at most 0 |  | met | routed counter |
 | model_f_ptat_30 | tt | 0.3739 | 0.3739 | 0.3739 | 0.31 to 0.41 | MHz | met | model against the extracted core |
-| trimmed_error_supply | tt | -0.493 | 0.1504 | 0.5717 | -2 to 2 | C | met | extracted core |
-| trimmed_error_supply | ss_cold | -0.4411 | 0.1828 | 0.5457 | -2 to 2 | C | met | extracted core |
-| trimmed_error_supply | ff_hot | -0.6727 | 0.1402 | 0.7427 | -2 to 2 | C | met | extracted core |
-| mismatch_trimmed_error | tt | -3.352 | 0.08895 | 2.753 | -2 to 2 | C | missed | extracted core |
-| supply_settled | tt | -0.0145 | -0.0145 | -0.0145 | -0.1 to 0.1 | C | met | extracted core |
-| supply_settled | ss_cold | -0.02552 | -0.02552 | -0.02552 | -0.1 to 0.1 | C | met | extracted core |
-| supply_settled | ff_hot | -0.1243 | -0.1243 | -0.1243 | -0.1 to 0.1 | C | missed | extracted core |
-| supply_settled_high | tt | 0.009502 | 0.009502 | 0.009502 | -0.1 to 0.1 | C | met | extracted core |
-| supply_settled_high | ss_cold | 0.01739 | 0.01739 | 0.01739 | -0.1 to 0.1 | C | met | extracted core |
-| supply_settled_high | ff_hot | -0.09708 | -0.09708 | -0.09708 | -0.1 to 0.1 | C | met | extracted core |
-| ripple_settled | tt | -0.08806 | -0.08806 | -0.08806 | -0.1 to 0.1 | C | met | extracted core |
-| ripple_settled | ss_cold | 0.3875 | 0.3875 | 0.3875 | -0.1 to 0.1 | C | missed | extracted core |
-| ripple_settled | ff_hot | -0.1366 | -0.1366 | -0.1366 | -0.1 to 0.1 | C | missed | extracted core |
-| conversion_settled | tt | -0.0241 | -0.02408 | 0.07505 | -0.1 to 0.1 | C | met | extracted core |
-| conversion_settled | ss_cold | 0.04564 | 0.0753 | 0.1362 | -0.1 to 0.1 | C | missed | extracted core |
-| conversion_settled | ff_hot | -0.09562 | -0.0646 | 0.009818 | -0.1 to 0.1 | C | met | extracted core |
+| trimmed_error_supply | tt | -0.4837 | 0.1232 | 0.4934 | -2 to 2 | C | met | extracted core |
+| trimmed_error_supply | ss_cold | -0.5291 | 0.03974 | 0.5902 | -2 to 2 | C | met | extracted core |
+| trimmed_error_supply | ff_hot | -0.7004 | 0.1529 | 0.6878 | -2 to 2 | C | met | extracted core |
+| mismatch_trimmed_error | tt | -2.261 | 0.0682 | 1.98 | -2 to 2 | C | missed | extracted core |
+| supply_settled | tt | 0.05182 | 0.05182 | 0.05182 | -0.1 to 0.1 | C | met | extracted core |
+| supply_settled | ss_cold | 0.1134 | 0.1134 | 0.1134 | -0.1 to 0.1 | C | missed | extracted core |
+| supply_settled | ff_hot | -0.1898 | -0.1898 | -0.1898 | -0.1 to 0.1 | C | missed | extracted core |
+| supply_settled_high | tt | -0.1071 | -0.1071 | -0.1071 | -0.1 to 0.1 | C | missed | extracted core |
+| supply_settled_high | ss_cold | -0.04811 | -0.04811 | -0.04811 | -0.1 to 0.1 | C | met | extracted core |
+| supply_settled_high | ff_hot | -0.06809 | -0.06809 | -0.06809 | -0.1 to 0.1 | C | met | extracted core |
+| ripple_settled | tt | -0.0518 | -0.0518 | -0.0518 | -0.1 to 0.1 | C | met | extracted core |
+| ripple_settled | ss_cold | 0.05972 | 0.05972 | 0.05972 | -0.1 to 0.1 | C | met | extracted core |
+| ripple_settled | ff_hot | -0.04948 | -0.04948 | -0.04948 | -0.1 to 0.1 | C | met | extracted core |
+| ripple_shift_windows | tt | 0.2436 | 0.2436 | 0.2436 | -0.5 to 0.5 | C | met | extracted core |
+| ripple_shift_windows | ss_cold | -0.2608 | -0.2608 | -0.2608 | -0.5 to 0.5 | C | met | extracted core |
+| ripple_shift_windows | ff_hot | 0.5673 | 0.5673 | 0.5673 | -0.5 to 0.5 | C | missed | extracted core |
+| ripple_quiet_windows | tt | 0.1019 | 0.1019 | 0.1019 | at most 0.2 | C | met | extracted core |
+| ripple_quiet_windows | ss_cold | 0.05668 | 0.05668 | 0.05668 | at most 0.2 | C | met | extracted core |
+| ripple_quiet_windows | ff_hot | 0.09007 | 0.09007 | 0.09007 | at most 0.2 | C | met | extracted core |
+| conversion_settled | tt | -0.05599 | -0.0415 | 0.04678 | -0.1 to 0.1 | C | met | extracted core |
+| conversion_settled | ss_cold | -0.1695 | -0.0338 | 0.1203 | -0.1 to 0.1 | C | missed | extracted core |
+| conversion_settled | ff_hot | -0.2131 | -0.1696 | -0.109 | -0.1 to 0.1 | C | missed | extracted core |
 | ripple_runts | tt | 0 | 0 | 0 | 0 to 0 |  | met | extracted core |
 | ripple_runts | ss_cold | 0 | 0 | 0 | 0 to 0 |  | met | extracted core |
 | ripple_runts | ff_hot | 0 | 0 | 0 | 0 to 0 |  | met | extracted core |
@@ -152,14 +158,14 @@ met stand in signoff/pending with their reasons.
 | phases_gap_long | tt | 4.893 | 4.893 | 4.893 | at most 50 | ns | met | schematic |
 | phases_gap_long | ss_cold | 8.523 | 8.523 | 8.523 | at most 50 | ns | met | schematic |
 | phases_gap_long | ff_hot | 3.233 | 3.233 | 3.233 | at most 50 | ns | met | schematic |
-| vco_top | tt | 1.129 | 1.129 | 1.129 | 0.6 to 2 | MHz | met | schematic |
-| vco_top | ss_cold | 1.018 | 1.018 | 1.018 | 0.6 to 2 | MHz | met | schematic |
-| vco_top | ff_hot | 1.256 | 1.256 | 1.256 | 0.6 to 2 | MHz | met | schematic |
-| vco_start_top | tt | 6 | 9 | 13 | at least 3 |  | met | schematic |
+| vco_top | tt | 1.184 | 1.184 | 1.184 | 0.6 to 2 | MHz | met | schematic |
+| vco_top | ss_cold | 1.061 | 1.061 | 1.061 | 0.6 to 2 | MHz | met | schematic |
+| vco_top | ff_hot | 1.3 | 1.3 | 1.3 | 0.6 to 2 | MHz | met | schematic |
+| vco_start_top | tt | 5 | 8 | 13 | at least 3 |  | met | schematic |
 | vco_start_mid | tt | 8 | 11 | 16 | at least 3 |  | met | schematic |
-| vco_hysteresis | tt | 923.6 | 923.6 | 923.6 | at least 100 | mV | met | schematic |
-| vco_hysteresis | ss_cold | 664.7 | 664.7 | 664.7 | at least 100 | mV | met | schematic |
-| vco_hysteresis | ff_hot | 1179 | 1179 | 1179 | at least 100 | mV | met | schematic |
+| vco_hysteresis | tt | 914.3 | 914.3 | 914.3 | at least 100 | mV | met | schematic |
+| vco_hysteresis | ss_cold | 658.3 | 658.3 | 658.3 | at least 100 | mV | met | schematic |
+| vco_hysteresis | ff_hot | 1168 | 1168 | 1168 | at least 100 | mV | met | schematic |
 | converter_drift | tt | 0.03177 | 0.03177 | 0.03177 | at most 0.1 | % | met | schematic |
 | converter_drift | ss_cold | 0.02981 | 0.02981 | 0.02981 | at most 0.1 | % | met | schematic |
 | converter_drift | ff_hot | 0.04259 | 0.04259 | 0.04259 | at most 0.1 | % | met | schematic |
@@ -191,34 +197,34 @@ met stand in signoff/pending with their reasons.
 ## Trimmed error at 70 C
 
 The trimmed error at 70 C, trimmed at 30 C and 1.8 V, at each corner and supply end: the
-transistors from the conversion and conversion_supply benches (extracted core, the clean-clone run of .ci/run on commit 8df8c95) and the
+transistors from the conversion and conversion_supply benches (extracted core, the clean-clone run of .ci/run on commit f4da259) and the
 model's sweep at 1.8 V (doc/model_sweep.csv). The terms behind it, block by block, are in the
 README, section Trimmed error at 70 C.
 
 | Corner | 1.62 V | 1.8 V | 1.98 V | model, 1.8 V |
 |---|---|---|---|---|
-| tt | -0.21 C | +0.18 C | +0.57 C | +0.16 C |
-| ss_cold | -0.44 C | +0.03 C | +0.47 C | +0.10 C |
-| ff_hot | -0.12 C | +0.33 C | +0.74 C | +0.26 C |
+| tt | -0.23 C | +0.13 C | +0.49 C | +0.16 C |
+| ss_cold | -0.53 C | +0.06 C | +0.45 C | +0.10 C |
+| ff_hot | -0.09 C | +0.31 C | +0.69 C | +0.26 C |
 
 ## Power
 
-The analog core draws 0.980 uW at tt, 27 C and 1.8 V in lock (power bench, extracted core,
-the clean-clone run of .ci/run on commit 8df8c95). Block currents from the same run:
+The analog core draws 0.975 uW at tt, 27 C and 1.8 V in lock (power bench, extracted core,
+the clean-clone run of .ci/run on commit f4da259). Block currents from the same run:
 
 | Block | Current (nA) |
 |---|---|
-| reference | 124.0 |
+| reference | 124.6 |
 | ptat | 76.4 |
 | integrator | 47.6 |
-| vco | 108.2 |
-| feedback | 51.7 |
-| converter | 136.3 |
+| vco | 108.7 |
+| feedback | 49.0 |
+| converter | 135.5 |
 
 ## Mismatch
 
 Each element's share of the trimmed error at 70 C, in C at one sigma, from the spread bench's
-sensitivities at the nominal draw (spread_shares at tt, extracted core, `signoff sim` of spread_shares at tt on commit 627a5df). The pair's and
+sensitivities at the nominal draw (spread_shares at tt, extracted core, spread_shares at tt on commit 010699f). The pair's and
 the mirrors' threshold offsets dominate; the mirrors together stand above the budget's 0.1 C of
 sigma, which is why mismatch_trimmed_error stays pending.
 
@@ -239,17 +245,17 @@ sigma, which is why mismatch_trimmed_error stays pending.
 ## Curves
 
 f_PTAT against temperature at the three corners: the model's sweep (doc/model_sweep.csv, `make
-sweep`) with the transistor points of the conversion bench on it (extracted core, the clean-clone run of .ci/run on commit 8df8c95).
+sweep`) with the transistor points of the conversion bench on it (extracted core, the clean-clone run of .ci/run on commit f4da259).
 
 ![f_PTAT against temperature](f_ptat.png)
 
 Trimmed error against temperature, trimmed at 30 C and 1.8 V: the model's sweep with the
-conversion bench's transistor points (extracted core, the clean-clone run of .ci/run on commit 8df8c95).
+conversion bench's transistor points (extracted core, the clean-clone run of .ci/run on commit f4da259).
 
 ![trimmed error against temperature](trimmed_error.png)
 
 Start-up from the supply ramp at tt: f_PTAT period by period (startup bench, extracted core,
-the clean-clone run of .ci/run on commit 8df8c95).
+the clean-clone run of .ci/run on commit f4da259).
 
 ![start-up](startup.png)
 
