@@ -58,9 +58,9 @@ def ripple(header, netlist, folder, celsius, volts):
     f_quiet, f_noisy = (waveform.mean_frequency(run["fptat"], *window) for run in (quiet, noisy))
     starts = np.arange(RIPPLE_FIRST_US, RIPPLE_STOP_US - loop.AVERAGE_US + 1, 10)
     windows = [loop.window(start) for start in starts]
-    quiet_c = [waveform.shift_c(waveform.mean_frequency(quiet["fptat"], *w), f_quiet, celsius) for w in windows]
-    shifts = [waveform.shift_c(waveform.mean_frequency(noisy["fptat"], *w), waveform.mean_frequency(quiet["fptat"], *w), celsius)
-              for w in windows]
+    f_windows = [(waveform.mean_frequency(quiet["fptat"], *w), waveform.mean_frequency(noisy["fptat"], *w)) for w in windows]
+    quiet_c = [waveform.shift_c(f_q, f_quiet, celsius) for f_q, _ in f_windows]
+    shifts = [waveform.shift_c(f_n, f_q, celsius) for f_q, f_n in f_windows]
     span = (windows[0][0], windows[-1][1])
     return {"f_quiet_mhz": f_quiet / 1e6, "f_ripple_mhz": f_noisy / 1e6, "shift_c": waveform.shift_c(f_noisy, f_quiet, celsius),
             "shift_worst_c": max(shifts, key=abs), "shift_low_c": min(shifts), "shift_high_c": max(shifts),
